@@ -1,0 +1,76 @@
+# ============================================================================
+# channel.py  linearity, full-scale step and power of the channel
+# ============================================================================
+
+import re
+
+import numpy as np
+
+from readout import BenchError, figure, main_guard, read_values, run_folder
+
+CURRENTS_NA = (0.5, 1, 2, 4, 6, 8, 10)
+LABELS      = ("0p5", "1", "2", "4", "6", "8", "10")
+TOLERANCE   = 0.02
+
+# ngspice takes its analysis time from getrusage, so it is CPU time
+CPU_LINE    = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+
+REQUIRED = ([f"current_{k}" for k in range(1, 8)] + [f"step_{k}" for k in range(1, 8)]
+            + ["ivdd_avg", "ivddd_avg", "vdd", "vddd"])
+
+
+def figures(values):
+    currents = np.array([values[f"current_{k}"] for k in range(1, 8)])
+    steps    = np.array([values[f"step_{k}"] for k in range(1, 8)])
+
+    for current, nominal in zip(currents, CURRENTS_NA):
+        if abs(current / (nominal * 1e-9) - 1) > TOLERANCE:
+            raise BenchError(f"current {current:g} A is not the expected {nominal:g} nA")
+    if values["ivdd_avg"] <= 0 or values["ivddd_avg"] < 0:
+        raise BenchError("supply currents must be positive when drawn; check the sign of ivdd_avg and ivddd_avg")
+    if values["vdd"] <= 0 or values["vddd"] <= 0:
+        raise BenchError("supply voltages must be positive")
+
+    # end-point line through the 0.5 and 10 nA steps
+    slope = (steps[-1] - steps[0]) / (currents[-1] - currents[0])
+    line  = steps[0] + slope * (currents - currents[0])
+
+    result = {
+        "inl_mv":    np.max(np.abs(steps - line)) * 1e3,
+        "fs_step_v": steps[-1],
+        "power_mw":  (values["ivdd_avg"] * values["vdd"] + values["ivddd_avg"] * values["vddd"]) * 1e3,
+        "monotonic": int(np.all(np.diff(steps) > 0)),
+    }
+    for label, step in zip(LABELS, steps):
+        result[f"step_{label}na_v"] = step
+    return result
+
+
+def cpu_seconds(log):
+    """CPU time of the deck from the last rusage line of its log."""
+    try:
+        text = log.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{log} is missing; the deck's log is needed for its CPU time") from None
+    found = CPU_LINE.findall(text)
+    if not found:
+        raise BenchError(f"{log} has no 'Total analysis time' line; the deck must end with rusage totaltime")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise BenchError(f"{log}: CPU time {found[-1]!r} is not a number") from None
+    if not seconds > 0:
+        raise BenchError(f"{log}: CPU time {seconds} is not positive")
+    return seconds
+
+
+def main(argv):
+    folder = run_folder(argv)
+    values = read_values(folder / "channel_meas.txt", REQUIRED)
+    for name, value in figures(values).items():
+        figure(name, value)
+    figure("cpu_s", cpu_seconds(folder / "run.log"))
+
+
+if __name__ == "__main__":
+    main_guard(main)

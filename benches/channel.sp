@@ -1,0 +1,138 @@
+* kerint channel: seven currents, one reset-integrate-hold cycle each
+* ============================================================================
+* channel.sp  whole channel at seven sensor currents
+* ============================================================================
+
+.include $ROOT/cells/kerint.spice
+.include $ROOT/benches/sequencer_drive.inc
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* 128 reset + 1000 integrate + 32 hold + 2 gap cycles of 100 ns
+.param seq_period  = 1000
+.param seq_gap     = 2
+.param seq_release = 2u
+.param cycle       = {(128 + seq_period + 32 + seq_gap) * 100n}
+.param start       = seq_release
+.param edge        = 1u
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vvdd    vdd_src   0        {vdd}
+rvdd    vdd_src   vdd      1
+cvdd    vdd       0        10n
+vvddd   vddd_src  0        {vddd}
+rvddd   vddd_src  vddd     1
+cvddd   vddd      0        10n
+
+* ----------------------------------------------------------------------------
+* Reference and bias
+* ----------------------------------------------------------------------------
+vref    vref_src  0        1.6
+rref    vref_src  vref     1k
+cref    vref      0        100p
+ibias   vdd       ibias    5u
+rbias   vdd       ibias    100meg
+
+* ----------------------------------------------------------------------------
+* Sensor
+* ----------------------------------------------------------------------------
+* Current steps 1 us after the start of each reset, so every cycle
+* integrates one settled value. The sensor returns to its own 1.6 V.
+vsens   sens_ret  0        1.6
+rsens   iin       sens_ret 1g
+csens   iin       sens_ret 10p
+isens   sens_ret  iin      pwl(0 0.5n
++ {start + 1*cycle + 1u} 0.5n {start + 1*cycle + 1u + edge} 1n
++ {start + 2*cycle + 1u} 1n   {start + 2*cycle + 1u + edge} 2n
++ {start + 3*cycle + 1u} 2n   {start + 3*cycle + 1u + edge} 4n
++ {start + 4*cycle + 1u} 4n   {start + 4*cycle + 1u + edge} 6n
++ {start + 5*cycle + 1u} 6n   {start + 5*cycle + 1u + edge} 8n
++ {start + 6*cycle + 1u} 8n   {start + 6*cycle + 1u + edge} 10n)
+
+* ----------------------------------------------------------------------------
+* Trim code 32
+* ----------------------------------------------------------------------------
+vtlow   tlow      0        0
+vthigh  thigh     0        {vdd}
+rt0     tlow      t0       10k
+rt1     tlow      t1       10k
+rt2     tlow      t2       10k
+rt3     tlow      t3       10k
+rt4     tlow      t4       10k
+rt5     thigh     t5       10k
+
+* ----------------------------------------------------------------------------
+* Channel and ADC load
+* ----------------------------------------------------------------------------
+xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+xadc    aout      0        cap_cmim  w=57.7u  l=57.7u
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+.tran 20n {start + 7*cycle + 1u}
+
+.control
+set num_threads=1
+set numdgt=10
+save v(aout) v(reset_on) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd)
+run
+rusage totaltime
+
+meas tran vdd_avg  avg v(vdd)
+meas tran vddd_avg avg v(vddd)
+let half = vddd_avg/2
+echo "vdd $&vdd_avg"   > channel_meas.txt
+echo "vddd $&vddd_avg" >> channel_meas.txt
+
+meas tran open1  find v(aout) when v(reset_on)=half fall=1
+meas tran close1 find v(aout) when v(hold)=half rise=1
+meas tran open2  find v(aout) when v(reset_on)=half fall=2
+meas tran close2 find v(aout) when v(hold)=half rise=2
+meas tran open3  find v(aout) when v(reset_on)=half fall=3
+meas tran close3 find v(aout) when v(hold)=half rise=3
+meas tran open4  find v(aout) when v(reset_on)=half fall=4
+meas tran close4 find v(aout) when v(hold)=half rise=4
+meas tran open5  find v(aout) when v(reset_on)=half fall=5
+meas tran close5 find v(aout) when v(hold)=half rise=5
+meas tran open6  find v(aout) when v(reset_on)=half fall=6
+meas tran close6 find v(aout) when v(hold)=half rise=6
+meas tran open7  find v(aout) when v(reset_on)=half fall=7
+meas tran close7 find v(aout) when v(hold)=half rise=7
+
+let step1 = open1 - close1
+let step2 = open2 - close2
+let step3 = open3 - close3
+let step4 = open4 - close4
+let step5 = open5 - close5
+let step6 = open6 - close6
+let step7 = open7 - close7
+echo "current_1 0.5e-9" >> channel_meas.txt
+echo "step_1 $&step1" >> channel_meas.txt
+echo "current_2 1e-9" >> channel_meas.txt
+echo "step_2 $&step2" >> channel_meas.txt
+echo "current_3 2e-9" >> channel_meas.txt
+echo "step_3 $&step3" >> channel_meas.txt
+echo "current_4 4e-9" >> channel_meas.txt
+echo "step_4 $&step4" >> channel_meas.txt
+echo "current_5 6e-9" >> channel_meas.txt
+echo "step_5 $&step5" >> channel_meas.txt
+echo "current_6 8e-9" >> channel_meas.txt
+echo "step_6 $&step6" >> channel_meas.txt
+echo "current_7 10e-9" >> channel_meas.txt
+echo "step_7 $&step7" >> channel_meas.txt
+
+meas tran tfirst when v(reset_on)=half fall=1
+meas tran tlast  when v(reset_on)=half fall=7
+meas tran ivdd   avg i(vvdd)  from=tfirst to=tlast
+meas tran ivddd  avg i(vvddd) from=tfirst to=tlast
+let ivdd_avg  = -ivdd
+let ivddd_avg = -ivddd
+echo "ivdd_avg $&ivdd_avg"   >> channel_meas.txt
+echo "ivddd_avg $&ivddd_avg" >> channel_meas.txt
+.endc
+
+.end

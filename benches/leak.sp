@@ -1,0 +1,90 @@
+* leak: open-input leakage of the summing node over a 1 ms hold
+* ============================================================================
+* leak.sp  output drift at hold with the input open
+* ============================================================================
+
+.param inject   = 0
+.param cf_value = {1p * cap_carea / 1.5f}
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+vvdd    vdd_src   0         {vdd}
+rvdd    vdd_src   vdd       1
+cvdd    vdd       0         10n
+ibias   vdd       ibias     5u
+rbias   vdd       ibias     100meg
+xbias   vdd 0 ibias vbp vbpc vbn vbnc                                  kerint_bias
+
+* ----------------------------------------------------------------------------
+* Reference, open input and the read-back current
+* ----------------------------------------------------------------------------
+vref    vref_src  0         1.6
+rref    vref_src  ref       1k
+cref    ref       0         100p
+iinject 0         sum       {inject}
+
+* ----------------------------------------------------------------------------
+* Cf at the corner, for the control block
+* ----------------------------------------------------------------------------
+vcf     cf_level  0         {cf_value}
+
+* ----------------------------------------------------------------------------
+* Switch gates: reset, then S1 open at 20 us and S2 closed 200 ns later
+* ----------------------------------------------------------------------------
+vsw     sw_src    0         pwl(0 0 20u 0 20.05u {vdd})
+rsw     sw_src    sw_b      10k
+vsh     sh_src    0         pwl(0 {vdd} 20.2u {vdd} 20.25u 0)
+rsh     sh_src    sh_b      10k
+
+* ----------------------------------------------------------------------------
+* Core, trim code 32, follower and ADC load
+* ----------------------------------------------------------------------------
+xcore   vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
+vtlow   tlow      0         0
+rt0     tlow      t0        10k
+rt1     tlow      t1        10k
+rt2     tlow      t2        10k
+rt3     tlow      t3        10k
+rt4     tlow      t4        10k
+rt5     vdd       t5        10k
+xtrim   vdd 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                   kerint_trimdac
+xfollow vdd 0 out aout vbp                                             kerint_follower
+xadc    aout      0         cap_cmim  w=57.7u  l=57.7u
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* abstol and chgtol sit far below a picoampere over a microsecond, so that
+* solver residue cannot pass for leakage.
+.option reltol=1e-6 abstol=1e-16 chgtol=1e-22 vntol=1e-9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* a failed operating point must stop the run rather than fall back to a transient
+optran 1 1 1 0 10u 0
+save v(out) v(cf_level)
+let t_start = 50u
+let t_stop  = 1.05m
+
+* read-back run, 0.5 pA into sum
+alterparam inject = 0.5p
+reset
+tran 1u 1.06m 0 10u
+wrdata leak_inject.txt v(out)
+let cf = v(cf_level)[0]
+echo "cf $&cf"            > leak_setup.txt
+echo "i_inject 0.5e-12"   >> leak_setup.txt
+echo "t_start $&t_start"  >> leak_setup.txt
+echo "t_stop $&t_stop"    >> leak_setup.txt
+
+* open input
+alterparam inject = 0
+reset
+tran 1u 1.06m 0 10u
+wrdata leak_open.txt v(out)
+.endc
+
+.end

@@ -1,0 +1,123 @@
+# ============================================================================
+# readout.py  reading and checking what a bench deck wrote
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class BenchError(Exception):
+    """An input that is missing, garbled or incomplete."""
+
+
+# ----------------------------------------------------------------------------
+# Run folder and figures
+# ----------------------------------------------------------------------------
+
+def run_folder(argv):
+    """The folder from the command line, else from SIGNOFF_DIR."""
+    if len(argv) > 2:
+        raise BenchError(f"expected at most one argument (the run folder), got {len(argv) - 1}")
+    place = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not place:
+        raise BenchError("no run folder: give it as the argument or set SIGNOFF_DIR")
+    folder = Path(place)
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+    return folder
+
+
+def figure(name, value):
+    """Print one figure in the 'name = number' shape."""
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {int(value)}")
+    else:
+        print(f"{name} = {float(value):.6g}")
+
+
+def main_guard(main):
+    """Run main(argv); report a BenchError on stderr and exit 1."""
+    try:
+        main(sys.argv)
+    except BenchError as error:
+        print(f"{Path(sys.argv[0]).name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def _text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{path} is missing; the deck did not write it") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} cannot be read: {error}") from None
+
+
+def _number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise BenchError(f"{where}: '{word}' is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: value {word} is not finite")
+    return value
+
+
+def read_values(path, required):
+    """Lines 'name value'; every name in required must be there, once."""
+    values = {}
+    for number, line in enumerate(_text(path).splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{Path(path).name} line {number}"
+        if len(words) != 2:
+            raise BenchError(f"{where}: '{line.strip()}' is not 'name value'")
+        name = words[0].lower()
+        if name in values:
+            raise BenchError(f"{where}: {name} is given twice")
+        values[name] = _number(words[1], where)
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise BenchError(f"{Path(path).name} lacks {', '.join(missing)}")
+    return values
+
+
+def read_table(path, columns, least_rows):
+    """Rows of numbers under an optional header line of names."""
+    rows = []
+    for number, line in enumerate(_text(path).splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"{Path(path).name} line {number}"
+        if not rows and number == 1 and not _is_number(words[0]):
+            continue
+        if len(words) != columns:
+            raise BenchError(f"{where}: {len(words)} columns where {columns} are expected")
+        rows.append([_number(word, where) for word in words])
+    if len(rows) < least_rows:
+        raise BenchError(f"{Path(path).name} holds {len(rows)} rows, fewer than {least_rows}")
+    return np.array(rows)
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def rising(values, what):
+    """Check that a sweep or time axis rises strictly."""
+    if np.any(np.diff(values) <= 0):
+        raise BenchError(f"{what} does not rise strictly")

@@ -1,0 +1,28 @@
+* ============================================================================
+* kerint_core.spice  OTA, T-switch and capacitors of the integrator
+* ============================================================================
+
+.subckt kerint_core vdd vss sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc
+
+* ----------------------------------------------------------------------------
+* Amplifier and reset switch
+* ----------------------------------------------------------------------------
+xota     vdd vss ref sum out foldp foldn vbp vbpc vbn vbnc  kerint_ota
+xswitch  sum out ref sw_b sh_b                              kerint_tswitch
+
+* ----------------------------------------------------------------------------
+* Capacitors
+* ----------------------------------------------------------------------------
+* Cf 1.00 pF at typical, 0.90 pF at bcs; sets 1 V for 10 nA over 100 us
+xcf  sum  out  cap_cmim  w=25.7u  l=25.7u
+* Cc 8.0 pF keeps the reset loop near 75 degrees with 11 pF on sum
+xcc  out  vss  cap_cmim  w=73u    l=73u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xwsum   sum   vss  cparasitic  c=25f
+xwout   out   vss  cparasitic  c=40f
+xwref   ref   vss  cparasitic  c=30f
+
+.ends kerint_core

@@ -1,0 +1,121 @@
+.. ============================================================================
+.. design_review.rst  review findings on the kerint plan and their cover
+.. ============================================================================
+
+kerint design review
+====================
+
+1 Scope
+-------
+
+The channel plan was reviewed before circuit work against the specification
+alone. Each finding below was worked through with a concrete failing case,
+and the plan was fixed before the first circuit was drawn. The first five
+findings are serious and each has a bench or test in this project. No
+specification limit was eased in response to any finding.
+
+2 Findings
+----------
+
+The table gives each finding, its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - The OTA noise on the summing node in reset (about 30 uV rms at 70 C)
+       is frozen on Cs when S1a opens and reaches the output times Cs/Cf,
+       about 0.35 mV, which a bench measuring only the voltage across Cf
+       misses.
+     - serious
+     - The reset-state .noise run reports q0/Cf through a noiseless probe,
+       with q0 = (Cs + Cf) v(sum) - Cf v(out). Cc is about 8 pF and
+       (gm_sink + gm_top)/gm1 is at most 0.7.
+     - noise bench (benches/noise.sp); tests of the combining script on kT/C
+       and on white current noise through an ideal integrator
+       (tests/test_noise.py)
+   * - R2
+     - With 1 GOhm on the summing node and no DC path across Cf the DC loop
+       gain is 0.006, so .noise linearises a railed OTA.
+     - serious
+     - The integrate-state deck has a DC path across Cf that is a short at DC
+       and open above 1 Hz. The script fails unless the integrate-state
+       output lies within 1 mV of the reset level, and the transient
+       operating-point fallback is off.
+     - noise bench operating-point check, with a test case in which it must
+       fail (tests/test_noise.py)
+   * - R3
+     - Six binary sources steered between the folding nodes give
+       (2k - 63) Iu, so one code is 2 Iu and code 32 leaves one unit.
+     - serious
+     - 2 Iu = 0.25 mV x gm1, and one fixed unit into foldn makes code 32
+       zero.
+     - trim bench, which prints the code step and the offset at code 32, and
+       the offset rows over 30 samples
+   * - R4
+     - With Cf at bcs (0.9 pF) the 10 nA step is 1.11 V, so the OTA output
+       reaches 0.44 V by the end of hold, below the 0.6 V of the gain row.
+     - serious
+     - Headroom is budgeted to 0.44 V at fast. ota_dc sweeps from 0.4 V and
+       prints the least gain over 0.44 to 1.6 V beside the gain row.
+     - ota_dc figure gain_wide_db at every corner, and the inl row at fast
+   * - R5
+     - The extracted core has no wire on which to break the reset loop, so a
+       probe at the out pin measures a path outside the loop.
+     - serious
+     - L = H/(1 - H) from the closed-loop H = V(sum)/V(ref) in reset with S2
+       open and the sensor returned to its own source.
+     - reset_loop bench, and tests that recover known margins within 1
+       degree (tests/test_reset_loop.py)
+   * - R6
+     - A 50 us supply ramp cannot meet a 20 us start-up row timed from the
+       start of the ramp.
+     - moderate
+     - One 10 us ramp of vdd and vddd together, timed from its start.
+     - startup bench and row
+   * - R7
+     - With vdd up and vddd absent both input devices of each level shifter
+       are off and the latches settle at random.
+     - moderate
+     - A standard-cell buffer on vddd between each bridge and its shifter,
+       bridge levels from vddd, and a shifter whose power-up state with
+       vddd absent is the reset state.
+     - startup bench, second case with vddd 50 us late
+   * - R8
+     - A plain cross-coupled shifter puts 3.6 V on HV oxides rated at 3.3 V
+       at the fast corner.
+     - moderate
+     - Stacked protection devices in the shifter and a printed stress figure
+       in the channel bench. The first cut uses a plain latch, so this
+       finding is open.
+     - not yet covered; listed in signoff/pending
+   * - R9
+     - With period at or below gap, hold would rise before shunt_on, and
+       period 0 would sample the reset level.
+     - moderate
+     - The integration length is max(period, gap + 1) cycles, and gap 0 is
+       taken as 1.
+     - implemented in rtl/kerint_seq.sv; the self-checking logic bench is
+       not built yet and is listed in signoff/pending
+   * - R10
+     - The benches alone need about 110 CPU minutes over four corners, and
+       faults that rerun the channel at every corner leave little of the 30
+       minute CI budget.
+     - moderate
+     - Trim samples run at the typical corner, circuit faults aim at short
+       benches, and the channel bench's time is measured and recorded.
+     - channel bench CPU time and CI wall time in README.md
+   * - R11
+     - A 3.8 mV correction grows by about 14 % at 70 C while gm1 falls, so
+       the trimmed drift is 0.75 to 0.8 mV against the 0.6 mV stretch row.
+     - moderate
+     - The binding 1.2 mV row is held. The stretch row needs a DAC reference
+       that tracks gm1.
+     - offset_trimmed_temp_stretch row, printed on every run
