@@ -54,7 +54,7 @@ def cpu_seconds(log):
         raise BenchError(f"{log} is missing; the deck's log is needed for its CPU time") from None
     found = CPU_LINE.findall(text)
     if not found:
-        raise BenchError(f"{log} has no 'Total analysis time' line; the deck must end with rusage totaltime")
+        raise BenchError(f"{log} has no 'Total analysis time' line; the deck must end with rusage time")
     try:
         seconds = float(found[-1])
     except ValueError:

@@ -80,7 +80,7 @@ set num_threads=1
 set numdgt=10
 save v(aout) v(reset_on) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd)
 run
-rusage totaltime
+rusage time
 
 meas tran vdd_avg  avg v(vdd)
 meas tran vddd_avg avg v(vddd)

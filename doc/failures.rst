@@ -42,3 +42,38 @@ simulations with signoff sim at the corner named.
     An OTA with swapped inputs still read as a valid gain, because db()
     drops the sign. The bench computes a signed gain, so a wrong polarity
     reads as -1000 dB.
+
+3 Sequencer drive and level shifter
+-----------------------------------
+
+3.1 Shifter steered by its load
+    The first level shifter drove the channel switches straight from its
+    latch nodes, and the gate load of the T-switch pulled the latch into the
+    wrong state at the slow corner. Each latch node now drives an output
+    inverter on vdd, so the latch sees only one small gate.
+
+3.2 Rest state reversed by the skew
+    The rest state with vddd absent was first set by a wider PMOS on one side
+    of the latch, and at two corners the latch still came up in the other
+    state. The skew is now set by gate length, which moves the threshold and
+    the current together, and both shifters rest in their intended state at
+    all four corners of the seq_drive bench.
+
+3.3 Both switches open at the operating point
+    The d_cosim instance holds its outputs at 0 during the operating point,
+    which read as reset_on low and shunt_on low, so S1 and S2 were both open
+    and the summing node floated. The wrapper now sends reset_on inverted and
+    the bridge inverts it back, so the operating point starts in reset.
+
+4 Benches
+---------
+
+4.1 Start-up time step at the cold corner
+    The startup bench stopped with 'timestep too small' at slow_cold during
+    the supply ramp. A maximum step of 10 ns on the transient lets it run at
+    every corner.
+
+4.2 Trim search output split across lines
+    The trim bench read ngspice's standard output and standard error from
+    one stream, and the two interleaved so that a figure line was cut in
+    two. Each ngspice run now writes the two streams to separate files.
