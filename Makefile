@@ -49,6 +49,7 @@ test: build/venv/.done build/gmid/.done build/tb/kerint_seq_cosim.vvp
 
 channel: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff sim $(CONFIG) channel --corner $(CORNER)
+	@cat build/signoff/kerint.sim.channel/spec/channel/$(CORNER)/post.log
 
 bench: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -95,7 +95,8 @@ reason for none, and the test or run that covers it.
      - Stacked protection devices in the shifter and a printed stress figure
        in the channel bench. The first cut uses a plain latch, so this
        finding is open.
-     - not yet covered; listed in signoff/pending
+     - not yet covered; listed in signoff/pending as
+       shifter_oxide_protection
    * - R9
      - With period at or below gap, hold would rise before shunt_on, and
        period 0 would sample the reset level.
@@ -111,7 +112,8 @@ reason for none, and the test or run that covers it.
      - moderate
      - Trim samples run at the typical corner, circuit faults aim at short
        benches, and the channel bench's time is measured and recorded.
-     - channel bench CPU time and CI wall time in README.md
+     - channel bench CPU time (807 to 879 s a corner in the schematic run of
+       signoff run) and CI wall time in README.md
    * - R11
      - A 3.8 mV correction grows by about 14 % at 70 C while gm1 falls, so
        the trimmed drift is 0.75 to 0.8 mV against the 0.6 mV stretch row.

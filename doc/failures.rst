@@ -77,3 +77,9 @@ simulations with signoff sim at the corner named.
     The trim bench read ngspice's standard output and standard error from
     one stream, and the two interleaved so that a figure line was cut in
     two. Each ngspice run now writes the two streams to separate files.
+
+4.3 Channel CPU time missing from the log
+    The channel deck first ended its run with 'rusage totaltime', which
+    ngspice 45 does not know and skips without a message, so the measurement
+    script found no analysis time and the bench gave no figures. The deck
+    now uses 'rusage time', which prints the total analysis time.
