@@ -3,11 +3,11 @@
 # ============================================================================
 
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from script_run import run_script
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
@@ -19,12 +19,7 @@ def run(tmp_path, case, log="channel_run.log"):
         shutil.copy(CASES / case, tmp_path / "channel_meas.txt")
     if log:
         shutil.copy(CASES / log, tmp_path / "run.log")
-    done = subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_script(SCRIPT, tmp_path)
 
 
 # ----------------------------------------------------------------------------

@@ -3,12 +3,12 @@
 # ============================================================================
 
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from script_run import run_script
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases"
@@ -39,12 +39,7 @@ def write(folder, reset, integrate, op="noise_op_close.txt"):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_script(SCRIPT, folder)
 
 
 # ----------------------------------------------------------------------------

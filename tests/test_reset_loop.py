@@ -2,12 +2,12 @@
 # test_reset_loop.py  tests of the reset-loop phase margin script
 # ============================================================================
 
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from script_run import run_script
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"
@@ -22,12 +22,7 @@ def write(folder, frequency, loop):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_script(SCRIPT, folder)
 
 
 def rational(gain, zeros, poles):
