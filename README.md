@@ -44,11 +44,21 @@ integration lasts 100 us.
 
 ## 2 Results
 
-The table gives each row of the specification with its figure at each
+The channel is judged at the four corners below.
+
+| corner | process | vdd (V) | vddd (V) | temperature (C) | passives |
+|---|---|---|---|---|---|
+| typical | tt | 3.3 | 1.2 | 27 | typical |
+| slow | ss | 3.0 | 1.08 | 70 | wcs |
+| slow_cold | ss | 3.0 | 1.08 | 0 | wcs |
+| fast | ff | 3.6 | 1.32 | 0 | bcs |
+
+The next table gives each row of the specification with its figure at each
 corner. All figures are from schematic simulations (junction areas and
 estimated wire loads, no layout) made by `signoff run signoff/kerint.toml`
-on this tree and read from its spec/table.md. A row marked pending is listed
-in signoff/pending with its reason.
+on this tree, and were read from its spec/table.md and from the figures of
+each corner in its run folders. A row marked pending is listed in
+signoff/pending with its reason.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
