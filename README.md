@@ -127,7 +127,7 @@ The channel bench is the longest run. Its CPU time, printed as the figure
 cpu_s, was 807 s at typical, 824 s at slow, 879 s at slow_cold and 823 s at
 fast in the schematic run of `signoff run signoff/kerint.toml`. The four
 corners run in parallel, and the spec check of that run took 881 s of wall
-time on 8 cores. The whole CI job (.ci/run) took 874 s of wall time on a
+time on 8 cores. The whole CI job (.ci/run) took 883 s of wall time on a
 clean clone with an empty HOME, from the creation of the Python environment
 to the printed pending list.
 
