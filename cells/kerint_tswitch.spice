@@ -10,17 +10,17 @@
 * ----------------------------------------------------------------------------
 * Series switches
 * ----------------------------------------------------------------------------
-* 3.3 kOhm each at typical, 4.1 kOhm at slow
-xs1a  sum  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.45u  ng=1
+* 3.6 kOhm each at typical, 4.5 kOhm at slow; L at the rated 0.5u for 3.3 V
+xs1a  sum  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.5u   ng=1
 +     as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-xs1b  out  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.45u  ng=1
+xs1b  out  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.5u   ng=1
 +     as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 
 * ----------------------------------------------------------------------------
 * Shunt to ref
 * ----------------------------------------------------------------------------
 * only holds mid against junction leakage, so small for low injection
-xs2   ref  sh_b  mid  mid  sg13_hv_pmos  w=1u    l=0.45u  ng=1
+xs2   ref  sh_b  mid  mid  sg13_hv_pmos  w=1u    l=0.5u   ng=1
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
