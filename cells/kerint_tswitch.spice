@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * Series switches
 * ----------------------------------------------------------------------------
-* 3.6 kOhm each at typical, 4.5 kOhm at slow; L at the rated 0.5u for 3.3 V
+* L at the rated 0.5u, so the oxide may see 3.3 V
 xs1a  sum  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.5u   ng=1
 +     as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 xs1b  out  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.5u   ng=1
