@@ -1,0 +1,299 @@
+# ============================================================================
+# stress.py  largest gate-oxide voltage of every channel device
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from readout import BenchError, figure, main_guard
+
+# SG13G2 Process Specification, sections 2.4 and 2.5: 3.3 V on VGS from these lengths
+RATED_LENGTH = {"nmos": 0.6e-6, "pmos": 0.5e-6}
+LENGTH_GRAIN = 1e-9
+TOP          = "xdut"
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|could not be simulated|"
+                    r"is not a valid|unable to find definition|transient op", re.I | re.M)
+
+# one expanded device line of 'listing expand': number, name, four nodes, model, parameters
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
+LENGTH = re.compile(r"\bl\s*=\s*(\S+)", re.I)
+KIND   = re.compile(r"sg13g2_(hv|lv)_(nmos|pmos)_psp", re.I)
+# the kit's poly resistors are OSDI devices too, and have no gate oxide
+RESISTOR = re.compile(r":res_(rppd|rsil|rhigh)\b", re.I)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+# vdd comes up while vddd is still absent, so the shifters sit in their rest
+# state for 10 us. Then one 10 nA cycle runs, and one of 20 nA for 100 us,
+# which rails the OTA output before the next reset closes S1 on it.
+
+DECK = """\
+* stress of every channel device over power-up, a nominal and an over-range cycle
+.include "{header}"
+.include "{netlist}"
+.include "{root}/cells/kerint.spice"
+.include "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+* supplies, vddd 10 us after vdd
+vvdd     vdd_src   0         pwl(0 0 1u 0 11u {vdd})
+rvdd     vdd_src   vdd       1
+cvdd     vdd       0         10n
+vvddd    vddd_src  0         pwl(0 0 21u 0 31u {vddd})
+rvddd    vddd_src  vddd      1
+cvddd    vddd      0         10n
+
+* reference, bias and sensor, rising with vdd
+vref     vref_src  0         pwl(0 0 1u 0 11u 1.6)
+rref     vref_src  vref      1k
+cref     vref      0         100p
+ibias    vdd       ibias     pwl(0 0 1u 0 11u 5u)
+rbias    vdd       ibias     100meg
+vsens    sens_ret  0         pwl(0 0 1u 0 11u 1.6)
+rsens    iin       sens_ret  1g
+csens    iin       sens_ret  10p
+isens    sens_ret  iin       pwl(0 0 35u 0 36u 10n 150u 10n 151u 20n)
+
+* phases at vddd through the kit's buffer: reset, 100 us, reset, 100 us, reset
+vron     ron_src   0         pwl(0 {vddd} 40u {vddd} 40.002u 0 143.4u 0 143.402u {vddd}
++                                156.2u {vddd} 156.202u 0 259.6u 0 259.602u {vddd})
+vshunt   sh_src    0         pwl(0 0 40.2u 0 40.202u {vddd} 143.2u {vddd} 143.202u 0
++                                156.4u 0 156.402u {vddd} 259.4u {vddd} 259.402u 0)
+xrron    ron_src   ron_in    0         rppd  w=0.5u  l=2u
+xrshunt  sh_src    sh_in     0         rppd  w=0.5u  l=2u
+xbron    reset_on  ron_in    vddd      0         sg13g2_buf_1
+xbshunt  shunt_on  sh_in     vddd      0         sg13g2_buf_1
+xwron    reset_on  0         cparasitic  c=20f
+xwshunt  shunt_on  0         cparasitic  c=20f
+
+* trim code 32
+rt0      0         t0        10k
+rt1      0         t1        10k
+rt2      0         t2        10k
+rt3      0         t3        10k
+rt4      0         t4        10k
+rt5      vdd       t5        10k
+
+* channel and ADC load
+{top}     vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+xadc     aout      0         cap_cmim  w=57.7u  l=57.7u
+
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+LISTING = """\
+listing expand
+quit 0
+"""
+
+TRANSIENT = """\
+* a failed operating point must stop the run rather than fall back to a transient
+optran 1 1 1 0 10u 0
+{saves}
+tran 20n 275u
+write stress.raw
+"""
+
+
+def deck(header, netlist, root, pdk, vdd, vddd, body):
+    return DECK.format(header=header, netlist=netlist, root=root, pdk=pdk, vdd=vdd, vddd=vddd,
+                       top=TOP, body=body)
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+def read_devices(text, top=TOP):
+    """MOS devices under top from ngspice's expanded listing: name -> (kind, l, d, g, s)."""
+    devices = {}
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        name, drain, gate, source, _bulk, model, rest = match.groups()
+        name = name.lower()
+        if not name.startswith(f"n.{top}."):
+            continue
+        kind = KIND.search(model)
+        if not kind and RESISTOR.search(model):
+            continue
+        if not kind:
+            raise BenchError(f"device {name} has model {model}, which is no sg13g2 MOS")
+        if kind.group(1).lower() != "hv":
+            raise BenchError(f"device {name} is a low-voltage device ({model}); the channel is sg13_hv only")
+        length = LENGTH.search(rest)
+        if not length:
+            raise BenchError(f"device {name} has no length in the listing")
+        try:
+            value = float(length.group(1))
+        except ValueError:
+            raise BenchError(f"device {name}: length '{length.group(1)}' is not a number") from None
+        if not 0 < value < 1e-3:
+            raise BenchError(f"device {name}: length {value} m is out of range")
+        devices[name] = (kind.group(2).lower(), value, drain.lower(), gate.lower(), source.lower())
+    if not devices:
+        raise BenchError(f"the listing holds no MOS device under {top}")
+    return devices
+
+
+def nodes_of(devices):
+    """Every node that a device terminal touches, ground left out."""
+    return sorted({node for _, _, *terminals in devices.values() for node in terminals} - {"0"})
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real transient, by lower-case name."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise BenchError(f"{path} is missing; the transient did not write it") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is no binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            words = line.split()
+            if len(words) >= 3 and words[0].isdigit():
+                names.append(words[1].lower())
+                continue
+            in_variables = False
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} has no readable variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise BenchError(f"{path} holds complex data, not a transient")
+    if len(names) != count or count < 2 or points < 2:
+        raise BenchError(f"{path} lists {len(names)} variables where {count} are counted")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise BenchError(f"{path} holds {len(body)} bytes of data where {8 * count * points} are expected")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    vectors = {}
+    for column, name in enumerate(names):
+        vectors[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = values[:, column]
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path} holds values that are not finite")
+    return vectors
+
+
+def stress(devices, vectors):
+    """Largest |VGS| or |VGD| of each device over the whole run."""
+    missing = [node for node in nodes_of(devices) if node not in vectors]
+    if missing:
+        raise BenchError(f"the raw file lacks node {missing[0]} (and {len(missing) - 1} more)")
+    length = len(next(iter(vectors.values())))
+    ground = np.zeros(length)
+
+    def voltage(node):
+        return ground if node == "0" else vectors[node]
+
+    result = {}
+    for name, (_, _, drain, gate, source) in devices.items():
+        gate_voltage = voltage(gate)
+        result[name] = max(np.max(np.abs(gate_voltage - voltage(source))),
+                           np.max(np.abs(gate_voltage - voltage(drain))))
+    return result
+
+
+def is_short(kind, length):
+    return length < RATED_LENGTH[kind] - LENGTH_GRAIN
+
+
+def figures(devices, stresses):
+    short = [name for name, (kind, length, *_) in devices.items() if is_short(kind, length)]
+    worst = max(stresses, key=stresses.get)
+    result = {
+        "stress_v":       stresses[worst],
+        "stress_short_v": max((stresses[name] for name in short), default=0.0),
+        "short_devices":  len(short),
+        "devices":        len(devices),
+    }
+    return result, worst
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; signoff sets it for the stress bench")
+    return value
+
+
+def ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
+                              stdin=subprocess.DEVNULL)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / name}.log and .err")
+    for text_seen in (log_text, (folder / f"{name}.err").read_text(errors="replace")):
+        errors = [match.group(0).strip() for match in ERRORS.finditer(text_seen)]
+        if errors:
+            raise BenchError(f"ngspice reported '{errors[0]}'; see {folder / name}.log and .err")
+    return log_text
+
+
+def main(argv):
+    folder  = Path(environment("SIGNOFF_DIR"))
+    header  = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    pdk     = environment("PDK_ROOT")
+    root    = Path(__file__).resolve().parents[1]
+    try:
+        vdd  = float(environment("SIGNOFF_VDD"))
+        vddd = float(environment("SIGNOFF_VDDD"))
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_VDDD is not a number") from None
+    for path in (folder, header, netlist):
+        if not path.exists():
+            raise BenchError(f"{path} does not exist")
+
+    listing = ngspice(folder, "stress_listing", deck(header, netlist, root, pdk, vdd, vddd, LISTING))
+    devices = read_devices(listing)
+    saves = "\n".join(f"save v({node})" for node in nodes_of(devices))
+    ngspice(folder, "stress", deck(header, netlist, root, pdk, vdd, vddd, TRANSIENT.format(saves=saves)))
+    stresses = stress(devices, read_raw(folder / "stress.raw"))
+
+    result, worst = figures(devices, stresses)
+    with open(folder / "stress_devices.txt", "w") as table:
+        for name in sorted(stresses, key=stresses.get, reverse=True):
+            kind, length, *_ = devices[name]
+            table.write(f"{name:60s} {kind}  l={length * 1e6:6.3f}u  {stresses[name]:7.4f} V\n")
+    for name, value in result.items():
+        figure(name, value)
+    print(f"worst device: {worst}")
+
+
+if __name__ == "__main__":
+    main_guard(main)
