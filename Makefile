@@ -6,7 +6,10 @@ PYTHON  := build/venv/bin/python
 CONFIG  := signoff/kerint.toml
 CORNER  ?= typical
 
-.PHONY: all venv gmid rtl record test channel bench signoff clean
+CROSSINGS       := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
+CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
+
+.PHONY: all venv gmid rtl record test channel bench signoff crossings clean
 
 all: test
 
@@ -57,5 +60,21 @@ bench: build/venv/.done build/tb/kerint_seq_cosim.vvp
 signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff run $(CONFIG)
 
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Outside CI. Each bench runs alone at each crossing in its own folder, so
+# `make -j4 crossings` keeps four simulations going. The table in
+# doc/crossings_table.rst is written from the logs by crossings/summary.py.
+
+crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing).$(bench).log))
+	$(PYTHON) crossings/summary.py build/crossings > doc/crossings_table.rst
+
+build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp
+	mkdir -p build/crossings
+	signoff sim crossings/kerint_crossings.toml $(lastword $(subst ., ,$*)) \
+	    --corner $(firstword $(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
+
 clean:
-	rm -rf build/gmid build/tb build/signoff spec
+	rm -rf build/gmid build/tb build/signoff build/crossings spec

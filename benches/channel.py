@@ -16,7 +16,7 @@ TOLERANCE   = 0.02
 CPU_LINE    = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 
 REQUIRED = ([f"current_{k}" for k in range(1, 8)] + [f"step_{k}" for k in range(1, 8)]
-            + ["ivdd_avg", "ivddd_avg", "vdd", "vddd"])
+            + ["ivdd_avg", "ivddd_avg", "vdd", "vddd", "t_int", "cf_replica"])
 
 
 def figures(values):
@@ -30,16 +30,26 @@ def figures(values):
         raise BenchError("supply currents must be positive when drawn; check the sign of ivdd_avg and ivddd_avg")
     if values["vdd"] <= 0 or values["vddd"] <= 0:
         raise BenchError("supply voltages must be positive")
+    if not 50e-6 < values["t_int"] < 200e-6:
+        raise BenchError(f"integration time {values['t_int']:g} s is not near 100 us")
+    if not 0.5e-12 < values["cf_replica"] < 2e-12:
+        raise BenchError(f"Cf replica {values['cf_replica']:g} F is not near 1 pF")
 
     # end-point line through the 0.5 and 10 nA steps
     slope = (steps[-1] - steps[0]) / (currents[-1] - currents[0])
     line  = steps[0] + slope * (currents - currents[0])
 
+    # the intercept holds the reset pedestal and the offset; the slope the
+    # integrate-state lag and the follower gain, against I·T/Cf of this corner
+    ideal_slope = values["t_int"] / values["cf_replica"]
+
     result = {
-        "inl_mv":    np.max(np.abs(steps - line)) * 1e3,
-        "fs_step_v": steps[-1],
-        "power_mw":  (values["ivdd_avg"] * values["vdd"] + values["ivddd_avg"] * values["vddd"]) * 1e3,
-        "monotonic": int(np.all(np.diff(steps) > 0)),
+        "inl_mv":         np.max(np.abs(steps - line)) * 1e3,
+        "pedestal_mv":    (steps[0] - slope * currents[0]) * 1e3,
+        "gain_error_pct": (slope / ideal_slope - 1) * 100,
+        "fs_step_v":      steps[-1],
+        "power_mw":       (values["ivdd_avg"] * values["vdd"] + values["ivddd_avg"] * values["vddd"]) * 1e3,
+        "monotonic":      int(np.all(np.diff(steps) > 0)),
     }
     for label, step in zip(LABELS, steps):
         result[f"step_{label}na_v"] = step

@@ -71,6 +71,15 @@ xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  keri
 xadc    aout      0        cap_cmim  w=57.7u  l=57.7u
 
 * ----------------------------------------------------------------------------
+* Cf replica
+* ----------------------------------------------------------------------------
+* The gain error is read against I·T/Cf with Cf of this corner. A ramp of
+* 1 V/ms across a cap_cmim drawn like Cf draws 1 nA for each pF.
+vcfr    cfr_src   0        pwl(0 0 {start} 0 {start + cycle} 1)
+vcfa    cfr_src   cfr      0
+xcfr    cfr       0        cap_cmim  w=25.7u  l=25.7u
+
+* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 .tran 20n {start + 7*cycle + 1u}
@@ -78,7 +87,7 @@ xadc    aout      0        cap_cmim  w=57.7u  l=57.7u
 .control
 set num_threads=1
 set numdgt=10
-save v(aout) v(reset_on) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd)
+save v(aout) v(reset_on) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vcfa)
 run
 rusage time
 
@@ -124,6 +133,13 @@ echo "current_6 8e-9" >> channel_meas.txt
 echo "step_6 $&step6" >> channel_meas.txt
 echo "current_7 10e-9" >> channel_meas.txt
 echo "step_7 $&step7" >> channel_meas.txt
+
+* integration time and Cf of the 10 nA cycle
+meas tran t_int trig v(reset_on) val=half fall=7 targ v(hold) val=half rise=7
+meas tran icfr  avg i(vcfa) from={start + 0.1*cycle} to={start + 0.9*cycle}
+let cf_replica = abs(icfr)*cycle
+echo "t_int $&t_int" >> channel_meas.txt
+echo "cf_replica $&cf_replica" >> channel_meas.txt
 
 meas tran tfirst when v(reset_on)=half fall=1
 meas tran tlast  when v(reset_on)=half fall=7

@@ -42,12 +42,28 @@ def test_step_power_and_monotonic(tmp_path):
     assert figures["monotonic"] == 1
 
 
+def test_pedestal_and_gain_error(tmp_path):
+    done, figures = run(tmp_path, "channel_bow_low.txt")
+    assert figures["pedestal_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_gain_error_uses_the_corner_cf(tmp_path):
+    text = (CASES / "channel_bow_low.txt").read_text().replace("cf_replica 1.0e-12", "cf_replica 0.9e-12")
+    (tmp_path / "channel_meas.txt").write_text(text)
+    done, figures = run(tmp_path, None)
+    assert done.returncode == 0, done.stderr
+    assert figures["gain_error_pct"] == pytest.approx((0.99 * 0.9 - 1) * 100, abs=1e-6)
+
+
 def test_rising_output_gives_negative_step(tmp_path):
     done, figures = run(tmp_path, "channel_rising.txt")
     assert done.returncode == 0, done.stderr
     assert figures["fs_step_v"] == pytest.approx(-0.993, abs=1e-6)
     assert figures["monotonic"] == 0
     assert figures["inl_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["pedestal_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(-199.0, abs=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -73,6 +89,17 @@ def test_drawn_current_with_wrong_sign_fails(tmp_path):
     done, _ = run(tmp_path, None)
     assert done.returncode != 0
     assert "sign" in done.stderr
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("t_int 1.0e-04",      "t_int 1.0e-02",      "integration time"),
+    ("cf_replica 1.0e-12", "cf_replica 1.0e-15", "Cf replica"),
+])
+def test_time_or_cf_far_off_fails(tmp_path, old, new, words):
+    (tmp_path / "channel_meas.txt").write_text((CASES / "channel_bow_low.txt").read_text().replace(old, new))
+    done, _ = run(tmp_path, None)
+    assert done.returncode != 0
+    assert words in done.stderr
 
 
 def test_name_given_twice_fails(tmp_path):

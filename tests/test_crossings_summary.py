@@ -1,0 +1,45 @@
+# ============================================================================
+# test_crossings_summary.py  tests of the crossing table script
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "crossings"))
+
+import summary  # noqa: E402
+
+
+def test_figures_of_one_bench(tmp_path):
+    log = tmp_path / "slow_hot_bcs.ota_dc.log"
+    log.write_text("ota_dc slow_hot_bcs: gain_min_db=86.434, gain_wide_db=69.018, out_low_v=0.44505\n"
+                   "row ota_gain, met on the schematic: 86.4344 dB (at least 70) at slow_hot_bcs\n")
+    figures = summary.read_log(log, "ota_dc", "slow_hot_bcs")
+    assert figures == {"gain_min_db": 86.434, "gain_wide_db": 69.018, "out_low_v": 0.44505}
+
+
+def test_other_corner_is_not_taken(tmp_path):
+    log = tmp_path / "slow_cold.leak.log"
+    log.write_text("leak fast: leak_pa=0.5\n")
+    with pytest.raises(summary.SummaryError, match="no figures"):
+        summary.read_log(log, "leak", "slow_cold")
+
+
+@pytest.mark.parametrize("text, words", [("noise slow_cold: out_noise_mv=abc\n", "not a number"),
+                                         ("noise slow_cold: out_noise_mv 0.4\n", "no figure")])
+def test_garbled_figure_fails(tmp_path, text, words):
+    log = tmp_path / "slow_cold.noise.log"
+    log.write_text(text)
+    with pytest.raises(summary.SummaryError, match=words):
+        summary.read_log(log, "noise", "slow_cold")
+
+
+def test_missing_logs_are_counted(tmp_path):
+    (tmp_path / "slow_cold.leak.log").write_text("leak slow_cold: leak_pa=0.0021\n")
+    text, missing = summary.table(tmp_path)
+    assert "0.0021" in text
+    assert missing == sum(len(names) for names in summary.SHOWN.values()) * 4 - 1
+    assert summary.main(["summary.py", str(tmp_path)]) == 1
