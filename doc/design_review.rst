@@ -92,11 +92,10 @@ reason for none, and the test or run that covers it.
      - A plain cross-coupled shifter puts 3.6 V on HV oxides rated at 3.3 V
        at the fast corner.
      - moderate
-     - Stacked protection devices in the shifter and a printed stress figure
-       in the channel bench. The first cut uses a plain latch, so this
-       finding is open.
-     - not yet covered; listed in signoff/pending as
-       shifter_oxide_protection
+     - Stacked protection devices in the shifter, and a stress bench that
+       prints the largest oxide voltage of every device. Finding D3 widens
+       this finding to every device.
+     - stress bench and the stress_v row, see D3
    * - R9
      - With period at or below gap, hold would rise before shunt_on, and
        period 0 would sample the reset level.
@@ -121,3 +120,103 @@ reason for none, and the test or run that covers it.
      - The binding 1.2 mV row is held. The stretch row needs a DAC reference
        that tracks gm1.
      - offset_trimmed_temp_stretch row, printed on every run
+
+3 Findings on the first cut and on the drawn core
+-------------------------------------------------
+
+The first cut was read as netlists, waveforms and sign-off figures, and the
+plan for the drawn core and the model was reviewed again against the
+specification, the architecture and the locked limits. Findings C1 and C2
+come from the first cut, D1 to D8 from the plan. No specification limit was
+eased in response to any of them. The table gives each finding in the same
+form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - C1
+     - S1a injects about 6 fC onto the summing node when it opens, a pedestal
+       of 5.2 to 7.1 mV in every step, and in the integrate state the loop
+       bandwidth of about 180 kHz lets the output lag by about 0.9 us, a
+       gain error of -0.9 % at 100 us. No row bounds either.
+     - moderate
+     - The channel bench prints the end-point intercept as pedestal_mv and
+       the slope against I·T/Cf, with Cf read from a replica at the corner,
+       as gain_error_pct. The model is to carry both as terms.
+     - channel bench figures at every corner (tests/test_channel.py holds
+       known answers); the channel model, which is not built yet
+   * - C2
+     - ota_dc gives 69.0 dB at 0.445 V at slow. ss devices with bcs passives
+       take the output down to about 0.44 V, which no locked corner reaches.
+     - moderate
+     - The crossings run includes ss, 3.0 V, 70 C with bcs passives and
+       shows the gain and the INL there.
+     - crossings run (make crossings, doc/crossings.rst)
+   * - D1
+     - A T-switch well on the summing node, a dropped fixed DAC unit, a
+       larger Cf and a swapped cascode bias are either not caught by any
+       short bench or stop it without figures, and a patch to the core's
+       cells never reaches the extracted netlist.
+     - serious
+     - Each circuit fault fails a row of a short bench with its figures
+       printed, and patches a cell that stays schematic, or the cell and
+       the layout script together.
+     - the faults check of signoff run (signoff/kerint.toml)
+   * - D2
+     - The channel bench took 807 to 879 s a corner before extraction, and
+       the extracted core, the model bench and the flow add to a 30 minute
+       budget.
+     - serious
+     - Both configurations run at the same time, every fault stays under a
+       minute, and the extracted channel cycle is timed before CI is
+       planned.
+     - CI wall time and channel CPU time in README.md
+   * - D3
+     - S1a, S1b, S2 and the DAC's steering devices are 0.45 um long, the
+       shifter's output PMOS 0.4 um, and S1b sees 3.56 V from gate to drain
+       once the output rails at fast. A deck that probes devices by name
+       loses them after extraction.
+     - serious
+     - The stress bench reads every device from ngspice's expanded netlist
+       of the run, so it holds on the extracted core, and prints the
+       largest |VGS| or |VGD| over all devices and over devices below the
+       rated length. The T-switch is at the rated 0.5 um.
+     - stress bench at every corner and the stress_v row
+       (tests/test_stress.py holds known answers)
+   * - D4
+     - The logic bench has no corner and no source for the model's
+       parameters.
+     - serious
+     - The logic bench reads an ideal parameter file from tests/cases.
+     - the logic bench, which is not built yet
+   * - D5
+     - The locked corners cannot hold a passive crossing as a row.
+     - serious
+     - The crossings run in a configuration outside signoff/. A mended
+       fast-hot case at 3.0 V stays as a row of the project's own, and a
+       passive crossing that fails is listed in signoff/pending.
+     - doc/crossings.rst and signoff/pending
+   * - D6
+     - A finger swap in the common-centroid pair passes LVS, and one dropped
+       substrate tie passes LU.b while another lies within 20 um.
+     - lesser
+     - The layout fault changes connectivity or removes the ties of a whole
+       region.
+     - the layout fault of signoff/kerint_core.toml
+   * - D7
+     - Matched fingers extracted as m copies share one mismatch draw.
+     - lesser
+     - The extracted netlist is read for separate finger devices, and the
+       untrimmed spread of the trim run is compared with the schematic's.
+     - trim rows on the extracted core
+   * - D8
+     - A model fitted to the compared cycle agrees with itself.
+     - lesser
+     - Its parameters come from block simulations other than that cycle.
+     - the model bench, which is not built yet
