@@ -6,7 +6,7 @@ PYTHON  := build/venv/bin/python
 CONFIG  := signoff/kerint.toml
 CORNER  ?= typical
 
-.PHONY: all venv gmid rtl record test channel bench signoff clean
+.PHONY: all venv gmid rtl record test channel bench rules signoff clean
 
 all: test
 
@@ -53,6 +53,18 @@ channel: build/venv/.done build/tb/kerint_seq_cosim.vvp
 
 bench: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# LU.b and the wide-line spaces, measured on the drawn core
+rules: build/venv/.done
+	$(PYTHON) layout/rules.py build/gds/kerint_core.gds kerint_core
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
 
 signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff run $(CONFIG)
