@@ -60,7 +60,7 @@ LAYER_NAMES = {
 LU_B_REACH   = 20.0        # um, N+ Activ to a substrate tie
 CIRCLE_SIDES = 64          # polygon that stands for the circle of reach
 
-#  name     layer      wider than  run above  least space (um)
+#    name      layer        wider than  run above  least space (all um)
 WIDE_RULES = [
     ("M1.e",   METAL1,      0.30,       1.0,       0.22),
     ("M1.f",   METAL1,     10.00,      10.0,       0.60),

@@ -1,8 +1,6 @@
 # ============================================================================
 # test_rules.py  tests of the LU.b and wide-line space script
 # ============================================================================
-# Every layout is drawn here with klayout.db into a temporary folder.
-
 import subprocess
 import sys
 from pathlib import Path
@@ -13,12 +11,22 @@ import pytest
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 
+
+# ----------------------------------------------------------------------------
+# Layouts and runs
+# ----------------------------------------------------------------------------
+# Every layout is drawn here with klayout.db into a temporary folder.
+
 # SG13G2 layer and datatype, typed again from the kit's layer table
 ACTIV        = (1, 0)
 GATPOLY      = (5, 0)
 CONT         = (6, 0)
+NSD          = (7, 0)
+NSD_BLOCK    = (7, 21)
 PSD          = (14, 0)
 NWELL        = (31, 0)
+PWELL        = (46, 0)
+PWELL_BLOCK  = (46, 21)
 METAL1       = (8, 0)
 METAL2       = (10, 0)
 METAL3       = (30, 0)
@@ -125,6 +133,18 @@ def test_n_plus_inside_an_n_well_needs_no_tie(tmp_path):
     assert figures["lu_b_n_plus_areas"] == 0 and "no place to check" in done.stdout
 
 
+def test_n_plus_under_pwell_block_needs_no_tie(tmp_path):
+    shapes = merge(TIE, n_plus(60, 0, 61, 1), {PWELL_BLOCK: [(58, -2, 63, 3)]})
+    done, figures, found = lu_b(tmp_path, shapes)
+    assert done.returncode == 0 and figures["lu_b_n_plus_areas"] == 0
+
+
+def test_drawn_pwell_inside_an_n_well_needs_a_tie(tmp_path):
+    shapes = merge(TIE, n_plus(60, 0, 61, 1), {NWELL: [(58, -2, 63, 3)], PWELL: [(59, -1, 62, 2)]})
+    done, figures, found = lu_b(tmp_path, shapes)
+    assert done.returncode == 1 and figures["lu_b_violations"] == 1
+
+
 def test_tie_without_contact_is_no_tie(tmp_path):
     tie = {ACTIV: TIE[ACTIV], PSD: TIE[PSD]}
     done, figures, found = lu_b(tmp_path, merge(tie, n_plus(20, 0.5, 21, 1.5)))
@@ -161,6 +181,18 @@ def test_shapes_in_a_subcell_are_placed(tmp_path, offset, fails):
     assert figures["lu_b_violations"] == int(fails) and done.returncode == int(fails)
 
 
+def test_activ_under_nsd_block_is_no_n_plus(tmp_path):
+    shapes = merge(TIE, n_plus(22, 0.5, 23, 1.5), {NSD_BLOCK: [(21.5, 0, 23.5, 2)]})
+    done, figures, found = lu_b(tmp_path, shapes)
+    assert done.returncode == 0 and figures["lu_b_n_plus_areas"] == 0
+
+
+def test_drawn_nsd_over_psd_is_n_plus(tmp_path):
+    shapes = merge(TIE, n_plus(22, 0.5, 23, 1.5), {PSD: [(21.5, 0, 23.5, 2)], NSD: [(21.5, 0, 23.5, 2)]})
+    done, figures, found = lu_b(tmp_path, shapes)
+    assert done.returncode == 1 and figures["lu_b_violations"] == 1
+
+
 def test_no_n_plus_passes_with_a_note(tmp_path):
     done, figures, found = lu_b(tmp_path, {METAL1: [(0, 0, 1, 1)]})
     assert done.returncode == 0 and figures["lu_b_violations"] == 0 and figures["lu_b_n_plus_areas"] == 0
@@ -173,7 +205,7 @@ def test_no_n_plus_passes_with_a_note(tmp_path):
 # A wide line of width just over the limit runs beside a narrow line. The run
 # is the length of the narrow line; the wide line overhangs it by 1 um.
 
-#  rule     layer      width  run   space  narrow line width (all um)
+#    rule      layer       width  run   space  narrow line (all um)
 RULES = [
     ("M1.e",   METAL1,     0.30,  1.0,  0.22,  0.16),
     ("M1.f",   METAL1,    10.00, 10.0,  0.60,  0.16),
@@ -243,6 +275,24 @@ def test_run_just_over_the_run_limit_fails(tmp_path, rule):
     name, layer, width, run_limit, space, narrow = rule
     done, figures, violations = spacing(tmp_path, pair(layer, width + 0.01, narrow, space - 0.01, run_limit + 0.01))
     assert done.returncode == 1 and figures["wide_space_violations"] == 1
+
+
+def test_narrow_pair_beside_a_distant_wide_line_passes(tmp_path):
+    lines = {METAL2: [(0, 0, 0.39, 5), (0.62, 0, 0.82, 5), (20, 0, 25, 5)]}
+    done, figures, violations = spacing(tmp_path, lines)
+    assert done.returncode == 0 and figures["wide_space_violations"] == 0
+
+
+def test_narrow_wire_out_of_a_wide_line_is_narrow(tmp_path):
+    # a 0.2 um wire leaves a 2 um wide line flush with its right edge; a
+    # second wire 0.23 um away passes beside the wire, fails beside the line
+    lines = {METAL2: [(0, 0, 2, 2), (1.8, 2, 2, 6), (2.23, 2.5, 2.43, 5.5)]}
+    done, figures, violations = spacing(tmp_path, lines)
+    assert done.returncode == 0 and figures["wide_space_violations"] == 0
+    lines[METAL2][2] = (2.23, 0.5, 2.43, 5.5)
+    done, figures, violations = spacing(tmp_path, lines)
+    assert done.returncode == 1 and figures["wide_space_violations"] == 1
+    assert "(2.115, 1.250) um, space 0.230 um" in violations[0]
 
 
 def test_metal2_space_between_the_two_limits_fails_the_wider_rule(tmp_path):

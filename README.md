@@ -106,7 +106,7 @@ $PDK_ROOT, python3 with venv, GNU make and the sign-off command `signoff`.
 `signoff` is the project's sign-off and is part of the machine image. The
 last line of its run is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-Python packages (numpy, pytest, matplotlib) are installed into build/venv
+Python packages (numpy, pytest, matplotlib, klayout) are installed into build/venv
 from PyPI.
 
 Two commands do all the set-up on a fresh machine. The first runs the
