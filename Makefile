@@ -6,10 +6,10 @@ PYTHON  := build/venv/bin/python
 CONFIG  := signoff/kerint.toml
 CORNER  ?= typical
 
-CROSSINGS       := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
+CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
 
-.PHONY: all venv gmid rtl record test channel bench signoff crossings clean
+.PHONY: all venv gmid rtl record test channel bench rules signoff crossings clean
 
 all: test
 
@@ -56,6 +56,18 @@ channel: build/venv/.done build/tb/kerint_seq_cosim.vvp
 
 bench: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# LU.b and the wide-line spaces, measured on the drawn core
+rules: build/venv/.done
+	$(PYTHON) layout/rules.py build/gds/kerint_core.gds kerint_core
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
 
 signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff run $(CONFIG)
