@@ -24,8 +24,8 @@ class RuleError(Exception):
 # ----------------------------------------------------------------------------
 # GDS layer and datatype from the layer table (chapter 2) of the kit's
 # SG13G2 Layout Rules, the same as in the kit's KLayout layer properties.
-# Drawing datatypes only; filler shapes
-# (datatype 22) are left out because the core carries no fill.
+# Drawing datatypes only; filler shapes (datatype 22) are left out because
+# the core carries no fill.
 ACTIV        = (1, 0)      # active area
 GATPOLY      = (5, 0)      # gate poly, splits a transistor from a tie
 CONT         = (6, 0)      # contact, a tie needs one
