@@ -74,8 +74,9 @@ xadc    aout      0        cap_cmim  w=57.7u  l=57.7u
 * Cf replica
 * ----------------------------------------------------------------------------
 * The gain error is read against I·T/Cf with Cf of this corner. A ramp of
-* 1 V/ms across a cap_cmim drawn like Cf draws 1 nA for each pF.
-vcfr    cfr_src   0        pwl(0 0 {start} 0 {start + cycle} 1)
+* 1 V over 200 us across a cap_cmim drawn like Cf draws 5 nA for each pF;
+* the control block reads it with these times typed in.
+vcfr    cfr_src   0        pwl(0 0 200u 1)
 vcfa    cfr_src   cfr      0
 xcfr    cfr       0        cap_cmim  w=25.7u  l=25.7u
 
@@ -136,8 +137,8 @@ echo "step_7 $&step7" >> channel_meas.txt
 
 * integration time and Cf of the 10 nA cycle
 meas tran t_int trig v(reset_on) val=half fall=7 targ v(hold) val=half rise=7
-meas tran icfr  avg i(vcfa) from={start + 0.1*cycle} to={start + 0.9*cycle}
-let cf_replica = abs(icfr)*cycle
+meas tran icfr  avg i(vcfa) from=20u to=180u
+let cf_replica = abs(icfr)*200e-6
 echo "t_int $&t_int" >> channel_meas.txt
 echo "cf_replica $&cf_replica" >> channel_meas.txt
 
