@@ -31,7 +31,7 @@ Vref  ref  0 1.6
 * ----------------------------------------------------------------------------
 * Level shifters and switch gates
 * ----------------------------------------------------------------------------
-* S1a and S1b hang on sw_b and S2 on sh_b, each a 3u/0.45u PMOS with its
+* S1a and S1b hang on sw_b and S2 on sh_b, each a 3u/0.5u PMOS with its
 * channel at the reset level.
 
 Xwire_reset reset_on 0 cparasitic c=10f
@@ -40,9 +40,9 @@ Xwire_shunt shunt_on 0 cparasitic c=10f
 Xshift_reset vdd vddd 0 reset_on reset_gate sw_b kerint_lvlshift rest=1
 Xshift_shunt vdd vddd 0 shunt_on shunt_gate sh_b kerint_lvlshift rest=0
 
-XS1a ref sw_b ref ref sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XS1b ref sw_b ref ref sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XS2  ref sh_b ref ref sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS1a ref sw_b ref ref sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS1b ref sw_b ref ref sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XS2  ref sh_b ref ref sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 Xwire_sw sw_b 0 cparasitic c=20f
 Xwire_sh sh_b 0 cparasitic c=20f
 
@@ -58,6 +58,7 @@ Xwire_sh sh_b 0 cparasitic c=20f
 
 .meas tran sw_b_rest_v       find v(sw_b) at=12u
 .meas tran sh_b_rest_v       find v(sh_b) at=12u
+.meas tran gate_high_v       find v(sw_b) at=32.5u
 .meas tran ivdd_rest         find i(Vvdd)  at=12u
 .meas tran ivdd_reset        find i(Vvdd)  at=25u
 .meas tran ivdd_integrate    find i(Vvdd)  at=32.5u
@@ -67,8 +68,11 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .meas tran ivdd_integrate_na param='-1e9*ivdd_integrate'
 .meas tran ivddd_idle_na     param='-1e9*ivddd_integrate'
 
-* Largest distance of a switch gate from its rest rail
-.meas tran rest_error_v      param='max(sw_b_rest_v, vdd - sh_b_rest_v)'
+* Largest distance of a switch gate from its rest level. The high level is
+* the shifter's own rail, read on sw_b in the integrate phase, because the
+* shifters hold their switch gates below vdd.
+.meas tran rest_error_v      param='max(sw_b_rest_v, gate_high_v - sh_b_rest_v)'
+.meas tran gate_drop_v       param='vdd - gate_high_v'
 
 * ----------------------------------------------------------------------------
 * Phase edges
@@ -99,14 +103,15 @@ Xwire_sh sh_b 0 cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Shifter delays
 * ----------------------------------------------------------------------------
-* From the shifter input at vddd/2 to the switch gate at vdd/2.
+* From the shifter input at vddd/2 to the switch gate at half of its swing,
+* which is the shifter's rail.
 
-.meas tran s1_open   trig v(reset_on) val={vddd/2} fall=1 td={seq_release} targ v(sw_b) val={vdd/2} rise=1 td={seq_release}
-.meas tran s1_close  trig v(reset_on) val={vddd/2} rise=1 td={seq_release} targ v(sw_b) val={vdd/2} fall=1 td={seq_release}
-.meas tran s2_close  trig v(shunt_on) val={vddd/2} rise=1 td={seq_release} targ v(sh_b) val={vdd/2} fall=1 td={seq_release}
-.meas tran s2_open   trig v(shunt_on) val={vddd/2} fall=1 td={seq_release} targ v(sh_b) val={vdd/2} rise=1 td={seq_release}
-.meas tran s1_s2_gap trig v(sw_b)     val={vdd/2}  rise=1 td={seq_release} targ v(sh_b) val={vdd/2} fall=1 td={seq_release}
-.meas tran s2_s1_gap trig v(sh_b)     val={vdd/2}  rise=1 td={seq_release} targ v(sw_b) val={vdd/2} fall=1 td={seq_release}
+.meas tran s1_open   trig v(reset_on) val={vddd/2} fall=1 td={seq_release} targ par('v(sw_b)/v(xshift_reset.rail)') val=0.5 rise=1 td={seq_release}
+.meas tran s1_close  trig v(reset_on) val={vddd/2} rise=1 td={seq_release} targ par('v(sw_b)/v(xshift_reset.rail)') val=0.5 fall=1 td={seq_release}
+.meas tran s2_close  trig v(shunt_on) val={vddd/2} rise=1 td={seq_release} targ par('v(sh_b)/v(xshift_shunt.rail)') val=0.5 fall=1 td={seq_release}
+.meas tran s2_open   trig v(shunt_on) val={vddd/2} fall=1 td={seq_release} targ par('v(sh_b)/v(xshift_shunt.rail)') val=0.5 rise=1 td={seq_release}
+.meas tran s1_s2_gap trig par('v(sw_b)/v(xshift_reset.rail)') val=0.5 rise=1 td={seq_release} targ par('v(sh_b)/v(xshift_shunt.rail)') val=0.5 fall=1 td={seq_release}
+.meas tran s2_s1_gap trig par('v(sh_b)/v(xshift_shunt.rail)') val=0.5 rise=1 td={seq_release} targ par('v(sw_b)/v(xshift_reset.rail)') val=0.5 fall=1 td={seq_release}
 
 .meas tran s1_open_ns       param='s1_open/1n'
 .meas tran s1_close_ns      param='s1_close/1n'
@@ -116,7 +121,7 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .meas tran s2_s1_gap_ns     param='s2_s1_gap/1n'
 .meas tran shifter_delay_ns param='max(max(s1_open, s1_close), max(s2_close, s2_open))/1n'
 
-.save v(reset_on) v(shunt_on) v(hold) v(sw_b) v(sh_b) i(Vvdd) i(Vvddd)
+.save v(reset_on) v(shunt_on) v(hold) v(sw_b) v(sh_b) v(xshift_reset.rail) v(xshift_shunt.rail) i(Vvdd) i(Vvddd)
 
 .control
 set num_threads=1

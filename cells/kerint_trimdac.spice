@@ -3,7 +3,8 @@
 * ============================================================================
 * Bit k steers 2^k units to foldp when tk is high and to foldn when low, and
 * one fixed unit always goes to foldn. The difference foldp - foldn is then
-* (2 code - 64) units, so one code is 2 units and code 32 is zero.
+* (2 code - 64) units, so one code is 2 units and code 32 is zero. The trim
+* pins sit at vdd or vss, and no gate oxide sees more than 3.3 V at 3.6 V.
 
 .subckt kerint_trimdac vdd vss t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc
 
@@ -46,36 +47,39 @@ xfix    foldn  gate   vdd    vdd    sg13_hv_pmos  w=1u    l=16u   ng=1
 * ----------------------------------------------------------------------------
 * Steering pairs
 * ----------------------------------------------------------------------------
-* pass at most 400 nA, so minimum width
-xp0  foldp  tb0  s0  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xn0  foldn  t0   s0  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xp1  foldp  tb1  s1  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xn1  foldn  t1   s1  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xp2  foldp  tb2  s2  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xn2  foldn  t2   s2  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xp3  foldp  tb3  s3  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xn3  foldn  t3   s3  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xp4  foldp  tb4  s4  vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xn4  foldn  t4   s4  vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xp5  foldp  tb5  s5  vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xn5  foldn  t5   s5  vdd  sg13_hv_pmos  w=1u    l=0.45u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* Each pair compares its pin with vbpc, so the trim pins drive no inverter.
+* A pin at vdd turns its device off and the vbpc device steers the bit into
+* foldp, a pin at vss steers it into foldn. The sources sit at vbpc plus
+* one |Vgs| in the first case, 0.5 V below vdd, and near 1.8 V in the second,
+* where the vbpc device is then 0.3 V or more below its threshold.
+* pass at most 400 nA, so minimum width at the rated length
+xr0  foldp  vbpc  s0  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xt0  c0     t0    s0  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xr1  foldp  vbpc  s1  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xt1  c1     t1    s1  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xr2  foldp  vbpc  s2  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xt2  c2     t2    s2  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xr3  foldp  vbpc  s3  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xt3  c3     t3    s3  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xr4  foldp  vbpc  s4  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xt4  c4     t4    s4  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xr5  foldp  vbpc  s5  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xt5  c5     t5    s5  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
-* Code inverters
+* Pin-side protection
 * ----------------------------------------------------------------------------
-* static pins, so minimum devices
-xip0  tb0  t0  vdd  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xin0  tb0  t0  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xip1  tb1  t1  vdd  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xin1  tb1  t1  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xip2  tb2  t2  vdd  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xin2  tb2  t2  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xip3  tb3  t3  vdd  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xin3  tb3  t3  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xip4  tb4  t4  vdd  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xin4  tb4  t4  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xip5  tb5  t5  vdd  vdd  sg13_hv_pmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xin5  tb5  t5  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* foldn falls to about 0.05 V while the OTA output rails after an over-range,
+* which would put the whole of a vdd pin on the gate-drain oxide of an off
+* pin device. Each pin device therefore reaches foldn through a PMOS with its
+* gate on ref_n, about 0.8 V, so that its drain cannot fall much below 1 V.
+* same size as the pin device it guards
+xg0  foldn  ref_n  c0  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xg1  foldn  ref_n  c1  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xg2  foldn  ref_n  c2  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xg3  foldn  ref_n  c3  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xg4  foldn  ref_n  c4  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xg5  foldn  ref_n  c5  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -83,5 +87,18 @@ xin5  tb5  t5  vss  vss  sg13_hv_nmos  w=0.5u  l=0.45u  as=0.17p  ad=0.17p  ps=1
 xwgate   gate   vss  cparasitic  c=30f
 xwfoldp  foldp  vss  cparasitic  c=15f
 xwfoldn  foldn  vss  cparasitic  c=15f
+xwrefn   ref_n  vss  cparasitic  c=20f
+xws0     s0     vss  cparasitic  c=2f
+xws1     s1     vss  cparasitic  c=2f
+xws2     s2     vss  cparasitic  c=2f
+xws3     s3     vss  cparasitic  c=2f
+xws4     s4     vss  cparasitic  c=3f
+xws5     s5     vss  cparasitic  c=3f
+xwc0     c0     vss  cparasitic  c=1f
+xwc1     c1     vss  cparasitic  c=1f
+xwc2     c2     vss  cparasitic  c=1f
+xwc3     c3     vss  cparasitic  c=1f
+xwc4     c4     vss  cparasitic  c=1f
+xwc5     c5     vss  cparasitic  c=1f
 
 .ends kerint_trimdac
