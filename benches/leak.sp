@@ -32,10 +32,17 @@ vcf     cf_level  0         {cf_value}
 * ----------------------------------------------------------------------------
 * Switch gates: reset, then S1 open at 20 us and S2 closed 200 ns later
 * ----------------------------------------------------------------------------
-vsw     sw_src    0         pwl(0 0 20u 0 20.05u {vdd})
-rsw     sw_src    sw_b      10k
-vsh     sh_src    0         pwl(0 {vdd} 20.2u {vdd} 20.25u 0)
-rsh     sh_src    sh_b      10k
+* The level shifters drive the gates, so that the open switches sit at the
+* shifters' own high level below vdd.
+vvddd    vddd      0         {vddd}
+vreset   reset_src 0         pwl(0 {vddd} 20u {vddd} 20.05u 0)
+rreset   reset_src reset_on  10k
+vshunt   shunt_src 0         pwl(0 0 20.2u 0 20.25u {vddd})
+rshunt   shunt_src shunt_on  10k
+xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
+xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
+xwsw     sw_b      0         cparasitic  c=30f
+xwsh     sh_b      0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load

@@ -29,10 +29,17 @@ csens   sum       sens_ret  10p
 * ----------------------------------------------------------------------------
 * Switch gates, reset state as netlisted
 * ----------------------------------------------------------------------------
-vsw     sw_src    0         0
-rsw     sw_src    sw_b      10k       noisy=0
-vsh     sh_src    0         {vdd}
-rsh     sh_src    sh_b      10k       noisy=0
+* The level shifters drive the gates, so that the open switches sit at the
+* shifters' own high level below vdd, with the noise of the shifters.
+vvddd    vddd      0         {vddd}
+vreset   reset_src 0         {vddd}
+rreset   reset_src reset_on  10k       noisy=0
+vshunt   shunt_src 0         0
+rshunt   shunt_src shunt_on  10k       noisy=0
+xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
+xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
+xwsw     sw_b      0         cparasitic  c=30f
+xwsh     sh_b      0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load
@@ -76,12 +83,12 @@ optran 1 1 1 0 10u 0
 * reset state
 op
 let out_reset = v(out)
-set supply = "$&v(vdd)"
+set logic = "$&v(vddd)"
 echo "out_reset $&out_reset" > noise_op.txt
 
 * integrate state, S1 open and S2 closed
-alter vsw dc = $supply
-alter vsh dc = 0
+alter vreset dc = 0
+alter vshunt dc = $logic
 op
 let out_integrate = v(out)
 echo "out_integrate $&out_integrate" >> noise_op.txt
@@ -98,8 +105,8 @@ setplot previous
 wrdata noise_integrate.txt onoise_spectrum
 
 * reset state
-alter vsw dc = 0
-alter vsh dc = $supply
+alter vreset dc = $logic
+alter vshunt dc = 0
 alter egain gain = $noise_gain
 noise v(probe) vref dec 40 1 10g
 setplot previous

@@ -47,11 +47,15 @@ vreturn return  0       1.6
 rsensor sum     return  1g
 csensor sum     return  10p
 
-* S1 closed, S2 open
-vsw     swsrc   0       0
-rsw     swsrc   sw_b    10k
-vsh     shsrc   0       {vdd}
-rsh     shsrc   sh_b    10k
+* S1 closed and S2 open through the level shifters, so that sh_b sits at the
+* shifters' own high level below vdd
+vddd    vddd    0       {vddd}
+vreset  resetsrc 0      {vddd}
+rreset  resetsrc reset_on 10k
+vshunt  shuntsrc 0      0
+rshunt  shuntsrc shunt_on 10k
+xshreset vdd vddd vss reset_on reset_hv sw_b kerint_lvlshift rest=1
+xshshunt vdd vddd vss shunt_on shunt_hv sh_b kerint_lvlshift rest=0
 
 * the follower gate draws no DC current, so out is left without it
 xcore   vdd vss sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc kerint_core
@@ -86,13 +90,13 @@ let code = chosen
 """
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, vddd):
     pins = "\n".join(f"vt{k}     tsrc{k}   0       0\nrt{k}     tsrc{k}   t{k}      1k" for k in range(6))
     bits = "\n".join(f"  let level = (floor(code / {2**k}) - 2 * floor(code / {2**(k + 1)})) * {vdd}\n"
                      f"  alter vt{k} dc = $&level" for k in range(6))
     held = "\n".join(f"option temp={temp}\nop\nlet offset_uv = (v(out) - v(ref)) * 1e6\n"
                      f'echo "trim_row {temp} $&code $curplot $&offset_uv"' for temp in HELD_TEMPS)
-    return DECK.format(header=header, netlist=netlist, vdd=vdd, code_pins=pins, set_code=bits, held=held,
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd, code_pins=pins, set_code=bits, held=held,
                        search_temp=SEARCH_TEMP, codes=CODES)
 
 
@@ -169,15 +173,17 @@ def main(argv):
     folder  = Path(environment("SIGNOFF_DIR"))
     header  = Path(environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    try:
-        vdd = float(environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a number") from None
+    supplies = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD"):
+        try:
+            supplies[name] = float(environment(name))
+        except ValueError:
+            raise BenchError(f"{name} is '{os.environ[name]}', not a number") from None
     for path in (folder, header, netlist):
         if not path.exists():
             raise BenchError(f"{path} does not exist")
 
-    (folder / "trim.sp").write_text(deck(header, netlist, vdd))
+    (folder / "trim.sp").write_text(deck(header, netlist, supplies["SIGNOFF_VDD"], supplies["SIGNOFF_VDDD"]))
     # stderr apart, so that its notes cannot split a result row
     with open(folder / "trim.log", "w") as log, open(folder / "trim.err", "w") as notes:
         done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=notes,

@@ -9,13 +9,14 @@
 *
 * The latch and the output inverters run from rail, one PMOS diode below
 * vdd, and their n-well is rail too. No gate oxide of the cell then sees more
-* than rail, 3.0 to 3.1 V at 3.6 V over 0 to 70 C, and the switch gates swing
-* from vss to rail, so S1b sees at most rail on its gate-drain oxide when the
-* OTA output sits at the bottom rail. At slow_cold the rail is 2.45 V, which
-* holds the switches 0.85 V beyond off against the 1.6 V reset level. A stack
-* of three NMOS diodes bleeds the rail so that its level holds against
-* leakage. It draws the only static current of the cell, 0.15 uA at fast
-* and 0 C, 0.2 uA at 70 C and 5 nA at slow_cold.
+* than rail, 2.95 to 3.0 V at 3.6 V over 0 to 70 C, and the switch gates
+* swing from vss to rail, so S1b sees at most rail on its gate-drain oxide
+* when the OTA output sits at the bottom rail. At slow_cold the rail is
+* 2.4 V, which holds the switches 0.8 V beyond off against the 1.6 V reset
+* level. A stack of three NMOS diodes bleeds the rail so that its level holds
+* against leakage. It draws the only static current of the cell, 0.12 uA at
+* fast and 0 C, 0.17 uA at fast and 70 C, 40 nA at typical and 3 nA at
+* slow_cold.
 
 .subckt kerint_lvlshift vdd vddd vss in out out_b rest=1
 
@@ -39,13 +40,14 @@
 * ----------------------------------------------------------------------------
 * Rail
 * ----------------------------------------------------------------------------
-* The decoupling capacitor gives the charge of one switch-gate edge, about
-* 0.2 pC, for a droop of 0.4 V, and the diode restores the rail within
-* 50 ns at slow_cold.
+* The decoupling capacitor gives the charge of one edge, the switch gates and
+* the crossover current of the latch and the inverters. The rail then droops
+* by at most 0.7 V and recovers within a few hundred nanoseconds, and an open
+* switch's gate stays above the 1.6 V reset level at slow_cold throughout.
 
-XMPR  rail   rail   vdd    vdd  sg13_hv_pmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 0.5 V drop at 0.2 uA, fast 70 C
-XMNB1 rail   rail   bleed1 vss  sg13_hv_nmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long diodes, 0.2 uA at fast
-XMNB2 bleed1 bleed1 bleed2 vss  sg13_hv_nmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three, so 5 nA at slow_cold
+XMPR  rail   rail   vdd    vdd  sg13_hv_pmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 0.6 V drop at 0.17 uA, fast 70 C
+XMNB1 rail   rail   bleed1 vss  sg13_hv_nmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; long diodes, 0.17 uA at fast
+XMNB2 bleed1 bleed1 bleed2 vss  sg13_hv_nmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three, so 3 nA at slow_cold
 XMNB3 bleed2 bleed2 vss    vss  sg13_hv_nmos w=0.5u l=10u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 1 V each at fast
 XCR   rail   vss    cap_cmim  w=18u  l=18u                                                         ; 0.49 pF decoupling
 
@@ -60,8 +62,8 @@ XMNI  in_b  in   vss  vss  sg13_hv_nmos w=0.5u l=0.6u  ng=1 as=0.17p ad=0.17p ps
 * Input pair
 * ----------------------------------------------------------------------------
 
-XMNS  q_b   in   vss  vss  sg13_hv_nmos w=4u   l=0.6u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; beats the short PMOS at 1.08 V
-XMNR  q     in_b vss  vss  sg13_hv_nmos w=4u   l=0.6u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; the same on the other side
+XMNS  q_b   in   vss  vss  sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; beats the short PMOS at 1.08 V, slow enough for no undershoot
+XMNR  q     in_b vss  vss  sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; the same on the other side
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -71,6 +73,12 @@ XMPQ  q     q_b  rail rail sg13_hv_pmos w=0.5u        l={pq_length}  ng=1 as=0.1
 XMPQB q_b   q    rail rail sg13_hv_pmos w=0.5u        l={pqb_length} ng=1 as=0.17p                 ad=0.17p                 ps=1.68u                      pd=1.68u                       ; the same, skewed
 XMNQ  q     q_b  vss  vss  sg13_hv_nmos w={nq_width}  l={nq_length}  ng=1 as={nq_width*diffusion}  ad={nq_width*diffusion}  ps={2*(nq_width+diffusion)}  pd={2*(nq_width+diffusion)}   ; holds only, sized for skew
 XMNQB q_b   q    vss  vss  sg13_hv_nmos w={nqb_width} l={nqb_length} ng=1 as={nqb_width*diffusion} ad={nqb_width*diffusion} ps={2*(nqb_width+diffusion)} pd={2*(nqb_width+diffusion)} ; the same, skewed
+
+* An input edge that pulls one latch node down quickly couples the other node
+* below vss, onto the gates of the PMOS devices on rail. The capacitors keep
+* that undershoot to about 0.1 V.
+XCQ   q     vss  cap_cmim  w=4u  l=4u    ; 24 fF each
+XCQB  q_b   vss  cap_cmim  w=4u  l=4u
 
 * ----------------------------------------------------------------------------
 * Output inverters

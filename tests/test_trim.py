@@ -110,16 +110,24 @@ def test_held_code_that_is_not_the_least_fails():
 
 def test_failed_simulation_exits_nonzero(tmp_path):
     environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "trim_header.spice"),
-                                "SIGNOFF_NETLIST": str(CASES / "trim_broken.spice"), "SIGNOFF_VDD": "3.3"}
+                                "SIGNOFF_NETLIST": str(CASES / "trim_broken.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2"}
     done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment, cwd=ROOT)
     assert done.returncode != 0 and "ngspice" in done.stderr and not done.stdout
 
 
 def test_missing_netlist_fails(tmp_path):
     environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "trim_header.spice"),
-                                "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"), "SIGNOFF_VDD": "3.3"}
+                                "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_VDDD": "1.2"}
     done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment, cwd=ROOT)
     assert done.returncode != 0 and "does not exist" in done.stderr and not done.stdout
+
+
+def test_supply_that_is_not_a_number_fails(tmp_path):
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "trim_header.spice"),
+                                "SIGNOFF_NETLIST": str(CASES / "trim_broken.spice"), "SIGNOFF_VDD": "3.3",
+                                "SIGNOFF_VDDD": "1.2V"}
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert done.returncode != 0 and "SIGNOFF_VDDD" in done.stderr and not done.stdout
 
 
 def test_unset_environment_fails(tmp_path):
