@@ -70,6 +70,9 @@ xadc    aout      0         cap_cmim  w=57.7u  l=57.7u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the shifters switch in a few nanoseconds, and at this reltol the solver
+* takes steps there that ten digits of time cannot tell apart
+set numdgt=15
 * a failed operating point must stop the run rather than fall back to a transient
 optran 1 1 1 0 10u 0
 save v(out) v(cf_level)
