@@ -15,7 +15,7 @@ ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "kerint.limits.toml"
 BENCH     = ROOT / "benches" / "ota_dc.sp"
 CELLS     = ("kerint_bias", "kerint_ota", "kerint_tswitch", "kerint_core",
-             "kerint_trimdac", "kerint_follower")
+             "kerint_trimdac", "kerint_follower", "kerint_lvlshift")
 RECORD    = ROOT / "doc" / "design_record.rst"
 TARGET_V  = 1.1
 QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "vgs", "vth")

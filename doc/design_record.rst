@@ -46,7 +46,7 @@ xinp    input device, inp          PMOS  140     1.5     14  5.98     18.1      
 xinn    input device, inn          PMOS  140     1.5     14  5.98     18.1         1.99     0.11
 xsinkp  sink, foldp                NMOS  19      6       2   8.50     7.4          0.27     0.23
 xsinkn  sink, foldn                NMOS  19      6       2   8.50     7.4          0.27     0.23
-xcasnp  NMOS cascode, mirror side  NMOS  27      4       3   2.07     16.5         1.95     0.13
+xcasnp  NMOS cascode, mirror side  NMOS  27      4       3   2.07     16.5         1.94     0.13
 xcasnn  NMOS cascode, output side  NMOS  27      4       3   2.07     16.3         0.83     0.13
 xtopp   mirror top, diode side     PMOS  3.2     4       1   2.07     4.5          0.42     0.30
 xtopn   mirror top, output side    PMOS  3.2     4       1   2.07     4.5          0.42     0.30
