@@ -49,9 +49,9 @@ xfix    foldn  gate   vdd    vdd    sg13_hv_pmos  w=1u    l=16u   ng=1
 * ----------------------------------------------------------------------------
 * Each pair compares its pin with vbpc, so the trim pins drive no inverter.
 * A pin at vdd turns its device off and the vbpc device steers the bit into
-* foldp, a pin at vss steers it into foldn. The sources sit at vbpc plus
-* one |Vgs| in the first case, 0.5 V below vdd, and near 1.8 V in the second,
-* where the vbpc device is then 0.3 V or more below its threshold.
+* foldp, a pin at vss steers it into foldn. The sources sit 0.5 to 0.6 V
+* below vdd in the first case and near 1.9 V in the second, where the vbpc
+* device then passes less than a millionth of the bit at every corner.
 * pass at most 400 nA, so minimum width at the rated length
 xr0  foldp  vbpc  s0  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xt0  c0     t0    s0  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
@@ -72,7 +72,7 @@ xt5  c5     t5    s5  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=
 * foldn falls to about 0.05 V while the OTA output rails after an over-range,
 * which would put the whole of a vdd pin on the gate-drain oxide of an off
 * pin device. Each pin device therefore reaches foldn through a PMOS with its
-* gate on ref_n, about 0.8 V, so that its drain cannot fall much below 1 V.
+* gate on ref_n, about 0.8 V, so that its drain stays above 1.5 V.
 * same size as the pin device it guards
 xg0  foldn  ref_n  c0  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xg1  foldn  ref_n  c1  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
