@@ -34,15 +34,15 @@ vcf     cf_level  0         {cf_value}
 * ----------------------------------------------------------------------------
 * The level shifters drive the gates, so that the open switches sit at the
 * shifters' own high level below vdd.
-vvddd    vddd      0         {vddd}
-vreset   reset_src 0         pwl(0 {vddd} 20u {vddd} 20.05u 0)
-rreset   reset_src reset_on  10k
-vshunt   shunt_src 0         pwl(0 0 20.2u 0 20.25u {vddd})
-rshunt   shunt_src shunt_on  10k
+vvddd   vddd      0         {vddd}
+vreset  reset_src 0         pwl(0 {vddd} 20u {vddd} 20.05u 0)
+rreset  reset_src reset_on  10k
+vshunt  shunt_src 0         pwl(0 0 20.2u 0 20.25u {vddd})
+rshunt  shunt_src shunt_on  10k
 xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
 xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
-xwsw     sw_b      0         cparasitic  c=30f
-xwsh     sh_b      0         cparasitic  c=30f
+xwsw    sw_b      0         cparasitic  c=30f
+xwsh    sh_b      0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load

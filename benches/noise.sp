@@ -31,15 +31,15 @@ csens   sum       sens_ret  10p
 * ----------------------------------------------------------------------------
 * The level shifters drive the gates, so that the open switches sit at the
 * shifters' own high level below vdd, with the noise of the shifters.
-vvddd    vddd      0         {vddd}
-vreset   reset_src 0         {vddd}
-rreset   reset_src reset_on  10k       noisy=0
-vshunt   shunt_src 0         0
-rshunt   shunt_src shunt_on  10k       noisy=0
+vvddd   vddd      0         {vddd}
+vreset  reset_src 0         {vddd}
+rreset  reset_src reset_on  10k       noisy=0
+vshunt  shunt_src 0         0
+rshunt  shunt_src shunt_on  10k       noisy=0
 xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
 xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
-xwsw     sw_b      0         cparasitic  c=30f
-xwsh     sh_b      0         cparasitic  c=30f
+xwsw    sw_b      0         cparasitic  c=30f
+xwsh    sh_b      0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load

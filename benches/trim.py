@@ -49,10 +49,10 @@ csensor sum     return  10p
 
 * S1 closed and S2 open through the level shifters, so that sh_b sits at the
 * shifters' own high level below vdd
-vddd    vddd    0       {vddd}
-vreset  resetsrc 0      {vddd}
+vddd    vddd     0        {vddd}
+vreset  resetsrc 0        {vddd}
 rreset  resetsrc reset_on 10k
-vshunt  shuntsrc 0      0
+vshunt  shuntsrc 0        0
 rshunt  shuntsrc shunt_on 10k
 xshreset vdd vddd vss reset_on reset_hv sw_b kerint_lvlshift rest=1
 xshshunt vdd vddd vss shunt_on shunt_hv sh_b kerint_lvlshift rest=0
@@ -96,8 +96,8 @@ def deck(header, netlist, vdd, vddd):
                      f"  alter vt{k} dc = $&level" for k in range(6))
     held = "\n".join(f"option temp={temp}\nop\nlet offset_uv = (v(out) - v(ref)) * 1e6\n"
                      f'echo "trim_row {temp} $&code $curplot $&offset_uv"' for temp in HELD_TEMPS)
-    return DECK.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd, code_pins=pins, set_code=bits, held=held,
-                       search_temp=SEARCH_TEMP, codes=CODES)
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd, code_pins=pins, set_code=bits,
+                       held=held, search_temp=SEARCH_TEMP, codes=CODES)
 
 
 # ----------------------------------------------------------------------------
