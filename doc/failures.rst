@@ -65,6 +65,26 @@ simulations with signoff sim at the corner named.
     and the summing node floated. The wrapper now sends reset_on inverted and
     the bridge inverts it back, so the operating point starts in reset.
 
+3.4 Supply droop in the protected shifter
+    The first shifter on a local rail one PMOS diode below vdd had only wire
+    capacitance on that rail, and each switch-gate edge pulled it from
+    2.95 V to 1.3 V at fast. A 0.49 pF MIM capacitor now holds the rail, and
+    the output inverters were halved.
+
+3.5 Latch-node undershoot
+    A fast fall of one latch node coupled the other about 0.3 V below vss,
+    which put 3.32 V on PMOS gates rated at 3.3 V at fast. The input pair
+    went to 2u/1u, each latch node got a 24 fF MIM capacitor, and the rail
+    diode went back to 1u/1u, which leaves the worst oxide at 3.11 V. An
+    input pair of 1u/1u on the way gave 52 to 57 ns of delay at slow_cold,
+    over the 50 ns budget.
+
+3.6 Trim pin device against the folding node
+    A plain pair that compares each trim pin with vbpc put 3.55 V from gate
+    to drain on the off pin device during an over-range, because foldn
+    falls to about 0.05 V. A guard PMOS with its gate on the DAC's ref_n
+    now keeps that drain above 1.5 V.
+
 4 Benches
 ---------
 
@@ -83,3 +103,33 @@ simulations with signoff sim at the corner named.
     ngspice 45 does not know and skips without a message, so the measurement
     script found no analysis time and the bench gave no figures. The deck
     now uses 'rusage time', which prints the total analysis time.
+
+4.4 Leak bench time axis
+    With the shifters in the leak bench, their nanosecond edges at reltol
+    1e-6 made time steps that ten printed digits could not separate, and
+    the script stopped on a time column that did not rise strictly. The
+    deck prints 15 digits.
+
+4.5 Stress deck and the kit's buffer
+    The first stress deck gave sg13g2_buf_1 its supplies before its pins,
+    and ngspice refused the instance. The kit's port order is X A VDD VSS.
+
+4.6 Cf replica read with deck parameters
+    The channel deck first measured its Cf replica between times written as
+    deck parameters, which a control block cannot evaluate, so the measure
+    failed and the run gave no figures. The replica ramp and its window are
+    now written as numbers.
+
+5 Layout rule script
+--------------------
+
+5.1 Slow contact search
+    Checking each substrate tie for a contact went through every flattened
+    contact and took 9 s on a large kit layout. The contacts under each tie
+    are now searched through the hierarchy, which stops at the first hit.
+
+5.2 Reach of a plain grow
+    A grow by 20 um gives square corners that reach about 41 % too far on
+    the diagonal. The reach is a 64-sided polygon inside the circle, and a
+    test places N+ on the diagonal at 19.8 and 21.2 um.
+
