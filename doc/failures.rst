@@ -128,8 +128,12 @@ simulations with signoff sim at the corner named.
     contact and took 9 s on a large kit layout. The contacts under each tie
     are now searched through the hierarchy, which stops at the first hit.
 
-5.2 Reach of a plain grow
-    A grow by 20 um gives square corners that reach about 41 % too far on
-    the diagonal. The reach is a 64-sided polygon inside the circle, and a
-    test places N+ on the diagonal at 19.8 and 21.2 um.
+5.2 Reach re-merged before it grew
+    The circle of reach took 1.1 s because KLayout merged the pieces again
+    before growing them. The pieces are now marked as not to be merged, which
+    gives the same area in 0.37 s.
 
+5.3 Polygon asked for its centre
+    The report of an LU.b violation asked a polygon for its centre, which
+    only a box has, and the script crashed. The tests caught it, and each
+    area is now reported by its bounding box.
