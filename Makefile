@@ -5,8 +5,10 @@
 PYTHON  := build/venv/bin/python
 CONFIG  := signoff/kerint.toml
 CORNER  ?= typical
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid rtl record test channel bench signoff clean
+.PHONY: all venv gmid rtl record layout layout_png test channel bench signoff clean
 
 all: test
 
@@ -41,6 +43,21 @@ record: build/gmid/.done
 	$(PYTHON) design/record.py
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/gds/kerint_core.gds
+
+build/gds/kerint_core.gds: layout/kerint_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kerint_core.tcl </dev/null
+
+# the committed picture of the layout, drawn from the GDS by KLayout
+layout_png: doc/kerint_core_layout.png
+
+doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
+
+# ----------------------------------------------------------------------------
 # Tests and benches
 # ----------------------------------------------------------------------------
 
@@ -58,4 +75,4 @@ signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build/gmid build/tb build/signoff spec
+	rm -rf build/gmid build/tb build/gds build/signoff build/extracted spec

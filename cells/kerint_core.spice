@@ -14,15 +14,17 @@ xswitch  sum out ref sw_b sh_b                              kerint_tswitch
 * Capacitors
 * ----------------------------------------------------------------------------
 * Cf 1.00 pF at typical, 0.90 pF at bcs; sets 1 V for 10 nA over 100 us
-xcf  sum  out  cap_cmim  w=25.7u  l=25.7u
-* Cc 8.0 pF keeps the reset loop near 75 degrees with 11 pF on sum
-xcc  out  vss  cap_cmim  w=73u    l=73u
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwsum   sum   vss  cparasitic  c=25f
-xwout   out   vss  cparasitic  c=40f
-xwref   ref   vss  cparasitic  c=30f
+xcf   sum  out  cap_cmim  w=25.7u  l=25.7u
+* Cc 8.0 pF keeps the reset loop near 75 degrees with 11 pF on sum. The
+* kit's generator draws no MIM wider than 30 um, so Cc is eight units of
+* the Cf size (8 x 1.00 pF), drawn in one array with Cf.
+xcc1  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc2  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc3  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc4  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc5  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc6  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc7  out  vss  cap_cmim  w=25.7u  l=25.7u
+xcc8  out  vss  cap_cmim  w=25.7u  l=25.7u
 
 .ends kerint_core

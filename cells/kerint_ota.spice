@@ -55,14 +55,4 @@ xcaspp mirror vbpc   topp   vdd   sg13_hv_pmos  w=4u    l=1u    ng=1
 xcaspn out    vbpc   topn   vdd   sg13_hv_pmos  w=4u    l=1u    ng=1
 +      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwtail    tail    vss  cparasitic  c=20f
-xwfoldp   foldp   vss  cparasitic  c=15f
-xwfoldn   foldn   vss  cparasitic  c=15f
-xwmirror  mirror  vss  cparasitic  c=15f
-xwtopp    topp    vss  cparasitic  c=5f
-xwtopn    topn    vss  cparasitic  c=5f
-
 .ends kerint_ota

@@ -23,11 +23,4 @@ xs1b  out  sw_b  mid  mid  sg13_hv_pmos  w=3u    l=0.5u   ng=1
 xs2   ref  sh_b  mid  mid  sg13_hv_pmos  w=1u    l=0.5u   ng=1
 +     as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwmid   mid   0  cparasitic  c=8f
-xwsw    sw_b  0  cparasitic  c=15f
-xwsh    sh_b  0  cparasitic  c=10f
-
 .ends kerint_tswitch

@@ -1,0 +1,438 @@
+# ============================================================================
+# kerint_core.tcl  drawn OTA, T-switch, Cf and Cc of the integrator
+# ============================================================================
+# Run from the project's root in Magic with the kit's magicrc, no display:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kerint_core.tcl
+# It writes build/gds/kerint_core.gds. Coordinates are in um, the OTA's axis
+# of symmetry is x = 0. Transistors and MIM units come from the kit's own
+# generators, and every wire is a straight Metal strap painted here.
+#
+# Wiring scheme of the OTA. Each row of single-finger devices carries one
+# horizontal Metal2 track per drain or source net across the fingers and a
+# gate track at the height of the top or bottom gate contacts. Vertical
+# Metal3 trunks at both sides of the OTA join the rows, the p side of the
+# folded branch on the left and the n side on the right.
+
+set out_file build/gds/kerint_core.gds
+
+# ----------------------------------------------------------------------------
+# Drawing procedures
+# ----------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# Magic's internal unit is 5 nm; the box is set in it, which prints nothing
+proc internal {value} {
+    return [expr {round($value * 200.0)}]
+}
+proc set_box {x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+}
+
+# filled rectangle on one layer
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# horizontal strap of width w on y from x1 to x2
+proc hstrap {layer x1 x2 y w} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+# vertical strap of width w on x from y1 to y2
+proc vstrap {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# one cut with its landing on both metals
+array set cut_layers {
+    via1 {metal1 metal2 0.20 0.30 0.30}
+    via2 {metal2 metal3 0.20 0.40 0.40}
+    via3 {metal3 metal4 0.20 0.40 0.40}
+    via4 {metal4 metal5 0.20 0.40 0.40}
+    via5 {metal5 metal6 0.62 0.80 1.70}
+}
+proc via {cut x y} {
+    global cut_layers
+    lassign $cut_layers($cut) below above size land_below land_above
+    rect $below [expr {$x - $land_below / 2}] [expr {$y - $land_below / 2}] \
+        [expr {$x + $land_below / 2}] [expr {$y + $land_below / 2}]
+    rect $above [expr {$x - $land_above / 2}] [expr {$y - $land_above / 2}] \
+        [expr {$x + $land_above / 2}] [expr {$y + $land_above / 2}]
+    rect $cut [expr {$x - $size / 2}] [expr {$y - $size / 2}] \
+        [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+}
+
+# cuts from one metal up to another at one point
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+# one kit cell for each parameter set, made once by the kit's generator
+proc kit_cell {device params} {
+    global kit_cells
+    set key "$device $params"
+    if {![info exists kit_cells($key)]} {
+        set kit_cells($key) [magic::gencell_makecell sg13g2::$device {*}$params]
+        load kerint_core
+        set_box 0 0 0 0
+    }
+    return $kit_cells($key)
+}
+
+# place a kit cell with its origin at x y
+proc place {name cell x y} {
+    set_box $x $y $x $y
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# row of single-finger MOS devices, each {name drain source gate}, placed
+# from x0 at a pitch. A device whose gate is its source or drain is a dummy
+# and gets a Metal1 bridge from its top gate contact to that stripe. Any
+# other gate takes a via on the contact at the side of its net's track.
+# tracks is a list of {net y} of the row's Metal2 tracks.
+proc finger_row {device w l x0 y pitch devices tracks track_w} {
+    set params [list w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0]
+    set cell [kit_cell $device $params]
+    set stripe [expr {$l / 2.0 + 0.19}]
+    set contact [expr {$w / 2.0 + 0.22}]
+    array set track $tracks
+    set x $x0
+    foreach entry $devices {
+        lassign $entry name drain source gate
+        place $name $cell $x $y
+        set ends [list $drain [expr {$x - $stripe}] $source [expr {$x + $stripe}]]
+        foreach {net at} $ends {
+            via via1 $at $track($net)
+        }
+        if {$gate eq $source || $gate eq $drain} {
+            set side [expr {$gate eq $source ? 1 : -1}]
+            rect metal1 [expr {$x + $side * ($l / 2.0 - 0.30)}] [expr {$y + $w / 2.0 - 0.30}] \
+                [expr {$x + $side * ($stripe + 0.13)}] [expr {$y + $contact + 0.08}]
+        } else {
+            set at [expr {$track($gate) > $y ? $y + $contact : $y - $contact}]
+            via via1 $x $at
+        }
+        set x [expr {$x + $pitch}]
+    }
+    set left [expr {$x0 - $stripe - 0.2}]
+    set right [expr {$x - $pitch + $stripe + 0.2}]
+    foreach {net at} $tracks {
+        set width [expr {abs($at - $y) > $w / 2.0 ? 0.30 : $track_w}]
+        hstrap metal2 $left $right $at $width
+    }
+}
+
+# Metal3 trunk at x joining the Metal2 tracks at the heights ys; each track
+# is drawn out to the trunk from the OTA's axis, along its own row
+proc trunk {x ys} {
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    vstrap metal3 $x [expr {$low - 0.30}] [expr {$high + 0.30}] 0.50
+    foreach at $ys {
+        hstrap metal2 0.0 [expr {$x + ($x > 0 ? 0.25 : -0.25)}] $at 0.30
+        via via2 $x $at
+    }
+}
+
+# tap strip: diffusion with a contact row, Metal1 over it
+proc tap_strip {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    rect $contact [expr {$x1 + 0.20}] [expr {$middle - 0.10}] [expr {$x2 - 0.20}] [expr {$middle + 0.10}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# port label on metal
+proc pin_label {name layer x y} {
+    set_box $x $y $x $y
+    label $name center $layer
+}
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+# The whole drawing is one procedure, so that any error ends Magic with a
+# non-zero exit and leaves no GDS behind.
+
+proc draw_core {out_file} {
+    # ------------------------------------------------------------------------
+    # Top cell
+    # ------------------------------------------------------------------------
+
+    drc off
+    load kerint_core
+    units internal
+    set_box 0 0 0 0
+
+    # ------------------------------------------------------------------------
+    # NMOS sinks, interdigitated with dummies
+    # ------------------------------------------------------------------------
+    # common centroid along the row: dummy p n n p dummy
+    set y_sink 10.0
+    finger_row sg13_hv_nmos 9.5 6 -18.0 $y_sink 7.2 {
+        {xsink_dummy_left  vss   vss vss}
+        {xsinkp_1          foldp vss vbn}
+        {xsinkn_1          foldn vss vbn}
+        {xsinkn_2          foldn vss vbn}
+        {xsinkp_2          foldp vss vbn}
+        {xsink_dummy_right vss   vss vss}
+    } {vss 7.0  foldp 10.0  foldn 13.0  vbn 14.97} 0.6
+
+    # ------------------------------------------------------------------------
+    # NMOS cascodes
+    # ------------------------------------------------------------------------
+    set y_casn 23.0
+    finger_row sg13_hv_nmos 9 4 -13.0 $y_casn 5.2 {
+        {xcasnp_1 mirror foldp vbnc}
+        {xcasnp_2 mirror foldp vbnc}
+        {xcasnp_3 mirror foldp vbnc}
+        {xcasnn_1 out    foldn vbnc}
+        {xcasnn_2 out    foldn vbnc}
+        {xcasnn_3 out    foldn vbnc}
+    } {mirror 20.0  foldp 22.0  foldn 24.0  out 26.0  vbnc 27.72} 0.5
+
+    # ------------------------------------------------------------------------
+    # Substrate ties
+    # ------------------------------------------------------------------------
+    # below, between and above the NMOS rows, so that every N+ area lies
+    # within a few um of a tie (LU.b allows 20 um)
+    tap_strip p -22.0 2.5 22.0 3.5
+    tap_strip p -22.0 16.5 22.0 17.5
+    tap_strip p -22.0 29.5 22.0 30.5
+    foreach y {3.0 17.0 30.0} {
+        hstrap metal1 -32.75 35.75 $y 1.0
+    }
+    # the lowest tie also carries vss out to the bottom plates of Cc
+    hstrap metal1 35.0 48.9 3.0 1.0
+
+    # ------------------------------------------------------------------------
+    # Input pair, common centroid in two rows
+    # ------------------------------------------------------------------------
+    # 14 fingers of each device in two rows, a on inp and b on inn, crossed
+    # between the rows (a b a b ... over b a b a ...), with a dummy at each row
+    # end. The dummies sit on tail, as does the n-well.
+    set y_pair_upper 52.5
+    set y_pair_lower 38.5
+    set upper [list {xpair_dummy_1 tail tail tail}]
+    set lower [list {xpair_dummy_3 tail tail tail}]
+    for {set finger 1} {$finger <= 7} {incr finger} {
+        lappend upper [list xinp_[expr {2 * $finger - 1}] foldp tail inp]
+        lappend upper [list xinn_[expr {2 * $finger - 1}] foldn tail inn]
+        lappend lower [list xinn_[expr {2 * $finger}] foldn tail inn]
+        lappend lower [list xinp_[expr {2 * $finger}] foldp tail inp]
+    }
+    lappend upper {xpair_dummy_2 tail tail tail}
+    lappend lower {xpair_dummy_4 tail tail tail}
+    finger_row sg13_hv_pmos 10 1.5 -20.25 $y_pair_upper 2.7 $upper \
+        [list foldp 55.5 tail 52.5 foldn 49.5 inp 57.72 inn 47.28] 0.6
+    finger_row sg13_hv_pmos 10 1.5 -20.25 $y_pair_lower 2.7 $lower \
+        [list foldp 41.5 tail 38.5 foldn 35.5 inp 43.72 inn 33.28] 0.6
+
+    # n-well on tail with a tap strip between the rows
+    rect nwell -23.5 32.0 23.5 59.0
+    tap_strip n -21.0 45.0 21.0 46.0
+    for {set x -20.0} {$x <= 20.0} {set x [expr {$x + 2.0}]} {
+        via via1 $x 45.5
+    }
+    hstrap metal2 -21.0 21.0 45.5 0.6
+
+    # ------------------------------------------------------------------------
+    # Tail source
+    # ------------------------------------------------------------------------
+    set y_tail 69.5
+    finger_row sg13_hv_pmos 9.6 2 0.0 $y_tail 0 {
+        {xtail tail vdd vbp}
+    } {tail 67.5  vdd 71.5  vbp 74.52} 0.6
+
+    # ------------------------------------------------------------------------
+    # PMOS cascodes
+    # ------------------------------------------------------------------------
+    set y_casp 78.5
+    finger_row sg13_hv_pmos 4 1 -1.1 $y_casp 2.2 {
+        {xcaspp mirror topp vbpc}
+        {xcaspn out    topn vbpc}
+    } {topp 77.0  topn 78.0  mirror 79.0  out 80.0  vbpc 80.72} 0.3
+
+    # ------------------------------------------------------------------------
+    # PMOS mirror tops, interdigitated with dummies
+    # ------------------------------------------------------------------------
+    set y_top 84.0
+    finger_row sg13_hv_pmos 3.2 4 -7.8 $y_top 5.2 {
+        {xtop_dummy_left  vdd  vdd vdd}
+        {xtopp            topp vdd mirror}
+        {xtopn            topn vdd mirror}
+        {xtop_dummy_right vdd  vdd vdd}
+    } {vdd 83.0  topp 84.0  topn 85.0  mirror 85.82} 0.3
+
+    # n-well on vdd with tap strips below the tail and above the tops
+    rect nwell -13.0 62.0 13.0 89.0
+    tap_strip n -12.0 62.6 12.0 63.6
+    tap_strip n -12.0 87.3 12.0 88.3
+    foreach y {63.1 87.8} {
+        hstrap metal1 -17.25 17.25 $y 1.0
+    }
+
+    # ------------------------------------------------------------------------
+    # OTA trunks
+    # ------------------------------------------------------------------------
+    # left: p side of the folded branch, right: n side, inputs and output
+    trunk -28.0 {10.0 22.0 41.5 55.5}
+    trunk  28.0 {13.0 24.0 35.5 49.5}
+    trunk -29.5 {38.5 45.5 52.5 67.5}
+    trunk  29.5 {38.5 45.5 52.5 67.5}
+    trunk  31.0 {43.72 57.72}
+    trunk  32.5 {33.28 47.28}
+    trunk -31.0 {20.0 79.0 85.82}
+    trunk  34.0 {26.0 80.0}
+    trunk -14.5 {77.0 84.0}
+    trunk  14.5 {78.0 85.0}
+    trunk -17.0 {71.5 83.0}
+    trunk  17.0 {71.5 83.0}
+    trunk -32.5 {7.0}
+    trunk  35.5 {7.0}
+    # vss trunks reach the tie strips, vdd trunks the n-well taps
+    foreach x {-32.5 35.5} {
+        vstrap metal3 $x 2.7 30.3 0.5
+        foreach y {3.0 17.0 30.0} {
+            stack $x $y 1 3
+        }
+    }
+    foreach x {-17.0 17.0} {
+        vstrap metal3 $x 62.8 88.1 0.5
+        foreach y {63.1 87.8} {
+            stack $x $y 1 3
+        }
+    }
+
+    # bias gate tracks out to the left edge
+    hstrap metal2 -36.0 -18.0 14.97 0.3
+    hstrap metal2 -36.0 -13.0 27.72 0.3
+    hstrap metal2 -36.0 0.0 74.52 0.3
+    hstrap metal2 -36.0 -1.1 80.72 0.3
+
+    # ------------------------------------------------------------------------
+    # T-switch, own n-well on mid
+    # ------------------------------------------------------------------------
+    # xs2 on the left, then xs1a and xs1b; sum leaves xs1a on a short track
+    set y_switch 45.5
+    set switch_params {w 1 l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0}
+    place xs2 [kit_cell sg13_hv_pmos $switch_params] 38.5 $y_switch
+    finger_row sg13_hv_pmos 3 0.5 40.2 $y_switch 1.7 {
+        {xs1a sum mid sw_b}
+        {xs1b out mid sw_b}
+    } [list sum 44.3 mid 45.5 out 46.7 sw_b 47.22] 0.3
+    # xs2: drain on ref, source on mid, gate up to sh_b
+    via via1 38.06 $y_switch
+    hstrap metal2 30.75 38.21 $y_switch 0.3
+    via via2 31.0 $y_switch
+    via via1 38.94 $y_switch
+    hstrap metal2 38.79 43.7 $y_switch 0.3
+    vstrap metal1 38.5 46.1 48.15 0.3
+    via via1 38.5 48.0
+    hstrap metal2 36.0 38.65 48.0 0.3
+    # mid tap at the right end of the well
+    rect nwell 36.8 43.0 45.0 48.0
+    tap_strip n 43.2 44.0 44.2 47.0
+    via via1 43.7 $y_switch
+    # sum and out to the OTA trunks and on to Cf
+    hstrap metal2 32.25 46.7 44.3 0.3
+    via via2 32.5 44.3
+    hstrap metal2 33.75 48.7 46.7 0.3
+    via via2 34.0 46.7
+    hstrap metal2 41.9 45.5 47.22 0.3
+
+    # ------------------------------------------------------------------------
+    # Cf and Cc, a 3 by 3 array of equal MIM units
+    # ------------------------------------------------------------------------
+    # Cf is the middle unit of the left column, next to the T-switch; the
+    # other eight units are Cc. Every unit is 25.7 um square.
+    set unit [kit_cell cap_cmim {w 25.7 l 25.7}]
+    set cap_x0 63.45
+    set cap_y0 15.5
+    set cap_pitch 30.0
+    foreach column {0 1 2} {
+        foreach row {0 1 2} {
+            set x [expr {$cap_x0 + $column * $cap_pitch}]
+            set y [expr {$cap_y0 + $row * $cap_pitch}]
+            if {$column == 0 && $row == 1} {
+                place xcf $unit $x $y
+            } else {
+                place xcc_[expr {$column * 3 + $row + 1}] $unit $x $y
+            }
+        }
+    }
+    # Cc units joined: top plates on TopMetal1 (out), bottom plates on Metal5 (vss)
+    set bridges {
+        {0 0 1 0} {1 0 2 0} {0 2 1 2} {1 2 2 2} {1 1 2 1}
+        {2 0 2 1} {2 1 2 2}
+    }
+    foreach bridge $bridges {
+        lassign $bridge c1 r1 c2 r2
+        set xa [expr {$cap_x0 + $c1 * $cap_pitch}]
+        set ya [expr {$cap_y0 + $r1 * $cap_pitch}]
+        set xb [expr {$cap_x0 + $c2 * $cap_pitch}]
+        set yb [expr {$cap_y0 + $r2 * $cap_pitch}]
+        if {$ya == $yb} {
+            hstrap metal5 [expr {$xa + 13.0}] [expr {$xb - 13.0}] $ya 2.0
+            hstrap metal6 [expr {$xa + 12.0}] [expr {$xb - 12.0}] $ya 2.0
+        } else {
+            vstrap metal5 $xa [expr {$ya + 13.0}] [expr {$yb - 13.0}] 2.0
+            vstrap metal6 $xa [expr {$ya + 12.0}] [expr {$yb - 12.0}] 2.0
+        }
+    }
+    # Cf top plate on sum
+    stack 46.5 44.3 2 6
+    hstrap metal6 45.65 51.5 44.3 2.0
+    # Cf bottom plate on out
+    stack 48.5 46.7 2 5
+    hstrap metal5 48.1 50.5 46.7 0.8
+    # Cc top plates on out, from the out trunk on Metal4
+    via via3 34.0 75.5
+    hstrap metal4 33.8 48.7 75.5 0.4
+    stack 48.5 75.5 4 6
+    hstrap metal6 47.65 51.5 75.5 2.0
+    # Cc bottom plates on vss, from the lowest tie strip
+    stack 48.5 3.0 1 5
+    hstrap metal5 48.1 50.5 3.0 0.8
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+    pin_label vdd   metal3  17.0 75.0
+    pin_label vss   metal3 -32.5 12.0
+    pin_label sum   metal3  32.5 40.0
+    pin_label ref   metal3  31.0 50.0
+    pin_label out   metal3  34.0 60.0
+    pin_label sw_b  metal2  45.3 47.22
+    pin_label sh_b  metal2  36.2 48.0
+    pin_label foldp metal3 -28.0 30.0
+    pin_label foldn metal3  28.0 30.0
+    pin_label vbp   metal2 -35.8 74.52
+    pin_label vbpc  metal2 -35.8 80.72
+    pin_label vbn   metal2 -35.8 14.97
+    pin_label vbnc  metal2 -35.8 27.72
+
+    # ------------------------------------------------------------------------
+    # Output
+    # ------------------------------------------------------------------------
+    file mkdir [file dirname $out_file]
+    gds write $out_file
+    puts "kerint_core: wrote $out_file"
+}
+
+file delete -force $out_file
+if {[catch {draw_core $out_file} problem]} {
+    puts stderr "kerint_core: $problem"
+    exit 1
+}
+quit -noprompt
