@@ -2,6 +2,12 @@
 * ============================================================================
 * ota_dc.sp  core OTA DC gain over the output swing
 * ============================================================================
+* The blocks around the core are included as schematics, so that the deck
+* serves the channel configuration, where signoff supplies them as listed
+* cells, and the drawn core's own configuration, which lists the core alone.
+.include $ROOT/cells/kerint_bias.spice
+.include $ROOT/cells/kerint_trimdac.spice
+.include $ROOT/cells/kerint_follower.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bias

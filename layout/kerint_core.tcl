@@ -97,9 +97,10 @@ proc place {name cell x y} {
 # from x0 at a pitch. A device whose gate is its source or drain is a dummy
 # and gets a Metal1 bridge from its top gate contact to that stripe. Any
 # other gate takes a via on the contact at the side of its net's track.
-# tracks is a list of {net y} of the row's Metal2 tracks.
-proc finger_row {device w l x0 y pitch devices tracks track_w} {
-    set params [list w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0]
+# tracks is a list of {net y} of the row's Metal2 tracks; extra holds more
+# generator parameters.
+proc finger_row {device w l x0 y pitch devices tracks track_w {extra {}}} {
+    set params [list w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0 {*}$extra]
     set cell [kit_cell $device $params]
     set stripe [expr {$l / 2.0 + 0.19}]
     set contact [expr {$w / 2.0 + 0.22}]
@@ -325,12 +326,13 @@ proc draw_core {out_file} {
     # ------------------------------------------------------------------------
     # xs2 on the left, then xs1a and xs1b; sum leaves xs1a on a short track
     set y_switch 45.5
-    set switch_params {w 1 l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0}
+    # no bottom gate contacts: their Metal1 alone would be under M1.d's area
+    set switch_params {w 1 l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0}
     place xs2 [kit_cell sg13_hv_pmos $switch_params] 38.5 $y_switch
     finger_row sg13_hv_pmos 3 0.5 40.2 $y_switch 1.7 {
         {xs1a sum mid sw_b}
         {xs1b out mid sw_b}
-    } [list sum 44.3 mid 45.5 out 46.7 sw_b 47.22] 0.3
+    } [list sum 44.3 mid 45.5 out 46.7 sw_b 47.22] 0.3 {botc 0}
     # xs2: drain on ref, source on mid, gate up to sh_b
     via via1 38.06 $y_switch
     hstrap metal2 30.75 38.21 $y_switch 0.3
