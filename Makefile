@@ -64,14 +64,14 @@ doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
 test: build/venv/.done build/gmid/.done build/tb/kerint_seq_cosim.vvp
 	$(PYTHON) -m pytest -q tests
 
-channel: build/venv/.done build/tb/kerint_seq_cosim.vvp
+channel: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	@cat build/signoff/kerint.sim.channel/spec/channel/$(CORNER)/post.log
 
-bench: build/venv/.done build/tb/kerint_seq_cosim.vvp
+bench: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
+signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff run $(CONFIG)
 
 clean:

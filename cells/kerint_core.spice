@@ -1,6 +1,8 @@
 * ============================================================================
 * kerint_core.spice  OTA, T-switch and capacitors of the integrator
 * ============================================================================
+* Drawn in layout/kerint_core.tcl. Its extracted wiring replaces the
+* estimated wire loads, so this file carries none.
 
 .subckt kerint_core vdd vss sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc
 

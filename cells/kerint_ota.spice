@@ -1,6 +1,8 @@
 * ============================================================================
 * kerint_ota.spice  folded-cascode OTA with PMOS input pair
 * ============================================================================
+* Drawn in layout/kerint_core.tcl. Its extracted wiring replaces the
+* estimated wire loads, so this file carries none.
 * out rises with inp. The foldp side feeds the diode of the PMOS mirror,
 * so a current pushed into foldp moves the output down and one pushed into
 * foldn moves it up. The NMOS sinks also carry the 400 nA that the trim

@@ -1,6 +1,8 @@
 * ============================================================================
 * kerint_tswitch.spice  reset T-switch around the feedback capacitor
 * ============================================================================
+* Drawn in layout/kerint_core.tcl. Its extracted wiring replaces the
+* estimated wire loads, so this file carries none.
 * S1a and S1b close together when sw_b is low. While they are open, S2
 * holds mid at ref, so the S1a junction on sum sits at the OTA offset.
 * The n-well of all three devices is mid for the same reason.

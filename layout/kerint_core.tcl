@@ -1,7 +1,8 @@
 # ============================================================================
 # kerint_core.tcl  drawn OTA, T-switch, Cf and Cc of the integrator
 # ============================================================================
-# Run from the project's root in Magic with the kit's magicrc, no display:
+# make layout runs it from the project's root in Magic with the kit's
+# magicrc and no display, as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/kerint_core.tcl
 # It writes build/gds/kerint_core.gds. Coordinates are in um, the OTA's axis
 # of symmetry is x = 0. Transistors and MIM units come from the kit's own
@@ -18,12 +19,15 @@ set out_file build/gds/kerint_core.gds
 # ----------------------------------------------------------------------------
 # Drawing procedures
 # ----------------------------------------------------------------------------
+# No procedure here may take the name of a Magic command. The kit's
+# generators call Magic's own port command, and a procedure named port once
+# left every generated device without its n-well and most of its Metal1.
 
 proc um {value} {
     return [format %.3fum $value]
 }
 
-# Magic's internal unit is 5 nm; the box is set in it, which prints nothing
+# Magic's internal unit is 5 nm. A box set in it prints nothing.
 proc internal {value} {
     return [expr {round($value * 200.0)}]
 }
@@ -97,11 +101,12 @@ proc place {name cell x y} {
 # from x0 at a pitch. A device whose gate is its source or drain is a dummy
 # and gets a Metal1 bridge from its top gate contact to that stripe. Any
 # other gate takes a via on the contact at the side of its net's track.
-# tracks is a list of {net y} of the row's Metal2 tracks; extra holds more
-# generator parameters.
+# tracks is a list of {net y} of the row's Metal2 tracks, and extra holds
+# more generator parameters.
 proc finger_row {device w l x0 y pitch devices tracks track_w {extra {}}} {
     set params [list w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0 {*}$extra]
     set cell [kit_cell $device $params]
+    # drain stripe left, source stripe right, gate contacts top and bottom
     set stripe [expr {$l / 2.0 + 0.19}]
     set contact [expr {$w / 2.0 + 0.22}]
     array set track $tracks
@@ -131,9 +136,10 @@ proc finger_row {device w l x0 y pitch devices tracks track_w {extra {}}} {
     }
 }
 
-# Metal3 trunk at x joining the Metal2 tracks at the heights ys; each track
-# is drawn out to the trunk from the OTA's axis, along its own row
-proc trunk {x ys} {
+# Metal3 trunk of net at x joining the net's Metal2 tracks at the heights
+# ys. Each track is drawn out to the trunk from the OTA's axis, along its
+# own row.
+proc trunk {net x ys} {
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     vstrap metal3 $x [expr {$low - 0.30}] [expr {$high + 0.30}] 0.50
@@ -143,7 +149,7 @@ proc trunk {x ys} {
     }
 }
 
-# tap strip: diffusion with a contact row, Metal1 over it
+# tap strip with a contact row and Metal1 over it
 proc tap_strip {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
     set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
@@ -178,7 +184,7 @@ proc draw_core {out_file} {
     # ------------------------------------------------------------------------
     # NMOS sinks, interdigitated with dummies
     # ------------------------------------------------------------------------
-    # common centroid along the row: dummy p n n p dummy
+    # common centroid along the row, dummy p n n p dummy
     set y_sink 10.0
     finger_row sg13_hv_nmos 9.5 6 -18.0 $y_sink 7.2 {
         {xsink_dummy_left  vss   vss vss}
@@ -286,21 +292,22 @@ proc draw_core {out_file} {
     # ------------------------------------------------------------------------
     # OTA trunks
     # ------------------------------------------------------------------------
-    # left: p side of the folded branch, right: n side, inputs and output
-    trunk -28.0 {10.0 22.0 41.5 55.5}
-    trunk  28.0 {13.0 24.0 35.5 49.5}
-    trunk -29.5 {38.5 45.5 52.5 67.5}
-    trunk  29.5 {38.5 45.5 52.5 67.5}
-    trunk  31.0 {43.72 57.72}
-    trunk  32.5 {33.28 47.28}
-    trunk -31.0 {20.0 79.0 85.82}
-    trunk  34.0 {26.0 80.0}
-    trunk -14.5 {77.0 84.0}
-    trunk  14.5 {78.0 85.0}
-    trunk -17.0 {71.5 83.0}
-    trunk  17.0 {71.5 83.0}
-    trunk -32.5 {7.0}
-    trunk  35.5 {7.0}
+    # p side of the folded branch on the left, n side, inputs and output on
+    # the right
+    trunk foldp  -28.0 {10.0 22.0 41.5 55.5}
+    trunk foldn   28.0 {13.0 24.0 35.5 49.5}
+    trunk tail   -29.5 {38.5 45.5 52.5 67.5}
+    trunk tail    29.5 {38.5 45.5 52.5 67.5}
+    trunk inp     31.0 {43.72 57.72}
+    trunk inn     32.5 {33.28 47.28}
+    trunk mirror -31.0 {20.0 79.0 85.82}
+    trunk out     34.0 {26.0 80.0}
+    trunk topp   -14.5 {77.0 84.0}
+    trunk topn    14.5 {78.0 85.0}
+    trunk vdd    -17.0 {71.5 83.0}
+    trunk vdd     17.0 {71.5 83.0}
+    trunk vss    -32.5 {7.0}
+    trunk vss     35.5 {7.0}
     # vss trunks reach the tie strips, vdd trunks the n-well taps
     foreach x {-32.5 35.5} {
         vstrap metal3 $x 2.7 30.3 0.5
@@ -324,16 +331,16 @@ proc draw_core {out_file} {
     # ------------------------------------------------------------------------
     # T-switch, own n-well on mid
     # ------------------------------------------------------------------------
-    # xs2 on the left, then xs1a and xs1b; sum leaves xs1a on a short track
+    # xs2 on the left, then xs1a and xs1b. sum leaves xs1a on a short track.
     set y_switch 45.5
-    # no bottom gate contacts: their Metal1 alone would be under M1.d's area
+    # No bottom gate contacts, whose Metal1 alone would be under M1.d's area.
     set switch_params {w 1 l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0}
     place xs2 [kit_cell sg13_hv_pmos $switch_params] 38.5 $y_switch
     finger_row sg13_hv_pmos 3 0.5 40.2 $y_switch 1.7 {
         {xs1a sum mid sw_b}
         {xs1b out mid sw_b}
     } [list sum 44.3 mid 45.5 out 46.7 sw_b 47.22] 0.3 {botc 0}
-    # xs2: drain on ref, source on mid, gate up to sh_b
+    # xs2 drain on ref, source on mid, gate up to sh_b
     via via1 38.06 $y_switch
     hstrap metal2 30.75 38.21 $y_switch 0.3
     via via2 31.0 $y_switch
@@ -356,12 +363,13 @@ proc draw_core {out_file} {
     # ------------------------------------------------------------------------
     # Cf and Cc, a 3 by 3 array of equal MIM units
     # ------------------------------------------------------------------------
-    # Cf is the middle unit of the left column, next to the T-switch; the
+    # Cf is the middle unit of the left column, next to the T-switch, and the
     # other eight units are Cc. Every unit is 25.7 um square.
     set unit [kit_cell cap_cmim {w 25.7 l 25.7}]
     set cap_x0 63.45
     set cap_y0 15.5
     set cap_pitch 30.0
+    set count 0
     foreach column {0 1 2} {
         foreach row {0 1 2} {
             set x [expr {$cap_x0 + $column * $cap_pitch}]
@@ -369,11 +377,11 @@ proc draw_core {out_file} {
             if {$column == 0 && $row == 1} {
                 place xcf $unit $x $y
             } else {
-                place xcc_[expr {$column * 3 + $row + 1}] $unit $x $y
+                place xcc[incr count] $unit $x $y
             }
         }
     }
-    # Cc units joined: top plates on TopMetal1 (out), bottom plates on Metal5 (vss)
+    # Cc units joined, top plates on TopMetal1 to out, bottom plates on Metal5 to vss
     set bridges {
         {0 0 1 0} {1 0 2 0} {0 2 1 2} {1 2 2 2} {1 1 2 1}
         {2 0 2 1} {2 1 2 2}

@@ -101,8 +101,9 @@ the INL is 0.042 mV.
 
 ## 3 Set-up
 
-The project needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under
-$PDK_ROOT, python3 with venv, GNU make and the sign-off command `signoff`.
+The project needs ngspice 45, Icarus Verilog, Magic 8.3, KLayout with its
+Python module, the IHP SG13G2 kit under $PDK_ROOT, python3 with venv, GNU
+make and the sign-off command `signoff`.
 `signoff` is the project's sign-off and is part of the machine image. The
 last line of its run is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -117,7 +118,10 @@ the second builds the gm/ID tables and the sequencer and passes the tests.
     make test
 
 `make signoff` runs the whole sign-off, and `make bench BENCH=noise
-CORNER=fast` runs one bench at one corner. .ci/run is the CI job. It installs
+CORNER=fast` runs one bench at one corner. `make layout` draws kerint_core
+into build/gds/kerint_core.gds with Magic and the kit's device generators,
+which takes about a second, and `make layout_png` draws
+doc/kerint_core_layout.png from that GDS with KLayout. .ci/run is the CI job. It installs
 what it uses, builds from source, runs `make test`, runs `signoff run` on
 each configuration in signoff/ and prints signoff/pending.
 
@@ -138,6 +142,7 @@ The table lists the folders of the project.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit for each block and the channel top |
+| layout | the Magic script that draws kerint_core |
 | design/gmid | sg13_hv gm/ID tables built in ngspice, the lookup and the OTA sizing |
 | design | the generator of doc/design_record.rst |
 | rtl | the sequencer kerint_seq |
