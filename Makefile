@@ -2,14 +2,15 @@
 # Makefile  build, test and sign-off targets of the kerint channel
 # ============================================================================
 
-PYTHON  := build/venv/bin/python
-CONFIG  := signoff/kerint.toml
-CORNER  ?= typical
-
+PYTHON           := build/venv/bin/python
+CONFIG           := signoff/kerint.toml
+CORNER           ?= typical
+MAGICRC          := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
 
-.PHONY: all venv gmid rtl record test channel bench rules signoff crossings clean
+.PHONY: all venv gmid rtl record layout layout_png rules test channel bench signoff crossings clean
 
 all: test
 
@@ -44,32 +45,39 @@ record: build/gmid/.done
 	$(PYTHON) design/record.py
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/gds/kerint_core.gds
+
+build/gds/kerint_core.gds: layout/kerint_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kerint_core.tcl </dev/null
+
+# the committed picture of the layout, drawn from the GDS by KLayout
+layout_png: doc/kerint_core_layout.png
+
+doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
+
+# ----------------------------------------------------------------------------
 # Tests and benches
 # ----------------------------------------------------------------------------
 
 test: build/venv/.done build/gmid/.done build/tb/kerint_seq_cosim.vvp
 	$(PYTHON) -m pytest -q tests
 
-channel: build/venv/.done build/tb/kerint_seq_cosim.vvp
+channel: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	@cat build/signoff/kerint.sim.channel/spec/channel/$(CORNER)/post.log
 
-bench: build/venv/.done build/tb/kerint_seq_cosim.vvp
+bench: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# ----------------------------------------------------------------------------
-# Layout
-# ----------------------------------------------------------------------------
-
 # LU.b and the wide-line spaces, measured on the drawn core
-rules: build/venv/.done
+rules: build/venv/.done build/gds/kerint_core.gds
 	$(PYTHON) layout/rules.py build/gds/kerint_core.gds kerint_core
 
-# ----------------------------------------------------------------------------
-# Sign-off
-# ----------------------------------------------------------------------------
-
-signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
+signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -82,11 +90,11 @@ signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp
 crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing).$(bench).log))
 	$(PYTHON) crossings/summary.py build/crossings > doc/crossings_table.rst
 
-build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp
+build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	mkdir -p build/crossings
 	signoff sim crossings/kerint_crossings.toml $(lastword $(subst ., ,$*)) \
 	    --corner $(firstword $(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1
 	mv $@.part $@
 
 clean:
-	rm -rf build/gmid build/tb build/signoff build/crossings spec
+	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings spec

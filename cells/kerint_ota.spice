@@ -1,6 +1,8 @@
 * ============================================================================
 * kerint_ota.spice  folded-cascode OTA with PMOS input pair
 * ============================================================================
+* Drawn in layout/kerint_core.tcl. Its extracted wiring replaces the
+* estimated wire loads, so this file carries none.
 * out rises with inp. The foldp side feeds the diode of the PMOS mirror,
 * so a current pushed into foldp moves the output down and one pushed into
 * foldn moves it up. The NMOS sinks also carry the 400 nA that the trim
@@ -54,15 +56,5 @@ xcaspp mirror vbpc   topp   vdd   sg13_hv_pmos  w=4u    l=1u    ng=1
 +      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xcaspn out    vbpc   topn   vdd   sg13_hv_pmos  w=4u    l=1u    ng=1
 +      as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwtail    tail    vss  cparasitic  c=20f
-xwfoldp   foldp   vss  cparasitic  c=15f
-xwfoldn   foldn   vss  cparasitic  c=15f
-xwmirror  mirror  vss  cparasitic  c=15f
-xwtopp    topp    vss  cparasitic  c=5f
-xwtopn    topn    vss  cparasitic  c=5f
 
 .ends kerint_ota
