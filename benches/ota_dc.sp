@@ -8,7 +8,6 @@
 .include $ROOT/cells/kerint_bias.spice
 .include $ROOT/cells/kerint_trimdac.spice
 .include $ROOT/cells/kerint_follower.spice
-.include $ROOT/cells/kerint_lvlshift.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -23,15 +22,16 @@ xbias   vdd 0 ibias vbp vbpc vbn vbnc                                  kerint_bi
 * ----------------------------------------------------------------------------
 * Core with S1 open and S2 closed
 * ----------------------------------------------------------------------------
-* The level shifters drive the gates, so that S1 sits at their high level.
+* The gates are strapped through resistors and not driven by the level
+* shifters, whose latches leave the DC sweep without a unique operating
+* point. S1 then sits off at vdd instead of at the shifter's lower high
+* level, which changes only its off leakage; the leak bench measures that
+* through the shifters.
 vref    vref_src  0         1.6
 rref    vref_src  ref       1k
 cref    ref       0         100p
-vvddd   vddd      0         {vddd}
-rreset  reset_on  0         10k
-rshunt  vddd      shunt_on  10k
-xshreset vdd vddd 0 reset_on reset_hv sw_b                            kerint_lvlshift rest=1
-xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                            kerint_lvlshift rest=0
+rswb    vdd       sw_b      10k
+rshb    sh_b      0         10k
 xcore   vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
 
 * ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "kerint.limits.toml"
 BENCH     = ROOT / "benches" / "ota_dc.sp"
 CELLS     = ("kerint_bias", "kerint_ota", "kerint_tswitch", "kerint_core",
-             "kerint_trimdac", "kerint_follower", "kerint_lvlshift")
+             "kerint_trimdac", "kerint_follower")
 RECORD    = ROOT / "doc" / "design_record.rst"
 TARGET_V  = 1.1
 QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "vgs", "vth")
@@ -82,6 +82,8 @@ def bench_body():
     text = BENCH.read_text()
     body = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text.split("\n", 1)[1])
     body = re.sub(r"(?m)^\.end\s*$", "", body)
+    # the cells come from CELLS, so the bench's own includes of them go
+    body = re.sub(r"(?m)^\.include \$ROOT/cells/\S+\s*$", "", body)
     if "vtarget" not in body:
         fail(f"{BENCH} has no vtarget source")
     return body
