@@ -84,8 +84,10 @@ signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gd
 # Crossings
 # ----------------------------------------------------------------------------
 # Outside CI. Each bench runs alone at each crossing in its own folder, so
-# `make -j4 crossings` keeps four simulations going. The table in
-# doc/crossings_table.rst is written from the logs by crossings/summary.py.
+# `make -j4 crossings` keeps four simulations going. A missed row is a
+# result here, so the exit status of signoff sim goes into the log rather
+# than stopping make. The table in doc/crossings_table.rst is written from
+# the logs by crossings/summary.py.
 
 crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing).$(bench).log))
 	$(PYTHON) crossings/summary.py build/crossings > doc/crossings_table.rst
@@ -93,7 +95,8 @@ crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),b
 build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	mkdir -p build/crossings
 	signoff sim crossings/kerint_crossings.toml $(lastword $(subst ., ,$*)) \
-	    --corner $(firstword $(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1
+	    --corner $(firstword $(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1; \
+	    echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 
 clean:

@@ -21,6 +21,12 @@ def test_figures_of_one_bench(tmp_path):
     assert figures == {"gain_min_db": 86.434, "gain_wide_db": 69.018, "out_low_v": 0.44505}
 
 
+def test_settings_and_a_cut_line(tmp_path):
+    log = tmp_path / "slow_cold.leak.log"
+    log.write_text("leak slow_cold temp=70: leak_pa=0.013258, readback_pa=0.50014 and 6 more\n")
+    assert summary.read_log(log, "leak", "slow_cold") == {"leak_pa": 0.013258, "readback_pa": 0.50014}
+
+
 def test_other_corner_is_not_taken(tmp_path):
     log = tmp_path / "slow_cold.leak.log"
     log.write_text("leak fast: leak_pa=0.5\n")

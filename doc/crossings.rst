@@ -1,0 +1,73 @@
+.. ============================================================================
+.. crossings.rst  channel benches at the crossings of the ranges
+.. ============================================================================
+
+kerint crossings
+================
+
+1 Crossings
+-----------
+
+The four corners of the sign-off hold process, supply, temperature and the
+passive spreads together in fixed pairs. The specification's ranges also
+allow the crossings below, and each block's shortest bench was run once at
+each of them before the corners were counted as closed. The crossings are
+kept in crossings/kerint_crossings.toml, outside signoff/, so that CI does
+not run them.
+
+The table lists the four crossings.
+
+=============  =======  ======  ===========  ========  ======================================
+crossing       process  vdd     temperature  passives  purpose
+=============  =======  ======  ===========  ========  ======================================
+slow_cold      ss       3.0 V   0 C          wcs       slow and cold, the CI corner of the name
+fast_hot_low   ff       3.0 V   70 C         bcs       fast and hot at low supply
+slow_hot_bcs   ss       3.0 V   70 C         bcs       deepest swing on the weakest devices
+fast_cold_wcs  ff       3.6 V   0 C          wcs       Cf and Cc at 1.1 times on fast devices
+=============  =======  ======  ===========  ========  ======================================
+
+vddd is 1.08 V at 3.0 V and 1.32 V at 3.6 V. The leak and noise benches run
+at 70 C at the process, supply and passives of each crossing, as in the
+sign-off, so slow_cold gives their figures at ss, 3.0 V and 70 C.
+
+2 Run
+-----
+
+Every figure below comes from one run of
+
+    make -k -j4 crossings
+
+on this tree, which runs `signoff sim crossings/kerint_crossings.toml BENCH
+--corner CROSSING` for each bench at each crossing in its own folder under
+build/crossings and writes the table from the logs with crossings/summary.py.
+kerint_core is simulated from its extracted netlist and every other block
+from its schematic. The channel bench is the full one, with seven currents,
+so that the INL is known at each crossing.
+
+3 Figures
+---------
+
+The table gives the printed figures of each bench at each crossing.
+
+.. include:: crossings_table.rst
+
+4 Findings
+----------
+
+Every block works at every crossing, and every row of the specification
+holds there. The channel's full_scale_step_typical row, which is held at the
+typical corner alone, is printed as missed at each crossing because signoff
+sim applies every row to the corner that it is given. Its wider row,
+full_scale_step (0.85 to 1.15 V), holds at all four crossings.
+
+The deepest swing is reached at slow_hot_bcs, where Cf at bcs makes the
+10 nA step 1.098 V at the follower. There the OTA gives 86.4 dB over 0.6 to
+1.6 V and 69.0 dB at the bottom of the wider range (0.445 V), and the INL of
+the seven steps is 0.068 mV against 2.5 mV, so the lower gain at the bottom
+of the swing costs no linearity and the OTA was not changed. fast_hot_low
+reaches 72.0 dB at 0.435 V with an INL of 0.084 mV.
+
+The largest oxide voltage is 3.06 V at fast_cold_wcs, below the 3.3 V of
+the stress_v row. No block needed a repair at a crossing, so no crossing
+was added as a row of the project's own and none is listed in
+signoff/pending.
