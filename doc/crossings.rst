@@ -61,11 +61,12 @@ sim applies every row to the corner that it is given. Its wider row,
 full_scale_step (0.85 to 1.15 V), holds at all four crossings.
 
 The deepest swing is reached at slow_hot_bcs, where Cf at bcs makes the
-10 nA step 1.098 V at the follower. There the OTA gives 86.4 dB over 0.6 to
-1.6 V and 69.0 dB at the bottom of the wider range (0.445 V), and the INL of
-the seven steps is 0.068 mV against 2.5 mV, so the lower gain at the bottom
-of the swing costs no linearity and the OTA was not changed. fast_hot_low
-reaches 72.0 dB at 0.435 V with an INL of 0.084 mV.
+10 nA step 1.098 V at the follower. There the OTA gives at least 86.4 dB
+over 0.6 to 1.6 V and at least 69.0 dB over the wider range of 0.44 to
+1.6 V, with 70 dB held down to 0.445 V (out_low_v). The INL of the seven
+steps is 0.068 mV against 2.5 mV, so the lower gain at the bottom of the
+swing costs no linearity and the OTA was not changed. fast_hot_low keeps at
+least 72.0 dB over 0.44 to 1.6 V, with an INL of 0.084 mV.
 
 The largest oxide voltage is 3.06 V at fast_cold_wcs, below the 3.3 V of
 the stress_v row. No block needed a repair at a crossing, so no crossing
