@@ -206,15 +206,19 @@ form as above.
      - A finger swap in the common-centroid pair passes LVS, and one dropped
        substrate tie passes LU.b while another lies within 20 um.
      - lesser
-     - The layout fault changes connectivity or removes the ties of a whole
-       region.
-     - the layout fault of signoff/kerint_core.toml
+     - The layout fault changes connectivity: the strap from Cf's bottom
+       plate to out is left out of the layout script.
+     - the faults check of signoff run signoff/kerint_core.toml, which
+       catches it by LVS
    * - D7
      - Matched fingers extracted as m copies share one mismatch draw.
      - lesser
      - The extracted netlist is read for separate finger devices, and the
        untrimmed spread of the trim run is compared with the schematic's.
-     - trim rows on the extracted core
+     - the trim rows on the extracted core, whose netlist holds each finger
+       as its own device with no m=; the untrimmed offset of the 30 samples
+       has a standard deviation of 0.61 mV there (signoff run), against
+       0.9 mV on the schematic of the first cut
    * - D8
      - A model fitted to the compared cycle agrees with itself.
      - lesser

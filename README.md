@@ -19,6 +19,17 @@ junction on the summing node is biased only by the OTA offset and the
 open-input leakage stays far below a picoampere. There is no input switch.
 Every block is built from sg13_hv devices and the kit's passives.
 
+The SG13G2 Process Specification rates the HV oxide at 3.3 V, below the
+3.6 V of the highest supply. Each level shifter therefore runs its latch and
+its output inverters from a local rail one PMOS diode below vdd, which also
+sets the high level of the switch gates, 2.3 V at slow_cold and 2.95 V at
+fast in the seq_drive bench (schematic, signoff sim). The S1b gate then
+sees less than 3.3 V even when the OTA output rails near 0 V. A bleed of
+three long NMOS diodes holds the rail, so each shifter draws 0.12 to
+0.17 uA at fast. The trim DAC steers each binary source with a PMOS pair
+that compares its pin with vbpc, and a guard PMOS keeps the pin device's
+drain above 1.5 V. Every device is at or above its rated length.
+
 The block diagram shows the channel and its sequencer.
 
 ```
@@ -53,38 +64,71 @@ The channel is judged at the four corners below.
 | slow_cold | ss | 3.0 | 1.08 | 0 | wcs |
 | fast | ff | 3.6 | 1.32 | 0 | bcs |
 
-The next table gives each row of the specification with its figure at each
-corner. All figures are from schematic simulations (junction areas and
-estimated wire loads, no layout) made by `signoff run signoff/kerint.toml`
-on this tree, and were read from its spec/table.md and from the figures of
-each corner in its run folders. A row marked pending is listed in
-signoff/pending with its reason.
+The next table gives each row of the specification, and the stress row of
+the project's own, with its figure at each corner. All figures come from one
+run of `signoff run signoff/kerint.toml` on this tree and were read from its
+spec/table.md and from the printed figures of each corner in its run
+folders. In that run kerint_core is simulated from the netlist that signoff
+extracts from its drawn layout (wiring capacitance included), and every
+other block from its schematic with junction areas and estimated wire loads.
+The trim rows run on the extracted core as well. signoff's spec/table.md
+labels every row of this configuration "met on the schematic", while its
+notes name only kerint_bias, kerint_trimdac, kerint_follower and
+kerint_lvlshift as simulated from their SPICE netlists, and the cells.spice
+of each run holds the extracted kerint_core. A row marked pending is listed
+in signoff/pending with its reason.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | met on the schematic, extracted figure pending |
-| reset_phase_margin (deg) | at least 60 | 76.5 | 76.1 | 75.0 | 77.0 | met on the schematic, extracted figure pending |
-| inl (mV) | at most 2.5 | 0.042 | 0.030 | 0.037 | 0.105 | met |
-| full_scale_step_typical (V) | 0.95 to 1.05 | 0.997 | | | | met |
-| full_scale_step (V) | 0.85 to 1.15 | 0.997 | 0.905 | 0.907 | 1.109 | met |
-| power (mW) | at most 1.5 | 0.213 | | | | met |
-| startup (us) | at most 20 | 10.46 | 10.50 | 10.42 | 10.44 | met |
-| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.160 | | | | met |
-| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.239 | | | | met |
-| offset_trimmed_temp_stretch (mV) | at most 0.6 | 0.239 | | | | met (stretch) |
-| trim_range_margin (codes), least of 30 samples | at least 4 | 26 | | | | met |
-| leakage (pA) at 70 C | at most 1 | 0.0022 | 0.0003 | 0.0003 | 0.0019 | met |
-| leakage_stretch (pA) at 70 C | at most 0.3 | 0.0022 | 0.0003 | 0.0003 | 0.0019 | met (stretch) |
-| noise (mV rms) at 70 C, estimated from .noise | at most 0.6 | 0.418 | 0.381 | 0.381 | 0.463 | met |
+| ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | met, extracted core |
+| reset_phase_margin (deg) | at least 60 | 75.0 | 74.6 | 73.5 | 75.5 | met, extracted core |
+| inl (mV) | at most 2.5 | 0.040 | 0.033 | 0.034 | 0.093 | met, extracted core |
+| full_scale_step_typical (V) | 0.95 to 1.05 | 0.991 | | | | met, extracted core |
+| full_scale_step (V) | 0.85 to 1.15 | 0.991 | 0.900 | 0.902 | 1.102 | met, extracted core |
+| power (mW) | at most 1.5 | 0.213 | | | | met, extracted core |
+| startup (us) | at most 20 | 10.42 | 10.44 | 10.37 | 10.41 | met, extracted core |
+| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.130 | | | | met, extracted core |
+| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.205 | | | | met, extracted core |
+| offset_trimmed_temp_stretch (mV) | at most 0.6 | 0.205 | | | | met (stretch) |
+| trim_range_margin (codes), least of 30 samples | at least 4 | 27 | | | | met, extracted core |
+| leakage (pA) at 70 C | at most 1 | 0.0084 | 0.0133 | 0.0133 | 0.0048 | met, extracted core |
+| leakage_stretch (pA) at 70 C | at most 0.3 | 0.0084 | 0.0133 | 0.0133 | 0.0048 | met (stretch) |
+| noise (mV rms) at 70 C, estimated from .noise | at most 0.6 | 0.414 | 0.378 | 0.378 | 0.459 | met, extracted core |
+| stress_v (V), own row | at most 3.3 | 2.78 | 2.52 | 2.48 | 3.07 | met, extracted core |
 | model_agreement (% of full scale) | at most 1 | | | | | pending, model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | | | | | pending, not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | | pending, not built |
 
 The trim rows run 30 mismatch samples at the typical corner, each searched at
-27 C and held at 0 and 70 C. The leak and noise benches run at 70 C at the
-process and supply of each corner, so slow and slow_cold give the same
-figure. The untrimmed offset of the 30 samples has a standard deviation of
-about 0.9 mV, and one trim code moves the offset by 0.25 to 0.29 mV.
+27 C and held at 0 and 70 C. On the extracted core the untrimmed offset of
+the 30 samples has a standard deviation of 0.61 mV (0.9 mV on the schematic
+of the first cut), every input-pair finger is its own device with no m=,
+and one trim code moves the offset by about 0.26 mV. The leak and noise
+benches run at 70 C at the process and supply of each corner, so slow and
+slow_cold give the same figure. The stress bench reads every device of the
+channel from ngspice's expanded netlist and prints the largest |VGS| or
+|VGD| over a power-up with vddd 10 us late, a 10 nA cycle and a 20 nA cycle
+that rails the OTA output. No device is shorter than its rated length.
+
+The drawn core has its own configuration, signoff/kerint_core.toml. Its run
+of `signoff run signoff/kerint_core.toml` on this tree gives zero errors in
+the kit's KLayout DRC deck, an LVS match, an area of 15034 um2 (172.9 by
+87.0 um), and the OTA gain from the extracted netlist below. The project's
+own measurement of LU.b and of the wide-line spaces (`make rules`) finds no
+violation on the same GDS.
+
+| corner | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| ota_gain (dB), extracted | 87.3 | 86.4 | 87.6 | 87.5 |
+
+The layout picture below is drawn from the GDS by doc/layout_png.py. The
+input pair sits in the middle of the left half in two rows, with the NMOS
+sinks and cascodes below it and the tail, the PMOS cascodes and the mirror
+tops above it. The T-switch sits in its own n-well to the right of the pair,
+and the 3 by 3 MIM array on the right holds Cf as the middle unit of its left
+column and the eight units of Cc.
+
+![kerint_core layout](doc/kerint_core_layout.png)
 
 The channel bench (benches/channel.sp) runs one reset-integrate-hold cycle at
 each of seven currents with the sequencer under d_cosim. The next table gives
@@ -93,47 +137,66 @@ its steps at the typical corner from the same run.
 | current (nA) | 0.5 | 1 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|
 | I·T/Cf (V) | 0.050 | 0.100 | 0.200 | 0.400 | 0.600 | 0.800 | 1.000 |
-| step at aout (V) | 0.0555 | 0.1051 | 0.2042 | 0.4025 | 0.6007 | 0.7990 | 0.9972 |
+| step at aout (V) | 0.0546 | 0.1039 | 0.2025 | 0.3997 | 0.5970 | 0.7942 | 0.9913 |
 
-The steps are monotonic. The end-point line has a slope of 99.1 mV/nA and
-an intercept of 6 mV, which holds the reset pedestal and the OTA offset, and
-the INL is 0.042 mV.
+The steps are monotonic and the INL is 0.040 mV. Two effects that no row
+bounds show in the end-point line. Its intercept is the reset pedestal,
+mostly the charge that S1a injects onto the summing node when it opens, and
+its slope falls short of T/Cf by the gain error. The gain error holds the
+lag of the output in the integrate state, where the loop bandwidth is about
+β·GBW, and the follower's gain below 1. The channel bench prints both at
+every corner, with Cf read from a replica cap_cmim drawn like Cf at the same
+corner. The next table gives them from the same run.
+
+| figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| pedestal_mv (mV) | 5.29 | 4.64 | 4.35 | 6.20 |
+| gain_error_pct (%) | -1.90 | -2.03 | -1.84 | -1.87 |
+
+Before the corners were counted as closed, each block's shortest bench and
+the channel ran once at four crossings of the specification's ranges (slow
+and cold, fast and hot at 3.0 V, ss devices with bcs passives, and ff
+devices with wcs passives). Every row holds there, the deepest swing (ss,
+3.0 V, 70 C, bcs) gives an INL of 0.068 mV, and no block needed a repair.
+doc/crossings.rst gives the figures and the command that made them.
 
 ## 3 Set-up
 
-The project needs ngspice 45, Icarus Verilog, Magic 8.3, KLayout with its
-Python module, the IHP SG13G2 kit under $PDK_ROOT, python3 with venv, GNU
-make and the sign-off command `signoff`.
-`signoff` is the project's sign-off and is part of the machine image. The
-last line of its run is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
-Python packages (numpy, pytest, matplotlib, klayout) are installed into build/venv
-from PyPI.
+The project needs ngspice 45, Icarus Verilog, Magic 8.3, netgen, KLayout,
+the IHP SG13G2 kit under $PDK_ROOT, python3 with venv, GNU make and the
+sign-off command `signoff`. `signoff` is the project's sign-off and is part
+of the machine image. The last line of its run is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in signoff/pending. The Python packages (numpy, pytest,
+matplotlib and klayout) are installed into build/venv from PyPI.
 
-Two commands do all the set-up on a fresh machine. The first runs the
-channel at the typical corner and prints its seven steps and its INL, and
-the second builds the gm/ID tables and the sequencer and passes the tests.
+Two commands do all the set-up on a fresh machine. The first draws the core
+and runs the channel at the typical corner, printing its seven steps and
+its INL, and the second builds the gm/ID tables and the sequencer and
+passes the tests.
 
     make channel
     make test
 
-`make signoff` runs the whole sign-off, and `make bench BENCH=noise
-CORNER=fast` runs one bench at one corner. `make layout` draws kerint_core
-into build/gds/kerint_core.gds with Magic and the kit's device generators,
-which takes about a second, and `make layout_png` draws
-doc/kerint_core_layout.png from that GDS with KLayout. .ci/run is the CI job. It installs
-what it uses, builds from source, runs `make test`, runs `signoff run` on
-each configuration in signoff/ and prints signoff/pending.
+`make signoff` runs the whole sign-off of the channel, and `make bench
+BENCH=noise CORNER=fast` runs one bench at one corner. `make layout` draws
+kerint_core into build/gds/kerint_core.gds with Magic and the kit's device
+generators in about a second, `make rules` measures LU.b and the wide-line
+spaces on it with layout/rules.py, and `make layout_png` draws
+doc/kerint_core_layout.png from it with KLayout. `make -k -j4 crossings`
+runs the benches at the crossings of doc/crossings.rst, outside CI.
+
+.ci/run is the CI job. It installs what it uses, builds from source, runs
+`make test` and `make rules`, runs `signoff run` on each configuration in
+signoff/ at the same time and prints signoff/pending.
 
 ## 4 Run time
 
 The channel bench is the longest run. Its CPU time, printed as the figure
-cpu_s, was 807 s at typical, 824 s at slow, 879 s at slow_cold and 823 s at
-fast in the schematic run of `signoff run signoff/kerint.toml`. The four
-corners run in parallel, and the spec check of that run took 881 s of wall
-time on 8 cores. The whole CI job (.ci/run) took 883 s of wall time on a
-clean clone with an empty HOME, from the creation of the Python environment
-to the printed pending list.
+cpu_s, was 874 s at typical, 870 s at slow, 935 s at slow_cold and 867 s at
+fast in the run of `signoff run signoff/kerint.toml` with the extracted
+core, close to the 807 to 879 s of the schematic, so the bench keeps its
+10 MHz clock. CI runs the two configurations at the same time.
 
 ## 5 Folders
 
@@ -142,12 +205,13 @@ The table lists the folders of the project.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit for each block and the channel top |
-| layout | the Magic script that draws kerint_core |
+| layout | the Magic script that draws kerint_core, and the rule script |
+| crossings | the configuration of the crossings and the generator of their table |
 | design/gmid | sg13_hv gm/ID tables built in ngspice, the lookup and the OTA sizing |
 | design | the generator of doc/design_record.rst |
 | rtl | the sequencer kerint_seq |
 | tb | its d_cosim wrapper for Icarus inside ngspice |
 | benches | ngspice decks and their measurement scripts |
 | signoff | sign-off configuration, locked limits and the pending list |
-| tests | tests of the lookup and of every measurement script, with their cases |
-| doc | design record, design review and design failures |
+| tests | tests of the lookup and of every measurement script, with their cases and planted faults |
+| doc | design record, design review, crossings, design failures and the layout picture |
