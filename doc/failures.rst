@@ -137,3 +137,38 @@ simulations with signoff sim at the corner named.
     The report of an LU.b violation asked a polygon for its centre, which
     only a box has, and the script crashed. The tests caught it, and each
     area is now reported by its bounding box.
+
+6 Drawn core
+------------
+
+6.1 Devices drawn incomplete
+    A procedure of the layout script named port replaced Magic's own port
+    command, which the kit's generators call. Every device came out without
+    its n-well and with most of its Metal1, and LVS saw 126 nets. The
+    procedure is now pin_label, and the script notes that no procedure may
+    take the name of a Magic command.
+
+6.2 Metal1 area of the switch devices
+    The unused bottom gate contacts of the 0.5 um switch devices carried
+    0.074 um2 of Metal1 each, under the M1.d area. They are now generated
+    with botc 0.
+
+6.3 Core configuration without the other blocks
+    ota_dc stopped with 'unknown subckt kerint_bias' in the core's own
+    configuration, which lists kerint_core alone. The deck includes the
+    bias, trim DAC and follower from cells/, and signoff drops those copies
+    in the channel configuration.
+
+6.4 Generator box left in its own cell
+    After a device was generated the box stayed in the generated cell, so
+    the next placement put nothing down. The script reloads the top cell and
+    resets the box after each generation.
+
+6.5 Shifters in the DC sweep
+    With the protected shifters driving the switch gates in ota_dc, the
+    operating point failed gmin and source stepping at slow and slow_cold,
+    and at typical the sweep read a gain of 0 dB, because the latches give
+    the DC sweep no unique operating point. ota_dc straps the gates through
+    resistors again, and the leak bench keeps the shifters, where the off
+    level of S1 matters.
+
