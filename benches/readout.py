@@ -48,6 +48,29 @@ def main_guard(main):
         sys.exit(1)
 
 
+def command_inputs(bench):
+    """Run folder, header, netlist and supplies that signoff gives a command bench."""
+    def environment(name):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set; signoff sets it for the {bench} bench")
+        return value
+
+    folder  = Path(environment("SIGNOFF_DIR"))
+    header  = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    supplies = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD"):
+        try:
+            supplies.append(float(environment(name)))
+        except ValueError:
+            raise BenchError(f"{name} is '{os.environ[name]}', not a number") from None
+    for path in (folder, header, netlist):
+        if not path.exists():
+            raise BenchError(f"{path} does not exist")
+    return folder, header, netlist, *supplies
+
+
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readout import BenchError, figure, main_guard
+from readout import BenchError, command_inputs, figure, main_guard
 
 # SG13G2 Process Specification, sections 2.4 and 2.5: 3.3 V on VGS from these lengths
 RATED_LENGTH = {"nmos": 0.6e-6, "pmos": 0.5e-6}
@@ -21,9 +21,9 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"is not a valid|unable to find definition|transient op", re.I | re.M)
 
 # one expanded device line of 'listing expand': number, name, four nodes, model, parameters
-DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
-LENGTH = re.compile(r"\bl\s*=\s*(\S+)", re.I)
-KIND   = re.compile(r"sg13g2_(hv|lv)_(nmos|pmos)_psp", re.I)
+DEVICE   = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
+LENGTH   = re.compile(r"\bl\s*=\s*(\S+)", re.I)
+KIND     = re.compile(r"sg13g2_(hv|lv)_(nmos|pmos)_psp", re.I)
 # the kit's poly resistors are OSDI devices too, and have no gate oxide
 RESISTOR = re.compile(r":res_(rppd|rsil|rhigh)\b", re.I)
 
@@ -242,13 +242,6 @@ def figures(devices, stresses):
 # Run
 # ----------------------------------------------------------------------------
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; signoff sets it for the stress bench")
-    return value
-
-
 def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
@@ -265,19 +258,11 @@ def ngspice(folder, name, text):
 
 
 def main(argv):
-    folder  = Path(environment("SIGNOFF_DIR"))
-    header  = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    pdk     = environment("PDK_ROOT")
-    root    = Path(__file__).resolve().parents[1]
-    try:
-        vdd  = float(environment("SIGNOFF_VDD"))
-        vddd = float(environment("SIGNOFF_VDDD"))
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD or SIGNOFF_VDDD is not a number") from None
-    for path in (folder, header, netlist):
-        if not path.exists():
-            raise BenchError(f"{path} does not exist")
+    folder, header, netlist, vdd, vddd = command_inputs("stress")
+    pdk  = os.environ.get("PDK_ROOT")
+    root = Path(__file__).resolve().parents[1]
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set; the deck needs the kit's standard cells")
 
     listing = ngspice(folder, "stress_listing", deck(header, netlist, root, pdk, vdd, vddd, LISTING))
     devices = read_devices(listing)

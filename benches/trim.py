@@ -2,7 +2,6 @@
 # trim.py  offset trim search at 27 C, then held over temperature
 # ============================================================================
 
-import os
 import re
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readout import BenchError, figure, main_guard
+from readout import BenchError, command_inputs, figure, main_guard
 
 CODES       = 64
 UNTRIMMED   = 32
@@ -162,28 +161,10 @@ def figures(offsets, chosen, held):
 # Run
 # ----------------------------------------------------------------------------
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; signoff sets it for the trim bench")
-    return value
-
-
 def main(argv):
-    folder  = Path(environment("SIGNOFF_DIR"))
-    header  = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    supplies = {}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD"):
-        try:
-            supplies[name] = float(environment(name))
-        except ValueError:
-            raise BenchError(f"{name} is '{os.environ[name]}', not a number") from None
-    for path in (folder, header, netlist):
-        if not path.exists():
-            raise BenchError(f"{path} does not exist")
+    folder, header, netlist, vdd, vddd = command_inputs("trim")
 
-    (folder / "trim.sp").write_text(deck(header, netlist, supplies["SIGNOFF_VDD"], supplies["SIGNOFF_VDDD"]))
+    (folder / "trim.sp").write_text(deck(header, netlist, vdd, vddd))
     # stderr apart, so that its notes cannot split a result row
     with open(folder / "trim.log", "w") as log, open(folder / "trim.err", "w") as notes:
         done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=notes,
