@@ -193,10 +193,15 @@ signoff/ at the same time and prints signoff/pending.
 ## 4 Run time
 
 The channel bench is the longest run. Its CPU time, printed as the figure
-cpu_s, was 874 s at typical, 870 s at slow, 935 s at slow_cold and 867 s at
-fast in the run of `signoff run signoff/kerint.toml` with the extracted
-core, close to the 807 to 879 s of the schematic, so the bench keeps its
-10 MHz clock. CI runs the two configurations at the same time.
+cpu_s, was 908 s at typical, 910 s at slow, 965 s at slow_cold and 917 s at
+fast in the CI run of `signoff run signoff/kerint.toml` with the extracted
+core, close to the 807 to 879 s of the schematic before the core was drawn,
+so the bench keeps its 10 MHz clock. CI runs the two configurations at the
+same time on 8 cores. The whole CI job (.ci/run) took 1309 s of wall time on
+a clean clone of this tree with an empty HOME, from the creation of the
+Python environment to the printed pending list, and ended with SIGNOFF OPEN
+for the channel (only the rows of signoff/pending open) and SIGNOFF PASS for
+the drawn core.
 
 ## 5 Folders
 
