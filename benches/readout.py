@@ -4,6 +4,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,12 @@ import numpy as np
 
 class BenchError(Exception):
     """An input that is missing, garbled or incomplete."""
+
+
+# what ngspice prints when a run of a command bench went wrong
+NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                            r"unable to open|undefined parameter|too (few|many) parameters|could not be simulated|"
+                            r"is not a valid|unable to find definition|transient op", re.I | re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -69,6 +77,23 @@ def command_inputs(bench):
         if not path.exists():
             raise BenchError(f"{path} does not exist")
     return folder, header, netlist, *supplies
+
+
+def run_ngspice(folder, name, text):
+    """Write and run deck NAME.sp in folder; its log text, or a BenchError."""
+    (folder / f"{name}.sp").write_text(text)
+    # stderr apart, so that its notes cannot split a result row
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
+                              stdin=subprocess.DEVNULL)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / name}.log and .err")
+    for text_seen in (log_text, (folder / f"{name}.err").read_text(errors="replace")):
+        errors = [match.group(0).strip() for match in NGSPICE_ERRORS.finditer(text_seen)]
+        if errors:
+            raise BenchError(f"ngspice reported '{errors[0]}'; see {folder / name}.log and .err")
+    return log_text
 
 
 # ----------------------------------------------------------------------------

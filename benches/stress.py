@@ -4,21 +4,16 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from readout import BenchError, command_inputs, figure, main_guard
+from readout import BenchError, command_inputs, figure, main_guard, run_ngspice
 
 # SG13G2 Process Specification, sections 2.4 and 2.5: 3.3 V on VGS from these lengths
 RATED_LENGTH = {"nmos": 0.6e-6, "pmos": 0.5e-6}
 LENGTH_GRAIN = 1e-9
 TOP          = "xdut"
-
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|could not be simulated|"
-                    r"is not a valid|unable to find definition|transient op", re.I | re.M)
 
 # one expanded device line of 'listing expand': number, name, four nodes, model, parameters
 DEVICE   = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.I)
@@ -242,21 +237,6 @@ def figures(devices, stresses):
 # Run
 # ----------------------------------------------------------------------------
 
-def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes,
-                              stdin=subprocess.DEVNULL)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / name}.log and .err")
-    for text_seen in (log_text, (folder / f"{name}.err").read_text(errors="replace")):
-        errors = [match.group(0).strip() for match in ERRORS.finditer(text_seen)]
-        if errors:
-            raise BenchError(f"ngspice reported '{errors[0]}'; see {folder / name}.log and .err")
-    return log_text
-
-
 def main(argv):
     folder, header, netlist, vdd, vddd = command_inputs("stress")
     pdk  = os.environ.get("PDK_ROOT")
@@ -264,10 +244,10 @@ def main(argv):
     if not pdk:
         raise BenchError("PDK_ROOT is not set; the deck needs the kit's standard cells")
 
-    listing = ngspice(folder, "stress_listing", deck(header, netlist, root, pdk, vdd, vddd, LISTING))
+    listing = run_ngspice(folder, "stress_listing", deck(header, netlist, root, pdk, vdd, vddd, LISTING))
     devices = read_devices(listing)
     saves = "\n".join(f"save v({node})" for node in nodes_of(devices))
-    ngspice(folder, "stress", deck(header, netlist, root, pdk, vdd, vddd, TRANSIENT.format(saves=saves)))
+    run_ngspice(folder, "stress", deck(header, netlist, root, pdk, vdd, vddd, TRANSIENT.format(saves=saves)))
     stresses = stress(devices, read_raw(folder / "stress.raw"))
 
     result, worst = figures(devices, stresses)

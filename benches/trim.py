@@ -3,22 +3,16 @@
 # ============================================================================
 
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from readout import BenchError, command_inputs, figure, main_guard
+from readout import NGSPICE_ERRORS, BenchError, command_inputs, figure, main_guard, run_ngspice
 
 CODES       = 64
 UNTRIMMED   = 32
 SEARCH_TEMP = 27
 HELD_TEMPS  = (0, 70)
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|could not be simulated|"
-                    r"is not a valid|transient op", re.I | re.M)
 ROW    = re.compile(r"^trim_row (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 CHOICE = re.compile(r"^trim_choice (\S+)\s*$", re.M)
 
@@ -105,7 +99,7 @@ def deck(header, netlist, vdd, vddd):
 
 def read_log(text):
     """Offsets at 27 C by code, the chosen code and its offsets when held."""
-    errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
+    errors = [match.group(0).strip() for match in NGSPICE_ERRORS.finditer(text)]
     if errors:
         raise BenchError(f"ngspice reported '{errors[0]}'")
     rows = []
@@ -164,17 +158,7 @@ def figures(offsets, chosen, held):
 def main(argv):
     folder, header, netlist, vdd, vddd = command_inputs("trim")
 
-    (folder / "trim.sp").write_text(deck(header, netlist, vdd, vddd))
-    # stderr apart, so that its notes cannot split a result row
-    with open(folder / "trim.log", "w") as log, open(folder / "trim.err", "w") as notes:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=notes,
-                              stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'trim.log'} and trim.err")
-    errors = [match.group(0).strip() for match in ERRORS.finditer((folder / "trim.err").read_text(errors="replace"))]
-    if errors:
-        raise BenchError(f"ngspice reported '{errors[0]}'; see {folder / 'trim.err'}")
-    text = (folder / "trim.log").read_text(errors="replace")
+    text = run_ngspice(folder, "trim", deck(header, netlist, vdd, vddd))
     offsets, chosen, held = read_log(text)
     for name, value in figures(offsets, chosen, held).items():
         figure(name, value)
