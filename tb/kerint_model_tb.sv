@@ -1,0 +1,135 @@
+// ============================================================================
+// kerint_model_tb.sv  sequencer and channel model over listed cycles
+// ============================================================================
+// Runs kerint_seq at 10 MHz into kerint_model, one cycle for each current
+// in the file CURRENTS (one current in A a line). Each current starts 1 us
+// into its cycle's reset. For every cycle one line is printed:
+//
+//   cycle N current I t_int_ns T aout_reset V aout_hold V
+//
+// aout_reset is the model's output at the last clock edge of the reset
+// phase, aout_hold its output 1 ns after the rise of hold. The model bench
+// and the long records read these lines.
+
+`timescale 1ns / 1ps
+
+module kerint_model_tb #(
+    parameter      PARAM_FILE  = "",
+    parameter      CURRENTS    = "",
+    parameter real TEMPERATURE = 27.0,
+    parameter      NOISE       = 0,
+    parameter      SEED        = 1,
+    parameter      PERIOD      = 1000,
+    parameter      GAP         = 2,
+    parameter      TRIM        = 32,
+    parameter real STEP_NS     = 100.0
+);
+
+    localparam int MOST_CYCLES = 100000;
+
+    // ------------------------------------------------------------------------
+    // Sequencer and model
+    // ------------------------------------------------------------------------
+
+    logic clk   = 1'b0;
+    logic rst_n = 1'b0;
+    logic reset_on, shunt_on, hold;
+    real  iin   = 0.0;
+    real  aout;
+
+    always #50 clk = ~clk;
+
+    kerint_seq sequencer (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .period   (12'(PERIOD)),
+        .gap      (3'(GAP)),
+        .reset_on (reset_on),
+        .shunt_on (shunt_on),
+        .hold     (hold)
+    );
+
+    kerint_model #(
+        .PARAM_FILE  (PARAM_FILE),
+        .TEMPERATURE (TEMPERATURE),
+        .NOISE       (NOISE),
+        .SEED        (SEED),
+        .STEP_NS     (STEP_NS)
+    ) channel (
+        .iin      (iin),
+        .reset_on (reset_on),
+        .shunt_on (shunt_on),
+        .hold     (hold),
+        .trim     (6'(TRIM)),
+        .aout     (aout)
+    );
+
+    // ------------------------------------------------------------------------
+    // Currents
+    // ------------------------------------------------------------------------
+
+    real currents [MOST_CYCLES];
+    int  cycles;
+
+    initial begin : read_currents
+        int    file, count;
+        string line;
+        real   value;
+        cycles = 0;
+        if (CURRENTS == "")
+            $fatal(1, "kerint_model_tb: no CURRENTS file given");
+        file = $fopen(CURRENTS, "r");
+        if (file == 0)
+            $fatal(1, "kerint_model_tb: cannot open %0s", CURRENTS);
+        while ($fgets(line, file) > 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
+            count = $sscanf(line, "%f", value);
+            if (count != 1)
+                $fatal(1, "kerint_model_tb: '%s' in %0s is not a current", line, CURRENTS);
+            if (cycles == MOST_CYCLES)
+                $fatal(1, "kerint_model_tb: more than %0d currents", MOST_CYCLES);
+            currents[cycles] = value;
+            cycles++;
+        end
+        $fclose(file);
+        if (cycles == 0)
+            $fatal(1, "kerint_model_tb: %0s holds no current", CURRENTS);
+    end
+
+    // ------------------------------------------------------------------------
+    // Cycles
+    // ------------------------------------------------------------------------
+
+    real   aout_reset, opened_ns;
+    int    cycle = 0;
+
+    initial begin
+        #200 rst_n = 1'b1;
+    end
+
+    // each current 1 us into its reset, the first at the start
+    initial begin
+        #1000 iin = currents[0];
+        forever begin
+            @(posedge reset_on);
+            if (cycle < cycles) #1000 iin = currents[cycle];
+        end
+    end
+
+    always @(posedge clk)
+        if (reset_on === 1'b1)
+            aout_reset = aout;
+
+    always @(negedge reset_on) opened_ns = $realtime;
+
+    always @(posedge hold) begin
+        #1;
+        $display("cycle %0d current %.6e t_int_ns %.3f aout_reset %.9f aout_hold %.9f",
+                 cycle + 1, currents[cycle], $realtime - 1.0 - opened_ns, aout_reset, aout);
+        cycle++;
+        if (cycle == cycles)
+            $finish;
+    end
+
+endmodule
