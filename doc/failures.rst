@@ -172,3 +172,21 @@ simulations with signoff sim at the corner named.
     resistors again, and the leak bench keeps the shifters, where the off
     level of S1 matters.
 
+
+7 Channel model
+---------------
+
+7.1 Last step of reset integrated
+    The first model advanced its state at an edge of reset_on after the
+    phase had already changed, so the last step of each reset was
+    integrated as if S1 were open. With the ideal parameters a 5 nA,
+    100 us cycle ended 0.5 mV low (tb/kerint_model_tb.sv with
+    tests/cases/model_ideal.txt). The model now advances in the phase and
+    with the current that held since the last event, and changes both only
+    after the call.
+
+7.2 Shifters in the swing sweep
+    The open-loop sweep of the core for the swing limit failed gmin and
+    source stepping with the level shifters on the switch gates, as in
+    6.5. The swing deck of benches/model.py straps the gates through
+    resistors.
