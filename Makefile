@@ -10,7 +10,7 @@ KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
 
-.PHONY: all venv gmid rtl record layout layout_png rules test channel bench signoff crossings clean
+.PHONY: all venv gmid rtl record layout layout_png rules test channel bench signoff crossings records clean
 
 all: test
 
@@ -99,5 +99,32 @@ build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/
 	    echo "signoff sim exit status $$?" >> $@.part
 	mv $@.part $@
 
+# ----------------------------------------------------------------------------
+# Long records through the model
+# ----------------------------------------------------------------------------
+# Outside CI. The model bench runs at each corner for its parameter file,
+# then model/records.py runs the model over 100 currents at six periods and
+# over 10,000 cycles of hold noise. A missed agreement row is a result here,
+# so its exit status goes into the log; a missing parameter file stops make.
+
+RECORD_CORNERS := typical slow slow_cold fast
+RECORD_PARAMS  := $(foreach corner,$(RECORD_CORNERS),build/records/$(corner)/model_params.txt)
+
+records: doc/records_linearity.rst doc/records_noise.rst
+
+build/records/%/model_params.txt: build/venv/.done build/gds/kerint_core.gds
+	mkdir -p build/records/$*
+	signoff sim $(CONFIG) model --corner $* --out build/records/$*/sim > build/records/$*/sim.log 2>&1; \
+	    echo "signoff sim exit status $$?" >> build/records/$*/sim.log
+	cp build/records/$*/sim/spec/model/$*/model_params.txt $@
+
+doc/records_linearity.rst: $(RECORD_PARAMS) model/records.py model/kerint_model.sv tb/kerint_model_tb.sv
+	$(PYTHON) model/records.py linearity build/records --plot doc/records_linearity.png > $@.part
+	mv $@.part $@
+
+doc/records_noise.rst: $(RECORD_PARAMS) model/records.py model/kerint_model.sv tb/kerint_model_tb.sv
+	$(PYTHON) model/records.py noise build/records --plot doc/records_noise.png > $@.part
+	mv $@.part $@
+
 clean:
-	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings spec
+	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings build/records spec

@@ -117,9 +117,12 @@ module kerint_model_tb #(
         end
     end
 
+    // the model is brought up to this edge first, as its tick may be off
     always @(posedge clk)
-        if (reset_on === 1'b1)
+        if (reset_on === 1'b1) begin
+            channel.advance();
             aout_reset = aout;
+        end
 
     always @(negedge reset_on) opened_ns = $realtime;
 
