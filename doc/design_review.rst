@@ -102,8 +102,9 @@ reason for none, and the test or run that covers it.
      - moderate
      - The integration length is max(period, gap + 1) cycles, and gap 0 is
        taken as 1.
-     - implemented in rtl/kerint_seq.sv; the self-checking logic bench is
-       not built yet and is listed in signoff/pending
+     - implemented in rtl/kerint_seq.sv; the logic bench
+       (tb/kerint_seq_tb.sv, row logic_bench) runs gap 0, 1 and 7 against
+       period 0, 1, gap, gap + 1, 1000 and 4095
    * - R10
      - The benches alone need about 110 CPU minutes over four corners, and
        faults that rerun the channel at every corner leave little of the 30
@@ -194,7 +195,8 @@ form as above.
        parameters.
      - serious
      - The logic bench reads an ideal parameter file from tests/cases.
-     - the logic bench, which is not built yet
+     - the logic bench, whose aout check at the rise of hold uses
+       tests/cases/model_ideal.txt
    * - D5
      - The locked corners cannot hold a passive crossing as a row.
      - serious
