@@ -10,7 +10,7 @@ KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
 
-.PHONY: all venv gmid rtl record layout layout_png rules test channel bench signoff crossings clean
+.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff crossings clean
 
 all: test
 
@@ -60,6 +60,16 @@ doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
 
 # ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# The sequencer through the stock OpenROAD flow in $(FLOW_HOME), then timed
+# at the slow and fast corners. The flow's own files go to build/flow/orfs.
+
+flow: build/venv/.done
+	mkdir -p build/flow
+	$(PYTHON) flow/run_flow.py build/flow
+
+# ----------------------------------------------------------------------------
 # Tests and benches
 # ----------------------------------------------------------------------------
 
@@ -100,4 +110,4 @@ build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/
 	mv $@.part $@
 
 clean:
-	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings spec
+	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings build/flow spec

@@ -97,7 +97,7 @@ in signoff/pending with its reason.
 | stress_v (V), own row | at most 3.3 | 2.78 | 2.52 | 2.48 | 3.07 | met, extracted core |
 | model_agreement (% of full scale) | at most 1 | | | | | pending, model not built |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | | | | | pending, not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | | pending, not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 75.52, 0.099 | | | | met, routed sequencer timed at slow and fast, `signoff sim` |
 
 The trim rows run 30 mismatch samples at the typical corner, each searched at
 27 C and held at 0 and 70 C. On the extracted core the untrimmed offset of
@@ -163,8 +163,9 @@ doc/crossings.rst gives the figures and the command that made them.
 ## 3 Set-up
 
 The project needs ngspice 45, Icarus Verilog, Magic 8.3, netgen, KLayout,
-the IHP SG13G2 kit under $PDK_ROOT, python3 with venv, GNU make and the
-sign-off command `signoff`. `signoff` is the project's sign-off and is part
+OpenROAD and Yosys, OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2
+kit under $PDK_ROOT, python3 with venv, GNU make and the sign-off command
+`signoff`. `signoff` is the project's sign-off and is part
 of the machine image. The last line of its run is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending. The Python packages (numpy, pytest,
@@ -185,6 +186,9 @@ generators in about a second, `make rules` measures LU.b and the wide-line
 spaces on it with layout/rules.py, and `make layout_png` draws
 doc/kerint_core_layout.png from it with KLayout. `make -k -j4 crossings`
 runs the benches at the crossings of doc/crossings.rst, outside CI.
+`make flow` takes the sequencer through the stock OpenROAD flow in
+$FLOW_HOME into build/flow in a little over a minute, and prints its routing
+violations and its worst setup and hold slack over the slow and fast corners.
 
 .ci/run is the CI job. It installs what it uses, builds from source, runs
 `make test` and `make rules`, runs `signoff run` on each configuration in
