@@ -10,7 +10,7 @@ KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
 
-.PHONY: all venv gmid rtl record layout layout_png rules test channel bench signoff crossings records clean
+.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff crossings records clean
 
 all: test
 
@@ -58,6 +58,16 @@ layout_png: doc/kerint_core_layout.png
 
 doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# The sequencer through the stock OpenROAD flow in $(FLOW_HOME), then timed
+# at the slow and fast corners. The flow's own files go to build/flow/orfs.
+
+flow: build/venv/.done
+	mkdir -p build/flow
+	$(PYTHON) flow/run_flow.py build/flow
 
 # ----------------------------------------------------------------------------
 # Tests and benches
@@ -127,4 +137,4 @@ doc/records_noise.rst: $(RECORD_PARAMS) model/records.py model/kerint_model.sv t
 	mv $@.part $@
 
 clean:
-	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings build/records spec
+	rm -rf build/gmid build/tb build/gds build/signoff build/extracted build/crossings build/records build/flow spec
