@@ -149,9 +149,10 @@ form as above.
      - moderate
      - The channel bench prints the end-point intercept as pedestal_mv and
        the slope against I·T/Cf, with Cf read from a replica at the corner,
-       as gain_error_pct. The model is to carry both as terms.
+       as gain_error_pct. The model carries both as terms.
      - channel bench figures at every corner (tests/test_channel.py holds
-       known answers); the channel model, which is not built yet
+       known answers); the model bench, whose pedestal_v and lag_s enter
+       the model_agreement row at every corner
    * - C2
      - ota_dc gives 69.0 dB at 0.445 V at slow. ss devices with bcs passives
        take the output down to about 0.44 V, which no locked corner reaches.
@@ -225,4 +226,6 @@ form as above.
      - A model fitted to the compared cycle agrees with itself.
      - lesser
      - Its parameters come from block simulations other than that cycle.
-     - the model bench, which is not built yet
+     - the model bench (benches/model.py), which takes the pedestal from a
+       0 nA cycle, Cf and the lag from an 8 nA ramp of 50 us at trim code
+       32, and compares a 5 nA, 100 us cycle at trim code 40

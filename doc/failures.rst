@@ -190,3 +190,38 @@ simulations with signoff sim at the corner named.
     source stepping with the level shifters on the switch gates, as in
     6.5. The swing deck of benches/model.py straps the gates through
     resistors.
+
+8 Logic bench
+-------------
+
+8.1 Unknown test on a concatenation
+    Icarus 13 gave 0 for !$isunknown({reset_on, shunt_on, hold}) when the
+    concatenation was passed as a function argument, so the reset test
+    counted every sample as unknown. The test now looks at one output at a
+    time.
+
+8.2 Keywords as names
+    Signals named within, edge and until broke the parse of the logic
+    bench, because they are SystemVerilog keywords. They were renamed.
+
+8.3 Function with an inout argument
+    Icarus refuses inout arguments of functions. The helper of the logic
+    bench that needed one became a task.
+
+9 Planted faults
+----------------
+
+9.1 Narrow switches drawn with the finger geometry
+    The first layout of the 0.3u S1a and S1b in tests/faults/
+    tswitch_s1_narrow.patch placed its risers as for the wider fingers, but
+    the kit's generator puts the drain and source stripes of a 0.3u device
+    at y - 0.175 to y - 0.015 and the top gate contact at y + 0.275. The out
+    riser and both gate risers missed their metal, and LVS of the patched
+    core failed. The risers now start at the stripe centre and at the gate
+    contact.
+
+9.2 Narrow switches and the Metal1 rules
+    The same draft broke M1.b, with the source via too near the gate
+    contact pad, and M1.d on the contacts left on their own. The source via
+    moved down and the drain risers moved out from the device axis. DRC
+    and LVS of the patched core then passed.
