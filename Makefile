@@ -10,7 +10,7 @@ KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
 
-.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff crossings records clean
+.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff datasheet crossings records clean
 
 all: test
 
@@ -89,6 +89,14 @@ rules: build/venv/.done build/gds/kerint_core.gds
 
 signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
 	signoff run $(CONFIG)
+
+# the datasheet's plots and results tables, and the README's table, from
+# the run folders of the last `make signoff`
+SIGNOFF_RUN ?= build/signoff/kerint
+
+datasheet: build/venv/.done
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUN) doc
+	$(PYTHON) doc/results.py $(SIGNOFF_RUN) --readme README.md --rst doc/datasheet_results.rst
 
 # ----------------------------------------------------------------------------
 # Crossings

@@ -1,0 +1,151 @@
+# ============================================================================
+# plots.py  datasheet plots from the run folders of one signoff run
+# ============================================================================
+# Draws the datasheet's curves from what the benches of one
+# `signoff run signoff/kerint.toml` left in their run folders:
+#
+#   datasheet_transfer.png  steps and INL of the channel bench at each corner
+#   datasheet_offset.png    offset of the 30 trim samples before and after trim
+#   datasheet_noise.png     the noise bench's two spectra at typical, 70 C
+#
+#   plots.py RUN OUT        RUN such as build/signoff/kerint, OUT such as doc
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+from readout import BenchError, main_guard, read_table, read_values  # noqa: E402
+
+CORNERS    = ("typical", "slow", "slow_cold", "fast")
+SAMPLES    = 30
+NOISE_RUN  = "typical_temp_70"
+SOURCE     = "signoff run signoff/kerint.toml, extracted core"
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+# ----------------------------------------------------------------------------
+# Transfer and INL
+# ----------------------------------------------------------------------------
+
+def channel_steps(run, corner):
+    path = Path(run) / "spec/channel" / corner / "channel_meas.txt"
+    names = [f"current_{k}" for k in range(1, 8)] + [f"step_{k}" for k in range(1, 8)]
+    values = read_values(path, names)
+    currents = np.array([values[f"current_{k}"] for k in range(1, 8)])
+    steps = np.array([values[f"step_{k}"] for k in range(1, 8)])
+    return currents, steps
+
+
+def end_point_inl(currents, steps):
+    """Distance of each step from the line through the first and last, as the channel bench."""
+    slope = (steps[-1] - steps[0]) / (currents[-1] - currents[0])
+    return steps - (steps[0] + slope * (currents - currents[0]))
+
+
+def transfer_plot(run, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for corner in CORNERS:
+        currents, steps = channel_steps(run, corner)
+        axes[0].plot(currents * 1e9, steps, "o-", markersize=3, label=corner)
+        axes[1].plot(currents * 1e9, end_point_inl(currents, steps) * 1e3, "o-", markersize=3, label=corner)
+    axes[0].set_xlabel("sensor current (nA)")
+    axes[0].set_ylabel("step at aout after 100 us (V)")
+    axes[1].set_xlabel("sensor current (nA)")
+    axes[1].set_ylabel("INL, end-point line (mV)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Channel bench, {SOURCE}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ----------------------------------------------------------------------------
+# Offset before and after trim
+# ----------------------------------------------------------------------------
+
+def trim_sample(run, sample):
+    path = Path(run) / "spec/trim" / f"typical_sample_{sample}" / "trim.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read: {error}") from None
+    offsets, chosen, held = trim.read_log(text)
+    return offsets[trim.UNTRIMMED], offsets[chosen], held
+
+
+def offset_plot(run, path):
+    plt = pyplot()
+    rows = [trim_sample(run, sample) for sample in range(1, SAMPLES + 1)]
+    untrimmed = np.array([row[0] for row in rows]) * 1e3
+    trimmed   = np.array([row[1] for row in rows]) * 1e3
+    held      = {temp: np.array([row[2][temp] for row in rows]) * 1e3 for temp in trim.HELD_TEMPS}
+    samples   = np.arange(1, SAMPLES + 1)
+    figure, axis = plt.subplots(figsize=(8, 3.2), dpi=100)
+    axis.plot(samples, untrimmed, "o", markersize=4, label="code 32, untrimmed, 27 C")
+    axis.plot(samples, trimmed, "s", markersize=4, label="chosen code, 27 C")
+    for temp, marker in zip(trim.HELD_TEMPS, ("v", "^")):
+        axis.plot(samples, held[temp], marker, markersize=4, label=f"chosen code held, {temp} C")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("offset at the OTA output (mV)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title(f"Trim bench, 30 samples at typical, {SOURCE}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ----------------------------------------------------------------------------
+# Noise spectrum
+# ----------------------------------------------------------------------------
+
+def noise_plot(run, path):
+    plt = pyplot()
+    folder = Path(run) / "spec/noise" / NOISE_RUN
+    reset = read_table(folder / "noise_reset.txt", 2, 20)
+    integrate = read_table(folder / "noise_integrate.txt", 2, 20)
+    figures = {}
+    for line in (folder / "post.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = value.strip()
+    for name in ("reset_noise_mv", "integrate_noise_mv", "out_noise_mv"):
+        try:
+            figures[name] = f"{float(figures[name]):.3f}"
+        except (KeyError, ValueError):
+            raise BenchError(f"{folder / 'post.log'} lacks a number for {name}") from None
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axis.loglog(reset[:, 0], reset[:, 1], label=f"reset state, q0/Cf ({figures['reset_noise_mv']} mV rms)")
+    axis.loglog(integrate[:, 0], integrate[:, 1],
+                label=f"integrate state at aout ({figures['integrate_noise_mv']} mV rms weighted for 100 us)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (V/sqrt(Hz))")
+    axis.legend(fontsize=7)
+    axis.set_title(f"Noise bench at typical, 70 C, total {figures['out_noise_mv']} mV rms, estimated from .noise",
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise BenchError("usage: plots.py RUN OUT")
+    run, out = Path(argv[1]), Path(argv[2])
+    if not (run / "spec").is_dir():
+        raise BenchError(f"{run} holds no spec folder of a signoff run")
+    transfer_plot(run, out / "datasheet_transfer.png")
+    offset_plot(run, out / "datasheet_offset.png")
+    noise_plot(run, out / "datasheet_noise.png")
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,111 @@
+# ============================================================================
+# test_results.py  tests of the results tables and the datasheet plots
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import plots  # noqa: E402
+import results  # noqa: E402
+from readout import BenchError  # noqa: E402
+
+ROWS = [
+    {"name": "ota_gain", "figure": "ota_dc.gain_min_db", "min": 70, "unit": "dB"},
+    {"name": "offset_trimmed_27c", "figure": "trim.offset_27c_mv", "max": 0.3, "unit": "mV", "samples": 30},
+    {"name": "trim_range_margin", "figure": "trim.code_margin", "min": 4, "samples": 30},
+    {"name": "full_scale_step", "figure": "channel.fs_step_v", "min": 0.85, "max": 1.15, "unit": "V"},
+    {"name": "leakage", "figure": "leak.leak_pa", "max": 1.0, "unit": "pA"},
+    {"name": "flow_violations", "figure": "flow.violations", "max": 0},
+    {"name": "noise_stretch", "figure": "noise.out_noise_mv", "max": 0.3, "stretch": True},
+]
+
+
+def table(pending=frozenset()):
+    values = results.read_values(CASES / "results_values.csv")
+    return {entry["name"]: entry for entry in results.table_rows(CASES, values, set(pending), ROWS)}
+
+
+def test_worst_in_both_orders():
+    assert results.worst({"max": 1}, [0.2, 0.5]) == 0.5
+    assert results.worst({"max": 1}, [0.5, 0.2]) == 0.5
+    assert results.worst({"min": 4}, [31, 27]) == 27
+    assert results.worst({"min": 4}, [27, 31]) == 27
+    assert results.worst({"min": 0.85, "max": 1.15}, [0.9, 1.12]) == 1.12
+    assert results.worst({"min": 0.85, "max": 1.15}, [0.86, 1.1]) == 0.86
+
+
+def test_table_takes_the_worst_sample_and_judges_every_value():
+    rows = table()
+    assert rows["offset_trimmed_27c"]["corners"]["typical"] == 0.25
+    assert rows["trim_range_margin"]["corners"]["typical"] == 27
+    assert rows["ota_gain"]["status"] == "missed"
+    assert rows["ota_gain"]["corners"]["slow_cold"] is None
+    assert rows["full_scale_step"]["status"] == "met"
+    assert rows["leakage"]["corners"]["slow"] == 0.0133
+
+
+def test_table_marks_pending_and_stretch_rows():
+    rows = table({"kerint:spec:flow_violations", "kerint:spec:ota_gain"})
+    assert rows["flow_violations"]["status"] == "pending"
+    assert rows["ota_gain"]["status"] == "missed, pending"
+    assert rows["noise_stretch"]["status"] == "not measured (stretch)"
+
+
+def test_limit_and_number_text():
+    assert results.limit_text({"min": 0.95, "max": 1.05}) == "0.95 to 1.05"
+    assert results.limit_text({"min": 70}) == "at least 70"
+    assert results.limit_text({"max": 0}) == "at most 0"
+    assert results.number(27.0) == "27"
+    assert results.number(0.0133) == "0.0133"
+    assert results.number(None) == ""
+
+
+def test_readme_block_needs_its_markers():
+    text = f"before\n{results.BEGIN}\nold\n{results.END}\nafter\n"
+    assert results.replace_block(text, "new") == "before\nnew\nafter\n"
+    with pytest.raises(results.ResultsError):
+        results.replace_block("no markers\n", "new")
+    with pytest.raises(results.ResultsError):
+        results.replace_block(f"{results.END}\n{results.BEGIN}\n", "new")
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nota_gain,typical,8x.3,dB,schematic\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(path)
+    path.write_text("name,corner\nota_gain,typical\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(path)
+    with pytest.raises(results.ResultsError):
+        results.read_values(tmp_path / "none.csv")
+
+
+def test_configuration_rows_include_the_locked_ones():
+    names = [row["name"] for row in results.spec_rows()]
+    assert names[0] == "ota_gain" and "model_agreement" in names and "stress_v" in names
+
+
+def test_end_point_inl_known_answer():
+    currents = np.array([0.5, 1, 2, 4, 6, 8, 10]) * 1e-9
+    steps = currents * 1e8 + 5e-3
+    steps[3] += 0.1e-3
+    inl = plots.end_point_inl(currents, steps)
+    assert inl[0] == pytest.approx(0, abs=1e-15) and inl[-1] == pytest.approx(0, abs=1e-15)
+    assert inl[3] == pytest.approx(0.1e-3, rel=1e-6)
+
+
+def test_plots_need_a_run_folder(tmp_path):
+    with pytest.raises(BenchError):
+        plots.main(["plots.py", str(tmp_path), str(tmp_path)])
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(BenchError):
+        plots.main(["plots.py", str(tmp_path), str(tmp_path)])
