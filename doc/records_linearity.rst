@@ -69,7 +69,7 @@ limit are marked. That limit is specified at 100 us only.
    * - typical
      - 2000
      - 85
-     - 10
+     - 6
      - 0.9907
      - 5.29
      - 0.009
@@ -77,7 +77,7 @@ limit are marked. That limit is specified at 100 us only.
    * - typical
      - 4000
      - 70
-     - 25
+     - 21
      - 0.9929
      - 5.29
      - 0.010
@@ -117,7 +117,7 @@ limit are marked. That limit is specified at 100 us only.
    * - slow
      - 2000
      - 85
-     - 8
+     - 5
      - 0.9003
      - 4.63
      - 0.044
@@ -125,7 +125,7 @@ limit are marked. That limit is specified at 100 us only.
    * - slow
      - 4000
      - 70
-     - 23
+     - 20
      - 0.9026
      - 4.62
      - 0.035
@@ -165,7 +165,7 @@ limit are marked. That limit is specified at 100 us only.
    * - slow_cold
      - 2000
      - 85
-     - 8
+     - 4
      - 0.9015
      - 4.36
      - 0.049
@@ -173,7 +173,7 @@ limit are marked. That limit is specified at 100 us only.
    * - slow_cold
      - 4000
      - 70
-     - 23
+     - 19
      - 0.9034
      - 4.35
      - 0.040
@@ -213,7 +213,7 @@ limit are marked. That limit is specified at 100 us only.
    * - fast
      - 2000
      - 85
-     - 12
+     - 8
      - 1.1003
      - 6.21
      - 0.037
@@ -221,7 +221,7 @@ limit are marked. That limit is specified at 100 us only.
    * - fast
      - 4000
      - 70
-     - 27
+     - 23
      - 1.1025
      - 6.22
      - 0.034

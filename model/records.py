@@ -75,6 +75,13 @@ def read_parameters(path):
     return values, np.array(follower)
 
 
+def follower_at(out, follower):
+    """aout for an OTA output, straight lines between the points and the end lines beyond, as the model."""
+    segment = int(np.clip(np.searchsorted(follower[:, 0], out) - 1, 0, len(follower) - 2))
+    (x0, y0), (x1, y1) = follower[segment], follower[segment + 1]
+    return float(y0 + (out - x0) * (y1 - y0) / (x1 - x0))
+
+
 def parameter_file(records, corner):
     path = Path(records) / corner / "model_params.txt"
     if not path.is_file():
@@ -108,7 +115,7 @@ def linearity_record(records, folder):
     for corner in CORNERS:
         params = parameter_file(records, corner)
         values, follower = read_parameters(params)
-        clip_level = float(np.interp(values["swing_min_v"], follower[:, 0], follower[:, 1]))
+        clip_level = follower_at(values["swing_min_v"], follower)
         for period in PERIODS:
             run = folder / corner / f"period_{period}"
             run.mkdir(parents=True, exist_ok=True)

@@ -74,3 +74,10 @@ def test_read_parameters(tmp_path):
 
 def test_corner_temperatures():
     assert records.corner_temperatures() == {"typical": 27.0, "slow": 70.0, "slow_cold": 0.0, "fast": 0.0}
+
+
+def test_follower_extends_its_end_lines_as_the_model():
+    follower = np.array([[0.3, 1.1], [0.4, 1.2], [1.0, 1.7]])
+    assert records.follower_at(0.1, follower) == pytest.approx(0.9)
+    assert records.follower_at(0.7, follower) == pytest.approx(1.45)
+    assert records.follower_at(1.2, follower) == pytest.approx(1.7 + 0.2 * 0.5 / 0.6)
