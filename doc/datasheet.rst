@@ -1,0 +1,493 @@
+.. ===========================================================================
+.. datasheet.rst  kerint switched-integrator channel on IHP SG13G2
+.. ===========================================================================
+
+kerint datasheet
+================
+
+1 Description
+-------------
+
+kerint is one switched-integrator input channel for a picoampere-to-nanoampere
+measurement chip on IHP SG13G2. A sensor of 1 GOhm and 10 pF sources up to
+10 nA into the summing node of a folded-cascode OTA with 1 pF of cap_cmim in
+feedback. A reset T-switch around the feedback capacitor sets the OTA output
+to the 1.6 V reset level, and after each reset the output falls by I·T/Cf,
+1 V for 10 nA over 100 us. A PMOS source follower with its body on its
+source drives the result into a 5 pF ADC load, which samples at the rising
+edge of hold. A 6-bit current DAC in the folded branch trims the offset from
+static pins. The synthesisable sequencer kerint_seq makes the reset,
+integrate and hold phases from a 10 MHz clock.
+
+Every analog device is an sg13_hv device of the kit. The OTA, the T-switch
+and the capacitors form kerint_core, which is drawn by a Magic script and
+simulated from its extracted netlist. The bias block, the trim DAC, the
+follower and the two level shifters are simulated from their schematics,
+with junction areas and estimated wire loads.
+
+2 Pins
+------
+
+The channel top, kerint, has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the sequencer and of the level-shifter inputs
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - iin
+     - in
+     - 1.6 V
+     - summing node, the sensor's connection
+   * - vref
+     - in
+     - 1.6 V
+     - input and reset level
+   * - ibias
+     - in
+     - 5 uA sunk
+     - bias current into the bias block
+   * - t0 to t5
+     - in
+     - vss or vdd
+     - static trim code, t5 the most significant bit, code 32 untrimmed
+   * - reset_on
+     - in
+     - vss or vddd
+     - high closes S1a and S1b of the T-switch
+   * - shunt_on
+     - in
+     - vss or vddd
+     - high closes S2, which holds the middle node at vref
+   * - aout
+     - out
+     - about 1.1 to 2.7 V
+     - follower output into the 5 pF ADC load
+
+The sequencer kerint_seq runs on vddd and has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - bench clock of 10 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low, into the reset phase
+   * - period[11:0]
+     - in
+     - integration time in clock cycles, taken as max(period, gap + 1)
+   * - gap[2:0]
+     - in
+     - non-overlap in clock cycles between reset_on and shunt_on, 0 taken as 1
+   * - reset_on, shunt_on
+     - out
+     - to the channel
+   * - hold
+     - out
+     - to the ADC, which samples at its rising edge
+
+3 Operating conditions
+----------------------
+
+The channel is specified over 3.0 to 3.6 V on vdd, 1.08 to 1.32 V on vddd and
+0 to 70 C, with a sensor current of 0 to 10 nA. Sign-off judges it at the four
+corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - vddd (V)
+     - Temperature (C)
+     - Passives
+   * - typical
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 3.0
+     - 1.08
+     - 70
+     - wcs
+   * - slow_cold
+     - ss
+     - 3.0
+     - 1.08
+     - 0
+     - wcs
+   * - fast
+     - ff
+     - 3.6
+     - 1.32
+     - 0
+     - bcs
+
+The benches feed vref through 1 kOhm, the clock and the phase signals through
+the kit's sg13g2_buf_1 with real edges, and the sensor through its own 1 GOhm
+and 10 pF returned to 1.6 V. The leak and noise benches run at 70 C at the
+process and supply of each corner. The crossings of these ranges that no
+corner holds (slow and cold, fast and hot at 3.0 V, and either device corner
+with the opposite passives) are reported in doc/crossings.rst.
+
+4 Electrical characteristics
+----------------------------
+
+The table gives every row of the specification and the project's own stress
+row, with the worst figure at each corner. It is written by doc/results.py from
+the values of one run of ``signoff run signoff/kerint.toml`` on this tree,
+which ended with SIGNOFF PASS. In that run kerint_core is simulated from the netlist that signoff
+extracts from its drawn layout, wiring capacitance included, and every other
+block from its schematic. signoff's own table labels every row of this
+configuration "schematic", while the cells.spice of each run holds the
+extracted kerint_core, and the column "Simulated" gives what the run folders
+hold. Rows with samples give the worst of 30 mismatch samples at typical.
+
+.. include:: datasheet_results.rst
+
+The figure below shows the steps of the channel bench at its seven currents
+and their distance from the end-point line, at each corner of the same run.
+The sequencer runs under d_cosim in this bench.
+
+.. image:: datasheet_transfer.png
+
+The next figure gives the offset at the OTA output of each of the 30 mismatch
+samples of the trim bench in the same run, untrimmed at code 32, at the code
+chosen at 27 C, and with that code held at 0 and 70 C.
+
+.. image:: datasheet_offset.png
+
+The noise at hold is an estimate from two .noise runs, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The figure
+gives both spectra of the noise bench at typical and 70 C in the same run. The
+reset-state spectrum is that of q0/Cf through a noiseless probe, and the
+integrate-state spectrum is that of aout before the weighting for 100 us.
+
+.. image:: datasheet_noise.png
+
+5 Channel model
+---------------
+
+5.1 Equations
+~~~~~~~~~~~~~
+
+model/kerint_model.sv is a real-number SystemVerilog model of the channel with
+the channel's own ports. It reads its parameters from a file named at
+elaboration, so that one model serves every corner. In reset the OTA output
+returns to the reset level of the trim code at the model's temperature with
+the recovery time constant. When reset_on falls, the pedestal and a draw of
+the reset-state noise are added. While S1 is open the output follows
+-(iin + leakage)·t/Cf through a first-order lag and stops at the swing
+limit. At the rise of hold a draw of the integrate-state noise is added. aout
+is the OTA output mapped through the follower's static curve. The model
+counts every cycle in which reset_on and shunt_on are high together.
+
+5.2 Parameters
+~~~~~~~~~~~~~~
+
+The model bench (benches/model.py) derives every parameter at the corner from
+short block simulations and writes the parameter file into its run folder.
+The table lists the source of each term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block simulation
+   * - follower curve
+     - DC sweep of the follower with its bias
+   * - swing limit, leakage
+     - open-loop DC sweep of the core with S1 open, the leakage read where the
+       output crosses 0.25 V below its reset level
+   * - offset at code 32, code step, both temperature slopes
+     - reset-state operating points at codes 0, 32 and 63 at 0, 27 and 70 C
+   * - pedestal
+     - a cycle at 0 nA on the channel
+   * - Cf and lag
+     - an 8 nA ramp of 50 us on the channel at code 32
+   * - recovery
+     - the return to the reset level after that 0.4 V step
+   * - the two noise terms
+     - the noise bench's two .noise runs and its weighting
+
+None of them comes from the compared cycle, which is a 5 nA cycle of 100 us at
+trim code 40 with the model's noise off. The transistor cycle is driven by
+PWL edges through the kit's buffer at the times that kerint_seq gives in the
+model run. The next table gives the parameters and the agreement at each
+corner from the model bench of the same sign-off run (model parameters from
+the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - error_pct_fs, model against transistors (% of 1 V)
+     - 0.0053
+     - 0.0054
+     - 0.0016
+     - 0.0067
+   * - aout at hold, model (V)
+     - 1.86432
+     - 1.93416
+     - 1.99555
+     - 1.76672
+   * - aout at hold, transistors (V)
+     - 1.86427
+     - 1.93411
+     - 1.99553
+     - 1.76665
+   * - pedestal at the OTA output (mV)
+     - -5.32
+     - -4.70
+     - -4.43
+     - -6.23
+   * - Cf seen by the ramp (pF)
+     - 1.0006
+     - 1.0998
+     - 1.0995
+     - 0.9014
+   * - lag (us)
+     - 0.869
+     - 1.007
+     - 0.836
+     - 0.782
+   * - recovery time constant (us)
+     - 0.193
+     - 0.207
+     - 0.203
+     - 0.186
+   * - offset at code 32, 27 C (uV)
+     - 17
+     - 9
+     - 9
+     - 33
+   * - code step, 27 C (mV)
+     - -0.261
+     - -0.262
+     - -0.262
+     - -0.261
+   * - swing limit of the OTA output (V)
+     - 0.082
+     - 0.099
+     - 0.075
+     - 0.070
+   * - leakage into the summing node (fA)
+     - 8.4
+     - 7.8
+     - 6.5
+     - 5.5
+   * - reset-state noise q0/Cf (mV rms)
+     - 0.320
+     - 0.312
+     - 0.274
+     - 0.340
+   * - integrate-state noise at aout (mV rms)
+     - 0.211
+     - 0.213
+     - 0.186
+     - 0.216
+
+The offsets are those of the corner without mismatch. The noise terms come
+from the noise bench's deck run at the corner's own temperature, while the
+noise row is judged at 70 C.
+
+Without its lag and pedestal terms the model would miss by about 1 % of full
+scale, so the agreement rests on them. The model leaves out the OTA's gain
+over the swing, which the channel bench measures on transistors, and it
+weights the integrate-state noise for 100 us at any period.
+
+5.3 Long records
+~~~~~~~~~~~~~~~~
+
+Records too long for CI use the model, run by ``make records`` outside CI.
+doc/records_linearity.rst gives the model's linearity over 100 currents from
+0.1 to 10 nA at periods of 100 to 4000 cycles at each corner, and
+doc/records_noise.rst a hold-noise record of 10,000 cycles at each corner,
+both from the parameter files of the model bench at each corner. At 100 us
+the model's INL stays below 0.06 mV at every corner, and its hold noise has
+an rms of 0.33 to 0.40 mV, within 1 % of the two noise terms added in power.
+At 200 us the cycles above about 7.6 nA reach the swing limit at typical, and
+at 400 us those above about 3.8 nA. Both pages name the command that made
+them.
+
+.. image:: records_linearity.png
+
+6 Sequencer
+-----------
+
+6.1 Timing
+~~~~~~~~~~
+
+One cycle has the phases below, counted in clock cycles from the rising clock
+edge at which each output changes. With period 1000 the integration lasts
+100 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - reset_on
+     - shunt_on
+     - hold
+     - Length
+   * - reset
+     - 1
+     - 0
+     - 0
+     - 128 cycles
+   * - integrate
+     - 0
+     - 1 after the gap
+     - 0
+     - max(period, gap + 1) cycles from the fall of reset_on
+   * - hold
+     - 0
+     - 1
+     - 1
+     - 32 cycles
+   * - gap
+     - 0
+     - 0
+     - 0
+     - gap cycles, then reset
+
+A gap of 0 is taken as 1. A change of the period or gap pins in the middle of
+a phase ends that phase on the first edge at which its count reaches the
+length that the pins give at that edge, so the phase lasts between the
+shorter and the longer of the two lengths and the counter never wraps.
+
+6.2 Verification
+~~~~~~~~~~~~~~~~
+
+The logic bench (benches/logic.py) runs two Icarus benches. tb/kerint_seq_tb.sv
+runs kerint_seq around the channel model with the ideal parameter file
+tests/cases/model_ideal.txt, so that aout at the rise of hold must equal
+1.6 V - I·T/Cf, clipped at 0.4 V. It checks every phase length for period 0,
+1, gap, gap + 1, 1000 and 4095 with gap 0, 1 and 7, the non-overlap of
+reset_on and shunt_on, that hold rises only after the integration, ten
+changes of the pins in mid-phase, and aout within 1 mV at five currents. In
+the sign-off run it made 477,690 checks with 0 failures. The reset test
+tb/kerint_seq_reset_tb.sv drives unknown values on clk, rst_n, period and gap,
+then asserts and releases rst_n, and counts unknown outputs while rst_n is
+low and after its release. It found 0 unknown samples. The channel bench
+runs the same RTL under d_cosim on every corner.
+
+6.3 Implementation
+~~~~~~~~~~~~~~~~~~
+
+flow/run_flow.py takes kerint_seq through the kit's stock OpenROAD flow in
+$FLOW_HOME for sg13g2, with the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty of sg13g2_stdcell as its two corners, and then times the
+routed design with its parasitics at each corner alone with a 5 % derate on
+cells and nets. In the sign-off run the flow took 93 s of wall time. The
+design has 209 cells after the clock tree (2466 um2 after synthesis) on a
+die of 110 by 110 um, and the table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - routing and antenna violations
+     - 0
+   * - worst setup slack over both corners (ns)
+     - 75.5
+   * - worst hold slack over both corners (ns)
+     - 0.099
+
+The hold slack is the flow's hold margin of 0.1 ns, which its repair keeps.
+The flow's own LVS target fails as installed and is not used.
+
+7 Layout
+--------
+
+kerint_core is drawn by layout/kerint_core.tcl with the kit's device
+generators. Its own configuration, signoff/kerint_core.toml, ended with SIGNOFF
+PASS in the same tree, with zero errors in the kit's KLayout DRC deck, an LVS
+match, an area of 15034 um2 (172.9 by 87.0 um) and 347 fF of extracted wiring
+capacitance. The project's own measurement of LU.b and of the wide-line
+spaces (``make rules``) finds no violation on the same GDS. The input pair is common-centroid, with its 14 and 14
+fingers crossed in two rows and dummies at the row ends. The T-switch sits in
+its own n-well on its middle node, and a 3 by 3 array of 25.7 um MIM units
+holds Cf as one unit and Cc as the other eight. The picture is drawn from the
+GDS by doc/layout_png.py.
+
+.. image:: kerint_core_layout.png
+
+8 Planted faults
+----------------
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy
+of the project. The table lists them with the check that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - bias_cascode_diode_wide
+     - the vbnc diode of the bias block drawn 12u wide instead of 3u
+     - ota_gain, about 58 dB at every corner
+   * - tswitch_s1_narrow
+     - S1a and S1b drawn 0.3u wide instead of 3u, in the schematic and in the
+       layout script, which moves the model's pedestal and recovery
+     - reset_phase_margin, 48.1 to 49.7 deg
+   * - seq_gap_zero_kept
+     - kerint_seq keeps a gap of 0 as 0
+     - logic_bench, 32 failed checks
+   * - layout_cf_strap_missing
+     - the strap from Cf's bottom plate to out left out of the layout script
+     - LVS of kerint_core
+
+The first three are faults of signoff/kerint.toml, and all three were caught
+in the sign-off run, in 11 s together. The layout fault belongs to
+signoff/kerint_core.toml and was caught there. Each circuit fault patches the
+cell that the sign-off simulates: tswitch_s1_narrow changes the T-switch
+cell and the layout script together, and the core is drawn again. With it,
+the model bench at typical reads a pedestal of -0.70 mV instead of -5.32 mV
+and a recovery of 0.59 us instead of 0.19 us.
+
+9 Not yet met
+-------------
+
+Every row of the specification is met at every corner in the sign-off run,
+the two stretch rows included, and signoff/pending lists nothing. The
+following points remain as stated limits of the evidence rather than unmet
+rows.
+
+- The noise at hold is an estimate from two .noise runs, not a simulation of
+  the sampled circuit, because ngspice has no periodic noise analysis.
+- The model leaves out the OTA's gain over the swing, and weights its
+  integrate-state noise for 100 us at any period.
+- signoff labels every row of the channel configuration "schematic", while
+  its run folders hold the extracted kerint_core.
+- The sequencer's hold slack of 0.099 ns is the margin that the flow's hold
+  repair was given, 0.1 ns.

@@ -65,39 +65,46 @@ The channel is judged at the four corners below.
 | fast | ff | 3.6 | 1.32 | 0 | bcs |
 
 The next table gives each row of the specification, and the stress row of
-the project's own, with its figure at each corner. All figures come from one
-run of `signoff run signoff/kerint.toml` on this tree and were read from its
-spec/table.md and from the printed figures of each corner in its run
-folders. In that run kerint_core is simulated from the netlist that signoff
-extracts from its drawn layout (wiring capacitance included), and every
-other block from its schematic with junction areas and estimated wire loads.
-The trim rows run on the extracted core as well. signoff's spec/table.md
-labels every row of this configuration "met on the schematic", while its
-notes name only kerint_bias, kerint_trimdac, kerint_follower and
-kerint_lvlshift as simulated from their SPICE netlists, and the cells.spice
-of each run holds the extracted kerint_core. A row marked pending is listed
-in signoff/pending with its reason.
+the project's own, with its worst figure at each corner. doc/results.py
+writes it (`make datasheet`) from spec/values.csv of one run of `signoff run
+signoff/kerint.toml` on this tree, which ended with SIGNOFF PASS. In that run
+kerint_core is simulated from the netlist that signoff extracts from its
+drawn layout (wiring capacitance included), and every other block from its
+schematic with junction areas and estimated wire loads. The trim rows run on
+the extracted core as well. signoff's spec/table.md and values.csv label
+every row of this configuration "schematic", while its notes name only
+kerint_bias, kerint_trimdac, kerint_follower and kerint_lvlshift as
+simulated from their SPICE netlists, and the cells.spice of each run holds
+the extracted kerint_core. The column "simulated" gives what the run
+folders hold.
 
-| row | limit | typical | slow | slow_cold | fast | status |
-|---|---|---|---|---|---|---|
-| ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | met, extracted core |
-| reset_phase_margin (deg) | at least 60 | 75.0 | 74.6 | 73.5 | 75.5 | met, extracted core |
-| inl (mV) | at most 2.5 | 0.040 | 0.033 | 0.034 | 0.093 | met, extracted core |
-| full_scale_step_typical (V) | 0.95 to 1.05 | 0.991 | | | | met, extracted core |
-| full_scale_step (V) | 0.85 to 1.15 | 0.991 | 0.900 | 0.902 | 1.102 | met, extracted core |
-| power (mW) | at most 1.5 | 0.213 | | | | met, extracted core |
-| startup (us) | at most 20 | 10.42 | 10.44 | 10.37 | 10.41 | met, extracted core |
-| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.130 | | | | met, extracted core |
-| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.205 | | | | met, extracted core |
-| offset_trimmed_temp_stretch (mV) | at most 0.6 | 0.205 | | | | met (stretch) |
-| trim_range_margin (codes), least of 30 samples | at least 4 | 27 | | | | met, extracted core |
-| leakage (pA) at 70 C | at most 1 | 0.0084 | 0.0133 | 0.0133 | 0.0048 | met, extracted core |
-| leakage_stretch (pA) at 70 C | at most 0.3 | 0.0084 | 0.0133 | 0.0133 | 0.0048 | met (stretch) |
-| noise (mV rms) at 70 C, estimated from .noise | at most 0.6 | 0.414 | 0.378 | 0.378 | 0.459 | met, extracted core |
-| stress_v (V), own row | at most 3.3 | 2.78 | 2.52 | 2.48 | 3.07 | met, extracted core |
-| model_agreement (% of full scale) | at most 1 | | | | | pending, model not built |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | | | | | pending, not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | 0, 75.52, 0.099 | | | | met, routed sequencer timed at slow and fast, `signoff sim` |
+<!-- results table: written by doc/results.py from one signoff run; edit the script, not the table -->
+
+| row | limit | typical | slow | slow_cold | fast | simulated | status |
+|---|---|---|---|---|---|---|---|
+| ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | extracted core | met |
+| reset_phase_margin (deg) | at least 60 | 75 | 74.6 | 73.5 | 75.5 | extracted core | met |
+| inl (mV) | at most 2.5 | 0.0399 | 0.0325 | 0.0341 | 0.0929 | extracted core | met |
+| full_scale_step_typical (V) | 0.95 to 1.05 | 0.991 |  |  |  | extracted core | met |
+| full_scale_step (V) | 0.85 to 1.15 | 0.991 | 0.9 | 0.902 | 1.1 | extracted core | met |
+| power (mW) | at most 1.5 | 0.213 |  |  |  | extracted core | met |
+| startup (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted core | met |
+| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.13 |  |  |  | extracted core | met |
+| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.205 |  |  |  | extracted core | met |
+| offset_trimmed_temp_stretch (mV), worst of 30 samples | at most 0.6 | 0.205 |  |  |  | extracted core | met (stretch) |
+| trim_range_margin (codes), worst of 30 samples | at least 4 | 27 |  |  |  | extracted core | met |
+| leakage (pA) | at most 1 | 0.00839 | 0.0133 | 0.0133 | 0.00482 | extracted core | met |
+| leakage_stretch (pA) | at most 0.3 | 0.00839 | 0.0133 | 0.0133 | 0.00482 | extracted core | met (stretch) |
+| noise (mV) | at most 0.6 | 0.414 | 0.378 | 0.378 | 0.459 | extracted core | met |
+| model_agreement (%FS) | at most 1 | 0.00527 | 0.00538 | 0.00162 | 0.00672 | model and extracted core | met |
+| logic_bench | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
+| logic_reset | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
+| flow_violations | at most 0 | 0 |  |  |  | routed sequencer | met |
+| flow_setup_slack (ns) | at least 0 | 75.5 |  |  |  | routed sequencer | met |
+| flow_hold_slack (ns) | at least 0 | 0.099 |  |  |  | routed sequencer | met |
+| stress_v (V) | at most 3.3 | 2.78 | 2.52 | 2.48 | 3.07 | extracted core | met |
+
+<!-- end of results table -->
 
 The trim rows run 30 mismatch samples at the typical corner, each searched at
 27 C and held at 0 and 70 C. On the extracted core the untrimmed offset of
@@ -153,6 +160,23 @@ corner. The next table gives them from the same run.
 | pedestal_mv (mV) | 5.29 | 4.64 | 4.35 | 6.20 |
 | gain_error_pct (%) | -1.90 | -2.03 | -1.84 | -1.87 |
 
+The channel model (model/kerint_model.sv) takes every parameter from short
+block simulations of the model bench at the same corner: the follower's
+curve, the swing limit and the leakage from DC sweeps, the offset against
+trim code and temperature from operating points, the pedestal from a 0 nA
+cycle, Cf, the lag and the recovery from an 8 nA ramp of 50 us, and the two
+noise terms from the noise bench's deck. It then runs a 5 nA, 100 us cycle
+at trim code 40 in Icarus, and the transistors run the same cycle. In the
+sign-off run they agree within 0.0016 to 0.0067 % of full scale. The logic
+bench made 477,690 checks of kerint_seq around the model with no failure,
+the reset test found no unknown output, and the stock OpenROAD flow routed
+the sequencer with no violation and a worst slack of 75.5 ns (setup) and
+0.099 ns (hold) over its slow and fast corners with a 5 % derate. All three
+planted faults of the channel configuration were caught. doc/datasheet.rst
+gives these figures with the model's parameters at each corner, and
+doc/records_linearity.rst and doc/records_noise.rst give the long records
+through the model.
+
 Before the corners were counted as closed, each block's shortest bench and
 the channel ran once at four crossings of the specification's ranges (slow
 and cold, fast and hot at 3.0 V, ss devices with bcs passives, and ff
@@ -189,6 +213,11 @@ runs the benches at the crossings of doc/crossings.rst, outside CI.
 `make flow` takes the sequencer through the stock OpenROAD flow in
 $FLOW_HOME into build/flow in a little over a minute, and prints its routing
 violations and its worst setup and hold slack over the slow and fast corners.
+`make -j4 records` runs the model bench at each corner for its parameter
+file and then the long records through the model, outside CI, into
+doc/records_linearity.rst and doc/records_noise.rst. After `make signoff`,
+`make datasheet` draws the datasheet's plots from the run folders and writes
+the results tables of doc/datasheet.rst and of this README.
 
 .ci/run is the CI job. It installs what it uses, builds from source, runs
 `make test` and `make rules`, runs `signoff run` on each configuration in
@@ -219,8 +248,10 @@ The table lists the folders of the project.
 | design/gmid | sg13_hv gm/ID tables built in ngspice, the lookup and the OTA sizing |
 | design | the generator of doc/design_record.rst |
 | rtl | the sequencer kerint_seq |
-| tb | its d_cosim wrapper for Icarus inside ngspice |
+| model | the real-number channel model and its long records |
+| tb | the d_cosim wrapper of the sequencer, the model's cycle bench, the logic bench and the reset test |
+| flow | the stock OpenROAD flow of the sequencer and its timing |
 | benches | ngspice decks and their measurement scripts |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | tests of the lookup and of every measurement script, with their cases and planted faults |
-| doc | design record, design review, crossings, design failures and the layout picture |
+| doc | datasheet, design record, design review, crossings, records, design failures, plots and their scripts |
