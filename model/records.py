@@ -89,6 +89,14 @@ def parameter_file(records, corner):
     return path
 
 
+def list_table(header, rows):
+    """An RST list-table of text cells under a header row."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Linearity
 # ----------------------------------------------------------------------------
@@ -155,23 +163,13 @@ def linearity_page(rows, command):
         f"The table lists each corner and period. Rows with an INL above the channel's {INL_LIMIT_MV:g} mV",
         "limit are marked. That limit is specified at 100 us only.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Period (cycles)",
-        "     - Cycles fitted",
-        "     - Cycles clipped",
-        "     - Slope (V/pC)",
-        "     - Intercept (mV)",
-        "     - INL (mV)",
-        "     - Above limit",
     ]
-    for row in rows:
-        lines += [f"   * - {row['corner']}", f"     - {row['period']}", f"     - {row['inside']}",
-                  f"     - {row['clipped']}", f"     - {row['slope_v_per_pc']:.4f}",
-                  f"     - {row['intercept_mv']:.2f}", f"     - {row['inl_mv']:.3f}",
-                  f"     - {'yes' if row['inl_mv'] > INL_LIMIT_MV else 'no'}"]
+    lines += list_table(
+        ["Corner", "Period (cycles)", "Cycles fitted", "Cycles clipped", "Slope (V/pC)", "Intercept (mV)",
+         "INL (mV)", "Above limit"],
+        [[row["corner"], row["period"], row["inside"], row["clipped"], f"{row['slope_v_per_pc']:.4f}",
+          f"{row['intercept_mv']:.2f}", f"{row['inl_mv']:.3f}", "yes" if row["inl_mv"] > INL_LIMIT_MV else "no"]
+         for row in rows])
     return "\n".join(lines) + "\n"
 
 
@@ -239,22 +237,13 @@ def noise_page(rows, command):
         f"The table gives the spread of aout at hold against the expected rms and the {NOISE_LIMIT * 1e3:g} mV",
         "limit of the noise row, with the shape of the distribution.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        "     - Cycles",
-        "     - rms (mV)",
-        "     - Expected (mV)",
-        "     - Skew",
-        "     - Excess kurtosis",
-        "     - Largest (sigma)",
-        "     - Within limit",
     ]
-    for row in rows:
-        lines += [f"   * - {row['corner']}", f"     - {row['cycles']}", f"     - {row['rms_mv']:.3f}",
-                  f"     - {row['expected_mv']:.3f}", f"     - {row['skew']:+.3f}", f"     - {row['kurtosis']:+.3f}",
-                  f"     - {row['largest_sigma']:.2f}", f"     - {'yes' if row['rms_mv'] < NOISE_LIMIT * 1e3 else 'no'}"]
+    lines += list_table(
+        ["Corner", "Cycles", "rms (mV)", "Expected (mV)", "Skew", "Excess kurtosis", "Largest (sigma)",
+         "Within limit"],
+        [[row["corner"], row["cycles"], f"{row['rms_mv']:.3f}", f"{row['expected_mv']:.3f}", f"{row['skew']:+.3f}",
+          f"{row['kurtosis']:+.3f}", f"{row['largest_sigma']:.2f}",
+          "yes" if row["rms_mv"] < NOISE_LIMIT * 1e3 else "no"] for row in rows])
     return "\n".join(lines) + "\n"
 
 
