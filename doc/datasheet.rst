@@ -445,7 +445,9 @@ GDS by doc/layout_png.py.
 ----------------
 
 Each planted fault is a patch in tests/faults that signoff applies to a copy
-of the project. The table lists them with the check that must fail.
+of the project. The table lists them with the check that must fail. The
+figures in the last column come from runs of the benches on patched copies,
+which the header of each patch names.
 
 .. list-table::
    :header-rows: 1
