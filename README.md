@@ -230,11 +230,12 @@ cpu_s, was 965 s at typical, 963 s at slow, 1024 s at slow_cold and 968 s at
 fast in the CI run of `signoff run signoff/kerint.toml` on a clean clone of
 commit 1af0146, with the extracted core and eight jobs, so the bench keeps
 its 10 MHz clock. The drawn core's own configuration runs at the same time
-with two jobs and is over within a minute. In the same run the flow took 78 s of
-wall time and 92 s of CPU, and the three planted faults of the channel 7 s. The whole CI job (.ci/run) took 1091 s of wall time on
-that clone with an empty HOME, from the creation of the Python environment to
-the printed pending list. 339 tests passed, and both configurations ended with
-SIGNOFF PASS. The commits after 1af0146 change only README.md and doc/datasheet.rst.
+with two jobs and is over within a minute. In the same run the flow took 78
+s of wall time and 92 s of CPU, and the three planted faults of the channel
+7 s. The whole CI job (.ci/run) took 1091 s of wall time on that clone with
+an empty HOME, from the creation of the Python environment to the printed
+pending list. 339 tests passed, and both configurations ended with SIGNOFF
+PASS. The commits after 1af0146 change only README.md and doc/datasheet.rst.
 
 ## 5 Folders
 
