@@ -19,6 +19,12 @@ REQUIRED = ([f"current_{k}" for k in range(1, 8)] + [f"step_{k}" for k in range(
             + ["ivdd_avg", "ivddd_avg", "vdd", "vddd", "t_int", "cf_replica"])
 
 
+def end_point_line(currents, steps):
+    """Slope and points of the line through the first and the last step."""
+    slope = (steps[-1] - steps[0]) / (currents[-1] - currents[0])
+    return slope, steps[0] + slope * (currents - currents[0])
+
+
 def figures(values):
     currents = np.array([values[f"current_{k}"] for k in range(1, 8)])
     steps    = np.array([values[f"step_{k}"] for k in range(1, 8)])
@@ -35,9 +41,7 @@ def figures(values):
     if not 0.5e-12 < values["cf_replica"] < 2e-12:
         raise BenchError(f"Cf replica {values['cf_replica']:g} F is not near 1 pF")
 
-    # end-point line through the 0.5 and 10 nA steps
-    slope = (steps[-1] - steps[0]) / (currents[-1] - currents[0])
-    line  = steps[0] + slope * (currents - currents[0])
+    slope, line = end_point_line(currents, steps)
 
     # the intercept holds the reset pedestal and the offset; the slope the
     # integrate-state lag and the follower gain, against I·T/Cf of this corner

@@ -18,14 +18,14 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+import trim
 from noise import hold_noise
-from readout import (BenchError, command_inputs, figure, main_guard, read_table, read_values, rising,
-                     run_ngspice)
+from readout import (BenchError, check_icarus_run, command_inputs, figure, kit_root, main_guard, read_table,
+                     rising, run_icarus, run_ngspice)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -117,24 +117,8 @@ wrdata model_swing.txt v(out) leak
 .end
 """
 
-OFFSET = """\
-* core in reset at three codes and three temperatures
-{includes}{bias}
-vref     refsrc    0         1.6
-rref     refsrc    ref       1k
-vreturn  return    0         1.6
-rsensor  sum       return    1g
-csensor  sum       return    10p
-vddd     vddd      0         {vddd}
-vreset   resetsrc  0         {vddd}
-rreset   resetsrc  reset_on  10k
-vshunt   shuntsrc  0         0
-rshunt   shuntsrc  shunt_on  10k
-xshreset vdd vddd 0 reset_on reset_hv sw_b                              kerint_lvlshift rest=1
-xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                              kerint_lvlshift rest=0
-xcore    vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
-xtrim    vdd 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                   kerint_trimdac
-{code_pins}
+# the trim bench's circuit, with operating points at three codes and temperatures
+OFFSET = "* core in reset at three codes and three temperatures\n" + trim.CIRCUIT + """\
 .control
 set num_threads=1
 * a failed operating point must stop the run rather than fall back to a transient
@@ -244,10 +228,10 @@ def pwl(edges, start, high, edge=2e-9):
     return " ".join(points)
 
 
-def steps_deck(includes, vdd, vddd):
+def steps_deck(includes, pdk, vdd, vddd):
     times = STEPS
     return CHANNEL.format(
-        includes=includes, root=ROOT, pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), vdd=vdd, vddd=vddd,
+        includes=includes, root=ROOT, pdk=pdk, vdd=vdd, vddd=vddd,
         current=f"0 0 {times['current_on']:.9g} 0 {times['current_on'] + 1e-6:.9g} {STEP_CURRENT:g}",
         reset=pwl([times["open_zero"], times["close_zero"], times["open_ramp"], times["close_ramp"]], 1, vddd),
         shunt=pwl([times["open_zero"] + 0.2e-6, times["close_zero"] - 0.2e-6,
@@ -264,11 +248,11 @@ def cycle_times():
     return opened, shunt, held
 
 
-def cycle_deck(includes, vdd, vddd):
+def cycle_deck(includes, pdk, vdd, vddd):
     opened, shunt, held = cycle_times()
     current = COMPARED["current"]
     return CHANNEL.format(
-        includes=includes, root=ROOT, pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), vdd=vdd, vddd=vddd,
+        includes=includes, root=ROOT, pdk=pdk, vdd=vdd, vddd=vddd,
         current=f"0 0 1e-6 0 2e-6 {current:g}", reset=pwl([opened], 1, vddd), shunt=pwl([shunt], 0, vddd),
         hold=pwl([held], 0, vddd), code_pins=code_pins(COMPARED["trim"], vdd), stop=f"{held + 0.5e-6:.9g}",
         body=CYCLE_BODY.format(vddd=vddd))
@@ -415,20 +399,13 @@ def run_model(folder, parameters, currents, temperature, noise=0, seed=1, period
     """Run the sequencer and the model over the currents; the cycle rows."""
     currents_file = folder / "model_currents.txt"
     currents_file.write_text("".join(f"{current:.9g}\n" for current in currents))
-    settings = {"PARAM_FILE": f'"{Path(parameters).resolve()}"', "CURRENTS": f'"{currents_file.resolve()}"',
-                "TEMPERATURE": f"{temperature:.3f}", "NOISE": noise, "SEED": seed, "PERIOD": period,
-                "GAP": gap, "TRIM": trim, "STEP_NS": f"{step_ns:.3f}"}
-    program = folder / "kerint_model_tb.vvp"
-    command = ["iverilog", "-g2012", "-s", "kerint_model_tb", "-o", str(program)]
-    command += [f"-Pkerint_model_tb.{name}={value}" for name, value in settings.items()]
-    command += [str(ROOT / "tb/kerint_model_tb.sv"), str(ROOT / "model/kerint_model.sv"),
-                str(ROOT / "rtl/kerint_seq.sv")]
-    for step, arguments in (("iverilog", command), ("vvp", ["vvp", "-n", str(program)])):
-        done = subprocess.run(arguments, capture_output=True, text=True)
-        (folder / f"model_{step}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"FATAL|ERROR|error:", done.stdout + done.stderr):
-            raise BenchError(f"{step} failed; see {folder}/model_{step}.log")
-    return read_cycles(done.stdout, len(currents))
+    settings = {"PARAM_FILE": Path(parameters).resolve(), "CURRENTS": currents_file.resolve(),
+                "TEMPERATURE": float(temperature), "NOISE": int(noise), "SEED": int(seed), "PERIOD": int(period),
+                "GAP": int(gap), "TRIM": int(trim), "STEP_NS": float(step_ns)}
+    text = run_icarus(folder, "kerint_model_tb", [ROOT / "tb/kerint_model_tb.sv", ROOT / "model/kerint_model.sv",
+                                                  ROOT / "rtl/kerint_seq.sv"], settings)
+    check_icarus_run(text)
+    return read_cycles(text, len(currents))
 
 
 def agreement(model_hold, transistor_hold):
@@ -466,6 +443,7 @@ def temperature():
 def main(argv):
     folder, header, netlist, vdd, vddd = command_inputs("model")
     corner_temp = temperature()
+    pdk = kit_root()
     includes = INCLUDES.format(header=header, netlist=netlist)
     bias = BIAS.format(vdd=vdd)
 
@@ -476,7 +454,7 @@ def main(argv):
                                                     code_pins=code_pins(32, vdd)))
 
     # offsets against code and temperature
-    text = run_ngspice(folder, "model_offset", OFFSET.format(includes=includes, bias=bias, vddd=vddd,
+    text = run_ngspice(folder, "model_offset", OFFSET.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd,
                                                              code_pins=code_pins(32, vdd),
                                                              body=offset_body(vdd)))
     values = offset_terms(read_offsets(text))
@@ -486,7 +464,7 @@ def main(argv):
     values.update(swing_min_v=swing_min, leak_a=leak)
 
     # pedestal, Cf, lag and recovery
-    run_ngspice(folder, "model_steps", steps_deck(includes, vdd, vddd))
+    run_ngspice(folder, "model_steps", steps_deck(includes, pdk, vdd, vddd))
     values.update(step_terms(read_table(folder / "model_steps.txt", 3, 100), vddd / 2, STEP_CURRENT, leak))
 
     # the noise bench's deck
@@ -504,7 +482,7 @@ def main(argv):
     (_, t_int_model, _, model_hold), = run_model(folder, parameters, [COMPARED["current"]], corner_temp,
                                                  period=COMPARED["period"], gap=COMPARED["gap"],
                                                  trim=COMPARED["trim"])
-    text = run_ngspice(folder, "model_cycle", cycle_deck(includes, vdd, vddd))
+    text = run_ngspice(folder, "model_cycle", cycle_deck(includes, pdk, vdd, vddd))
     measured = read_measures(text, ["t_int", "aout_reset", "aout_hold"])
     if abs(measured["t_int"] - t_int_model) > TIME_LIMIT:
         raise BenchError(f"the transistor cycle integrates for {measured['t_int'] * 1e6:.4f} us and the model "

@@ -21,6 +21,12 @@ NGSPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timest
                             r"unable to open|undefined parameter|too (few|many) parameters|could not be simulated|"
                             r"is not a valid|unable to find definition|transient op", re.I | re.M)
 
+# what iverilog prints when a compile went wrong, and vvp for $fatal, $error
+# and its own faults; the benches' failure lines match neither
+ICARUS_COMPILE_ERRORS = re.compile(r"^.*\b(error|sorry|I give up)\b.*$", re.I | re.M)
+ICARUS_RUN_ERRORS     = re.compile(r"^(FATAL|ERROR|VVP error|internal error|Segmentation fault)\b.*$",
+                                   re.I | re.M)
+
 
 # ----------------------------------------------------------------------------
 # Run folder and figures
@@ -79,6 +85,14 @@ def command_inputs(bench):
     return folder, header, netlist, *supplies
 
 
+def kit_root():
+    """PDK_ROOT, for decks that include the kit's standard cells."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set; the deck needs the kit's standard cells")
+    return pdk
+
+
 def run_ngspice(folder, name, text):
     """Write and run deck NAME.sp in folder; its log text, or a BenchError."""
     (folder / f"{name}.sp").write_text(text)
@@ -94,6 +108,48 @@ def run_ngspice(folder, name, text):
         if errors:
             raise BenchError(f"ngspice reported '{errors[0]}'; see {folder / name}.log and .err")
     return log_text
+
+
+def run_icarus(folder, top, sources, parameters=None):
+    """Compile one Icarus bench and run it in folder; the text that vvp printed.
+
+    Parameters of top go in by -P, strings and paths quoted, numbers as they are.
+    """
+    image = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    for name, value in (parameters or {}).items():
+        text = f'"{value}"' if isinstance(value, (str, Path)) else f"{value}"
+        command.append(f"-P{top}.{name}={text}")
+    command += [str(path) for path in sources]
+    try:
+        built = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    (folder / f"{top}.compile.log").write_text(built.stdout + built.stderr)
+    errors = [match.group(0) for match in ICARUS_COMPILE_ERRORS.finditer(built.stdout + built.stderr)]
+    if built.returncode != 0 or errors or not image.is_file():
+        first = errors[0].strip() if errors else f"exit status {built.returncode}"
+        raise BenchError(f"iverilog failed on {top}: {first}; see {folder / top}.compile.log")
+
+    try:
+        done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise BenchError("vvp is not installed") from None
+    text = done.stdout + done.stderr
+    (folder / f"{top}.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"vvp exited with {done.returncode} on {top}; see {folder / top}.log")
+    return text
+
+
+def check_icarus_run(text):
+    """Stop on what the simulator reports as an error, and on a run that did not finish."""
+    error = ICARUS_RUN_ERRORS.search(text)
+    if error:
+        raise BenchError(f"the run reported '{error.group(0).strip()}'")
+    if not re.search(r"\$finish called", text):
+        raise BenchError("the run did not reach its $finish")
 
 
 # ----------------------------------------------------------------------------

@@ -2,13 +2,12 @@
 # stress.py  largest gate-oxide voltage of every channel device
 # ============================================================================
 
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
-from readout import BenchError, command_inputs, figure, main_guard, run_ngspice
+from readout import BenchError, command_inputs, figure, kit_root, main_guard, run_ngspice
 
 # SG13G2 Process Specification, sections 2.4 and 2.5: 3.3 V on VGS from these lengths
 RATED_LENGTH = {"nmos": 0.6e-6, "pmos": 0.5e-6}
@@ -239,10 +238,8 @@ def figures(devices, stresses):
 
 def main(argv):
     folder, header, netlist, vdd, vddd = command_inputs("stress")
-    pdk  = os.environ.get("PDK_ROOT")
+    pdk  = kit_root()
     root = Path(__file__).resolve().parents[1]
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set; the deck needs the kit's standard cells")
 
     listing = run_ngspice(folder, "stress_listing", deck(header, netlist, root, pdk, vdd, vddd, LISTING))
     devices = read_devices(listing)

@@ -21,8 +21,9 @@ CHOICE = re.compile(r"^trim_choice (\S+)\s*$", re.M)
 # Deck
 # ----------------------------------------------------------------------------
 
-DECK = """\
-* trim search of the kerint core in reset
+# the core in reset with its bias, trim DAC and shifters, the trim code pins
+# left to the deck; the model bench reads its offsets from the same circuit
+CIRCUIT = """\
 .include "{header}"
 .include "{netlist}"
 
@@ -54,6 +55,9 @@ xshshunt vdd vddd vss shunt_on shunt_hv sh_b kerint_lvlshift rest=0
 xcore   vdd vss sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc kerint_core
 xtrim   vdd vss t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc kerint_trimdac
 {code_pins}
+"""
+
+DECK = "* trim search of the kerint core in reset\n" + CIRCUIT + """\
 .control
 set num_threads=1
 * a failed operating point must stop the run rather than fall back to a transient

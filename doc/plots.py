@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
+from channel import end_point_line  # noqa: E402
 from readout import BenchError, main_guard, read_table, read_values  # noqa: E402
 
 CORNERS    = ("typical", "slow", "slow_cold", "fast")
@@ -48,9 +49,8 @@ def channel_steps(run, corner):
 
 
 def end_point_inl(currents, steps):
-    """Distance of each step from the line through the first and last, as the channel bench."""
-    slope = (steps[-1] - steps[0]) / (currents[-1] - currents[0])
-    return steps - (steps[0] + slope * (currents - currents[0]))
+    """Distance of each step from the channel bench's end-point line."""
+    return steps - end_point_line(currents, steps)[1]
 
 
 def transfer_plot(run, path):

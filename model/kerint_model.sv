@@ -166,14 +166,19 @@ module kerint_model #(
                                             / (follower_in[segment + 1] - follower_in[segment]);
     endfunction
 
+    // swing limit at the bottom of the output range
+    function automatic real limited(input real level);
+        return (level > swing_min_v) ? level : swing_min_v;
+    endfunction
+
     // one seeded normal draw of the given rms, in V
     int seed = SEED;
     function automatic real draw(input real rms);
-        int microvolts;
+        int nanovolts;
         if (!NOISE || rms == 0.0)
             return 0.0;
-        microvolts = $dist_normal(seed, 0, int'(rms * 1e9));
-        return real'(microvolts) * 1e-9;
+        nanovolts = $dist_normal(seed, 0, int'(rms * 1e9));
+        return real'(nanovolts) * 1e-9;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -222,8 +227,7 @@ module kerint_model #(
             decay  = (lag_s > 0.0) ? $exp(-seconds / lag_s) : 0.0;
             lagged = next_ideal - slope * lag_s + (lagged - ideal + slope * lag_s) * decay;
             ideal  = next_ideal;
-            // swing limit at the bottom of the output range
-            out    = (lagged > swing_min_v) ? lagged : swing_min_v;
+            out    = limited(lagged);
         end
         aout = follower(out);
     endtask
@@ -262,7 +266,7 @@ module kerint_model #(
         noise  = draw(noise_integrate_v);
         ideal  = ideal + noise;
         lagged = lagged + noise;
-        out    = (lagged > swing_min_v) ? lagged : swing_min_v;
+        out    = limited(lagged);
         aout   = follower(out);
     end
 

@@ -78,12 +78,12 @@ def test_bad_reset_output_raises(case):
 
 def test_compile_error_raises(tmp_path):
     with pytest.raises(BenchError, match="iverilog failed"):
-        logic.run_bench(tmp_path, "logic_broken", [CASES / "logic_broken.sv"])
+        logic.run_icarus(tmp_path, "logic_broken", [CASES / "logic_broken.sv"])
 
 
 def test_fatal_raises(tmp_path):
     with pytest.raises(BenchError, match="vvp exited"):
-        logic.run_bench(tmp_path, "logic_fatal", [CASES / "logic_fatal.sv"])
+        logic.run_icarus(tmp_path, "logic_fatal", [CASES / "logic_fatal.sv"])
 
 
 def test_no_run_folder_fails(tmp_path):

@@ -123,7 +123,7 @@ def test_bad_parameter_files_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(BenchError):
         model.run_model(tmp_path, path, [5e-9], 27.0)
-    assert message in (tmp_path / "model_vvp.log").read_text()
+    assert message in (tmp_path / "kerint_model_tb.log").read_text()
 
 
 def test_missing_parameter_file_fails(tmp_path):
