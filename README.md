@@ -226,16 +226,17 @@ signoff/ at the same time and prints signoff/pending.
 ## 4 Run time
 
 The channel bench is the longest run. Its CPU time, printed as the figure
-cpu_s, was 965 s at typical, 963 s at slow, 1024 s at slow_cold and 968 s at
+cpu_s, was 916 s at typical, 913 s at slow, 970 s at slow_cold and 913 s at
 fast in the CI run of `signoff run signoff/kerint.toml` on a clean clone of
-commit 1af0146, with the extracted core and eight jobs, so the bench keeps
+commit 5aaa6b2, with the extracted core and eight jobs, so the bench keeps
 its 10 MHz clock. The drawn core's own configuration runs at the same time
-with two jobs and is over within a minute. In the same run the flow took 78
-s of wall time and 92 s of CPU, and the three planted faults of the channel
-7 s. The whole CI job (.ci/run) took 1091 s of wall time on that clone with
+with two jobs and is over within a minute. In the same run the flow took 72
+s of wall time and 85 s of CPU, and the three planted faults of the channel
+6 s. The whole CI job (.ci/run) took 1045 s of wall time on that clone with
 an empty HOME, from the creation of the Python environment to the printed
-pending list. 339 tests passed, and both configurations ended with SIGNOFF
-PASS. The commits after 1af0146 change only README.md and doc/datasheet.rst.
+pending list. 339 tests passed, both configurations ended with SIGNOFF PASS,
+and its values.csv is identical to that of the run behind the results table.
+The commit after 5aaa6b2 changes only this paragraph.
 
 ## 5 Folders
 
