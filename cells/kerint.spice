@@ -2,35 +2,39 @@
 * kerint.spice  switched-integrator channel top
 * ============================================================================
 
-.subckt kerint vdd vddd vss iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout
+.subckt kerint vdd vddd vss iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout
 
 * ----------------------------------------------------------------------------
 * Bias and integrator
 * ----------------------------------------------------------------------------
 xbias    vdd vss ibias vbp vbpc vbn vbnc                                      kerint_bias
-xcore    vdd vss iin vref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc         kerint_core
+xcore    vdd vss iin vref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 xtrim    vdd vss t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                       kerint_trimdac
 xfollow  vdd vss out aout vbp                                                 kerint_follower
 
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
-* Both shifters rest in the reset state while vddd is absent: the reset_on
-* shifter powers up with out high (S1 closed), the shunt_on one with out low.
+* Every shifter rests while vddd is absent: the reset_on shifter powers up
+* with out high (S1 closed), the shunt_on one with out low (S2 open) and the
+* range10 one with out low (Crange parked, the 1 pF range).
 xshreset vdd vddd vss reset_on reset_hv sw_b                                 kerint_lvlshift rest=1
 xshshunt vdd vddd vss shunt_on shunt_hv sh_b                                 kerint_lvlshift rest=0
+xshrange vdd vddd vss range10  park_b   range_b                              kerint_lvlshift rest=0
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-xwvbp    vbp    vss  cparasitic  c=60f
-xwvbpc   vbpc   vss  cparasitic  c=40f
-xwvbn    vbn    vss  cparasitic  c=30f
-xwvbnc   vbnc   vss  cparasitic  c=30f
-xwfoldp  foldp  vss  cparasitic  c=20f
-xwfoldn  foldn  vss  cparasitic  c=20f
-xwsw     sw_b   vss  cparasitic  c=30f
-xwsh     sh_b   vss  cparasitic  c=30f
-xwaout   aout   vss  cparasitic  c=50f
+xwvbp    vbp     vss  cparasitic  c=60f
+xwvbpc   vbpc    vss  cparasitic  c=40f
+xwvbn    vbn     vss  cparasitic  c=30f
+xwvbnc   vbnc    vss  cparasitic  c=30f
+xwfoldp  foldp   vss  cparasitic  c=20f
+xwfoldn  foldn   vss  cparasitic  c=20f
+xwsw     sw_b    vss  cparasitic  c=30f
+xwsh     sh_b    vss  cparasitic  c=30f
+xwrange  range_b vss  cparasitic  c=30f
+xwpark   park_b  vss  cparasitic  c=30f
+xwaout   aout    vss  cparasitic  c=50f
 
 .ends kerint

@@ -1,16 +1,17 @@
 * ============================================================================
-* kerint_core.spice  OTA, T-switch and capacitors of the integrator
+* kerint_core.spice  OTA, switches and capacitors of the integrator
 * ============================================================================
 * Drawn in layout/kerint_core.tcl. Its extracted wiring replaces the
 * estimated wire loads, so this file carries none.
 
-.subckt kerint_core vdd vss sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc
+.subckt kerint_core vdd vss sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc
 
 * ----------------------------------------------------------------------------
-* Amplifier and reset switch
+* Amplifier, reset switch and range switch
 * ----------------------------------------------------------------------------
 xota     vdd vss ref sum out foldp foldn vbp vbpc vbn vbnc  kerint_ota
 xswitch  sum out ref sw_b sh_b                              kerint_tswitch
+xrange   sum out ref plate range_b park_b                   kerint_rangeswitch
 
 * ----------------------------------------------------------------------------
 * Capacitors
@@ -28,5 +29,16 @@ xcc5  out  vss  cap_cmim  w=25.7u  l=25.7u
 xcc6  out  vss  cap_cmim  w=25.7u  l=25.7u
 xcc7  out  vss  cap_cmim  w=25.7u  l=25.7u
 xcc8  out  vss  cap_cmim  w=25.7u  l=25.7u
+* Crange 9.0 pF, nine units of the Cf size, so that Cf and Crange give
+* 1 V for 100 nA over 100 us. plate takes the terminal that Cf puts on sum.
+xcr1  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr2  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr3  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr4  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr5  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr6  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr7  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr8  plate  out  cap_cmim  w=25.7u  l=25.7u
+xcr9  plate  out  cap_cmim  w=25.7u  l=25.7u
 
 .ends kerint_core
