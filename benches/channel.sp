@@ -67,7 +67,7 @@ rt5     thigh     t5       10k
 * ----------------------------------------------------------------------------
 * Channel and ADC load
 * ----------------------------------------------------------------------------
-xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout  kerint
 xadc    aout      0        cap_cmim  w=57.7u  l=57.7u
 
 * ----------------------------------------------------------------------------

@@ -4,7 +4,9 @@
 * ============================================================================
 
 .param inject   = 0
-.param cf_value = {1p * cap_carea / 1.5f}
+.param range10  = 0
+* Cf, and Crange of nine units in the 10 pF range
+.param cf_value = {(1 + 9*range10) * 1p * cap_carea / 1.5f}
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -39,15 +41,20 @@ vreset  reset_src 0         pwl(0 {vddd} 20u {vddd} 20.05u 0)
 rreset  reset_src reset_on  10k
 vshunt  shunt_src 0         pwl(0 0 20.2u 0 20.25u {vddd})
 rshunt  shunt_src shunt_on  10k
+vrange  range_src 0         {range10*vddd}
+rrange  range_src range10   10k
 xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
 xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
+xshrange vdd vddd 0 range10 park_b range_b                             kerint_lvlshift rest=0
 xwsw    sw_b      0         cparasitic  c=30f
 xwsh    sh_b      0         cparasitic  c=30f
+xwrange range_b   0         cparasitic  c=30f
+xwpark  park_b    0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load
 * ----------------------------------------------------------------------------
-xcore   vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
+xcore   vdd 0 sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 vtlow   tlow      0         0
 rt0     tlow      t0        10k
 rt1     tlow      t1        10k

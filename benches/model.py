@@ -101,8 +101,10 @@ vref     refsrc    0         1.6
 rref     refsrc    ref       1k
 rswitch  vdd       sw_b      10k
 rshunt   0         sh_b      10k
+rrange   vdd       range_b   10k
+rpark    0         park_b    10k
 vsum     sum       0         1.6
-xcore    vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
+xcore    vdd 0 sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 xtrim    vdd 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                   kerint_trimdac
 xfollow  vdd 0 out aout vbp                                             kerint_follower
 {code_pins}
@@ -165,7 +167,8 @@ xwshunt  shunt_on  0         cparasitic  c=20f
 xwhold   hold      0         cparasitic  c=50f
 
 {code_pins}
-xdut     vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+rrange   0         range10   10k
+xdut     vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout  kerint
 xadc     aout      0         cap_cmim  w=57.7u  l=57.7u
 
 .control

@@ -7,6 +7,9 @@ import numpy as np
 from readout import BenchError, figure, main_guard, read_table, read_values, rising, run_folder
 
 INTEGRATION = 100e-6
+# the CDS result is read between first, 32 cycles of 100 ns after the
+# reset, and hold
+CDS_INTERVAL = INTEGRATION - 32 * 100e-9
 LOWEST      = 1.0
 OP_LIMIT    = 1e-3
 SUBSTEPS    = 16
@@ -46,11 +49,12 @@ def _weighted_piece(f0, f1, p0, p1, omega):
     return np.where(omega * f1 < 1, simpson, exact)
 
 
-def band_power(frequency, density, weighted):
+def band_power(frequency, density, weighted, interval=INTEGRATION):
     """Mean-square value above LOWEST, in V^2, with the 1/f^n tail beyond the sweep.
 
-    The weight |1 - exp(-j 2 pi f T)|^2 is used unclipped: clipping it at 1 reads
-    an ideal integrator's variance S T / 2 only about 0.6 times.
+    The weight |1 - exp(-j 2 pi f T)|^2 with T the interval is used unclipped:
+    clipping it at 1 reads an ideal integrator's variance S T / 2 only about
+    0.6 times.
     """
     rising(frequency, "the frequency column")
     if frequency[0] > LOWEST * (1 + 1e-9):
@@ -64,7 +68,7 @@ def band_power(frequency, density, weighted):
     fine, power = _refine(frequency, psd)
 
     if weighted:
-        omega = 2 * np.pi * INTEGRATION
+        omega = 2 * np.pi * interval
         pieces = _weighted_piece(fine[:-1], fine[1:], power[:-1], power[1:], omega)
     else:
         pieces = np.diff(fine) * (power[:-1] + power[1:]) / 2
@@ -106,6 +110,14 @@ def hold_noise(reset, integrate):
     return np.sqrt(frozen), np.sqrt(integral), np.sqrt(frozen + integral)
 
 
+def cds_noise(integrate):
+    """Integrate-state output noise between the two samples of a CDS result.
+
+    The charge frozen when S1a opens is in both samples and cancels.
+    """
+    return np.sqrt(band_power(integrate[:, 0], integrate[:, 1], weighted=True, interval=CDS_INTERVAL))
+
+
 def main(argv):
     folder    = run_folder(argv)
     values    = read_values(folder / "noise_op.txt", ["out_reset", "out_integrate", "noise_gain"])
@@ -116,6 +128,7 @@ def main(argv):
     figure("out_noise_mv", total * 1e3)
     figure("reset_noise_mv", frozen * 1e3)
     figure("integrate_noise_mv", integral * 1e3)
+    figure("cds_noise_mv", cds_noise(integrate) * 1e3)
     figure("op_shift_mv", shift * 1e3)
     figure("noise_gain", values["noise_gain"])
 

@@ -6,6 +6,8 @@
 * devices make noise. The kit's poly resistors do make thermal noise in
 * .noise; the cells use none.
 
+.param range10 = 0
+
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
@@ -36,15 +38,20 @@ vreset  reset_src 0         {vddd}
 rreset  reset_src reset_on  10k       noisy=0
 vshunt  shunt_src 0         0
 rshunt  shunt_src shunt_on  10k       noisy=0
+vrange  range_src 0         {range10*vddd}
+rrange  range_src range10   10k       noisy=0
 xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
 xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
+xshrange vdd vddd 0 range10 park_b range_b                             kerint_lvlshift rest=0
 xwsw    sw_b      0         cparasitic  c=30f
 xwsh    sh_b      0         cparasitic  c=30f
+xwrange range_b   0         cparasitic  c=30f
+xwpark  park_b    0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load
 * ----------------------------------------------------------------------------
-xcore   vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
+xcore   vdd 0 sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 vtlow   tlow      0         0
 rt0     tlow      t0        10k       noisy=0
 rt1     tlow      t1        10k       noisy=0

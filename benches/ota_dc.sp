@@ -20,7 +20,7 @@ rbias   vdd       ibias     100meg
 xbias   vdd 0 ibias vbp vbpc vbn vbnc                                  kerint_bias
 
 * ----------------------------------------------------------------------------
-* Core with S1 open and S2 closed
+* Core with S1 open, S2 closed and Crange parked
 * ----------------------------------------------------------------------------
 * The gates are strapped through resistors and not driven by the level
 * shifters, whose latches leave the DC sweep without a unique operating
@@ -32,7 +32,9 @@ rref    vref_src  ref       1k
 cref    ref       0         100p
 rswb    vdd       sw_b      10k
 rshb    sh_b      0         10k
-xcore   vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
+rrangeb vdd       range_b   10k
+rparkb  park_b    0         10k
+xcore   vdd 0 sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 
 * ----------------------------------------------------------------------------
 * Loads

@@ -1,5 +1,5 @@
 # ============================================================================
-# reset_loop.py  phase margin in reset from the closed-loop response
+# reset_loop.py  loop phase margin from the closed-loop response
 # ============================================================================
 
 import numpy as np
@@ -42,7 +42,7 @@ def worst_margin(frequency, closed):
 
 def main(argv):
     folder = run_folder(argv)
-    table  = read_table(folder / "reset_loop_h.txt", 3, 20)
+    table  = read_table(folder / "loop_h.txt", 3, 20)
     crossover, margin = worst_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
     figure("pm_deg", margin)
     figure("crossover_mhz", crossover * 1e-6)

@@ -5,6 +5,8 @@
 
 .include $ROOT/cells/kerint.spice
 
+.param range10 = 0
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -32,11 +34,13 @@ rsens   iin       sens_ret  1g
 csens   iin       sens_ret  10p
 
 * ----------------------------------------------------------------------------
-* Reset state and trim code 32
+* Reset state, range and trim code 32
 * ----------------------------------------------------------------------------
 vron    ron_src   0         {vddd}
 rron    ron_src   reset_on  10k
 rshunt  shunt_on  0         10k
+vrange  range_src 0         {range10*vddd}
+rrange  range_src range10   10k
 vtlow   tlow      0         0
 vthigh  thigh     0         {vdd}
 rt0     tlow      t0        10k
@@ -49,7 +53,7 @@ rt5     thigh     t5        10k
 * ----------------------------------------------------------------------------
 * Channel and ADC load
 * ----------------------------------------------------------------------------
-xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout  kerint
 xadc    aout      0         cap_cmim  w=57.7u  l=57.7u
 
 * ----------------------------------------------------------------------------
@@ -62,7 +66,7 @@ set wr_vecnames
 save v(iin) v(vref)
 ac dec 50 1 1g
 let h = v(iin) / v(vref)
-wrdata reset_loop_h.txt h
+wrdata loop_h.txt h
 .endc
 
 .end

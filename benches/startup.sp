@@ -32,11 +32,12 @@ rsens   iin       sens_ret  1g
 csens   iin       sens_ret  10p
 
 * ----------------------------------------------------------------------------
-* Sequencer at rest: reset_on follows vddd, shunt_on low
+* Sequencer at rest: reset_on follows vddd, shunt_on and range10 low
 * ----------------------------------------------------------------------------
 eron    ron_src   0         vddd      0         1
 rron    ron_src   reset_on  10k
 rshunt  shunt_on  0         10k
+rrange  range10   0         10k
 
 * ----------------------------------------------------------------------------
 * Trim code 32
@@ -51,7 +52,7 @@ rt5     vdd       t5        10k
 * ----------------------------------------------------------------------------
 * Channel and ADC load
 * ----------------------------------------------------------------------------
-xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout  kerint
 xadc    aout      0         cap_cmim  w=57.7u  l=57.7u
 
 * ----------------------------------------------------------------------------

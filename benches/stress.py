@@ -26,8 +26,10 @@ RESISTOR = re.compile(r":res_(rppd|rsil|rhigh)\b", re.I)
 # Deck
 # ----------------------------------------------------------------------------
 # vdd comes up while vddd is still absent, so the shifters sit in their rest
-# state for 10 us. Then one 10 nA cycle runs, and one of 20 nA for 100 us,
-# which rails the OTA output before the next reset closes S1 on it.
+# state for 10 us. Then one full-scale cycle runs, and one of twice full
+# scale for 100 us, which rails the OTA output before the next reset closes
+# S1 on it. The run is made once in each range: 10 and 20 nA at 1 pF, 100
+# and 200 nA at 10 pF.
 
 DECK = """\
 * stress of every channel device over power-up, a nominal and an over-range cycle
@@ -53,7 +55,11 @@ rbias    vdd       ibias     100meg
 vsens    sens_ret  0         pwl(0 0 1u 0 11u 1.6)
 rsens    iin       sens_ret  1g
 csens    iin       sens_ret  10p
-isens    sens_ret  iin       pwl(0 0 35u 0 36u 10n 150u 10n 151u 20n)
+isens    sens_ret  iin       pwl(0 0 35u 0 36u {full_scale} 150u {full_scale} 151u {over_range})
+
+* range pin, static from power-up
+vrange   range_src 0         pwl(0 0 21u 0 31u {range_level})
+rrange   range_src range10   10k
 
 * phases at vddd through the kit's buffer: reset, 100 us, reset, 100 us, reset
 vron     ron_src   0         pwl(0 {vddd} 40u {vddd} 40.002u 0 143.4u 0 143.402u {vddd}
@@ -76,7 +82,7 @@ rt4      0         t4        10k
 rt5      vdd       t5        10k
 
 * channel and ADC load
-{top}     vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 reset_on shunt_on aout  kerint
+{top}     vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout  kerint
 xadc     aout      0         cap_cmim  w=57.7u  l=57.7u
 
 .control
@@ -96,13 +102,18 @@ TRANSIENT = """\
 optran 1 1 1 0 10u 0
 {saves}
 tran 20n 275u
-write stress.raw
+write stress_{range_name}.raw
 """
 
 
-def deck(header, netlist, root, pdk, vdd, vddd, body):
+RANGES = {"1p": 10e-9, "10p": 100e-9}
+
+
+def deck(header, netlist, root, pdk, vdd, vddd, body, range_name="1p"):
+    full_scale = RANGES[range_name]
     return DECK.format(header=header, netlist=netlist, root=root, pdk=pdk, vdd=vdd, vddd=vddd,
-                       top=TOP, body=body)
+                       top=TOP, body=body, full_scale=full_scale, over_range=2 * full_scale,
+                       range_level=vddd if range_name == "10p" else 0)
 
 
 # ----------------------------------------------------------------------------
@@ -244,8 +255,15 @@ def main(argv):
     listing = run_ngspice(folder, "stress_listing", deck(header, netlist, root, pdk, vdd, vddd, LISTING))
     devices = read_devices(listing)
     saves = "\n".join(f"save v({node})" for node in nodes_of(devices))
-    run_ngspice(folder, "stress", deck(header, netlist, root, pdk, vdd, vddd, TRANSIENT.format(saves=saves)))
-    stresses = stress(devices, read_raw(folder / "stress.raw"))
+    stresses = {}
+    for range_name in RANGES:
+        run_ngspice(folder, f"stress_{range_name}",
+                    deck(header, netlist, root, pdk, vdd, vddd, TRANSIENT.format(saves=saves, range_name=range_name),
+                         range_name))
+        in_range = stress(devices, read_raw(folder / f"stress_{range_name}.raw"))
+        figure(f"stress_{range_name}_v", max(in_range.values()))
+        for name, value in in_range.items():
+            stresses[name] = max(value, stresses.get(name, 0.0))
 
     result, worst = figures(devices, stresses)
     with open(folder / "stress_devices.txt", "w") as table:

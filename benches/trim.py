@@ -41,7 +41,7 @@ vreturn return  0       1.6
 rsensor sum     return  1g
 csensor sum     return  10p
 
-* S1 closed and S2 open through the level shifters, so that sh_b sits at the
+* S1 closed, S2 open and Crange parked through the level shifters, so that sh_b sits at the
 * shifters' own high level below vdd
 vddd    vddd     0        {vddd}
 vreset  resetsrc 0        {vddd}
@@ -50,9 +50,11 @@ vshunt  shuntsrc 0        0
 rshunt  shuntsrc shunt_on 10k
 xshreset vdd vddd vss reset_on reset_hv sw_b kerint_lvlshift rest=1
 xshshunt vdd vddd vss shunt_on shunt_hv sh_b kerint_lvlshift rest=0
+rrange  range10  vss      10k
+xshrange vdd vddd vss range10 park_b range_b kerint_lvlshift rest=0
 
 * the follower gate draws no DC current, so out is left without it
-xcore   vdd vss sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc kerint_core
+xcore   vdd vss sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc kerint_core
 xtrim   vdd vss t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc kerint_trimdac
 {code_pins}
 """

@@ -18,7 +18,7 @@ GRID   = np.logspace(0, 9, 9 * 20 + 1)
 def write(folder, frequency, loop):
     closed = loop / (1 + loop)
     rows = [f"{f:.10e} {h.real:.10e} {h.imag:.10e}" for f, h in zip(frequency, closed)]
-    (folder / "reset_loop_h.txt").write_text("frequency h h\n" + "\n".join(rows) + "\n")
+    (folder / "loop_h.txt").write_text("frequency h h\n" + "\n".join(rows) + "\n")
 
 
 def run(folder):
@@ -95,8 +95,8 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     write(tmp_path, GRID, TWO_POLES[0](GRID))
-    text = (tmp_path / "reset_loop_h.txt").read_text().replace("e+05", "e+0x", 1)
-    (tmp_path / "reset_loop_h.txt").write_text(text)
+    text = (tmp_path / "loop_h.txt").read_text().replace("e+05", "e+0x", 1)
+    (tmp_path / "loop_h.txt").write_text(text)
     done, figures = run(tmp_path)
     assert done.returncode != 0 and "not a number" in done.stderr and not figures
 
