@@ -9,14 +9,16 @@ import numpy as np
 from readout import BenchError, figure, main_guard, read_values, run_folder
 
 CURRENTS_NA = (0.5, 1, 2, 4, 6, 8, 10)
-LABELS      = ("0p5", "1", "2", "4", "6", "8", "10")
 TOLERANCE   = 0.02
+# Crange puts nine units of Cf beside it, so currents and Cf scale by ten
+RANGE_SCALE = {0: 1, 1: 10}
 
 # ngspice takes its analysis time from getrusage, so it is CPU time
 CPU_LINE    = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 
 REQUIRED = ([f"current_{k}" for k in range(1, 8)] + [f"step_{k}" for k in range(1, 8)]
-            + ["ivdd_avg", "ivddd_avg", "vdd", "vddd", "t_int", "cf_replica"])
+            + [f"cds_{k}" for k in range(1, 8)]
+            + ["range10", "ivdd_avg", "ivddd_avg", "vdd", "vddd", "t_int", "t_cds", "cf_replica"])
 
 
 def end_point_line(currents, steps):
@@ -26,20 +28,26 @@ def end_point_line(currents, steps):
 
 
 def figures(values):
+    if values["range10"] not in RANGE_SCALE:
+        raise BenchError(f"range10 is {values['range10']:g}, not 0 or 1")
+    scale    = RANGE_SCALE[int(values["range10"])]
     currents = np.array([values[f"current_{k}"] for k in range(1, 8)])
     steps    = np.array([values[f"step_{k}"] for k in range(1, 8)])
+    cds      = np.array([values[f"cds_{k}"] for k in range(1, 8)])
 
     for current, nominal in zip(currents, CURRENTS_NA):
-        if abs(current / (nominal * 1e-9) - 1) > TOLERANCE:
-            raise BenchError(f"current {current:g} A is not the expected {nominal:g} nA")
+        if abs(current / (scale * nominal * 1e-9) - 1) > TOLERANCE:
+            raise BenchError(f"current {current:g} A is not the expected {scale * nominal:g} nA")
     if values["ivdd_avg"] <= 0 or values["ivddd_avg"] < 0:
         raise BenchError("supply currents must be positive when drawn; check the sign of ivdd_avg and ivddd_avg")
     if values["vdd"] <= 0 or values["vddd"] <= 0:
         raise BenchError("supply voltages must be positive")
     if not 50e-6 < values["t_int"] < 200e-6:
         raise BenchError(f"integration time {values['t_int']:g} s is not near 100 us")
-    if not 0.5e-12 < values["cf_replica"] < 2e-12:
-        raise BenchError(f"Cf replica {values['cf_replica']:g} F is not near 1 pF")
+    if not 0.5 * values["t_int"] < values["t_cds"] < values["t_int"]:
+        raise BenchError(f"CDS interval {values['t_cds']:g} s is not a little shorter than the integration")
+    if not 0.5e-12 * scale < values["cf_replica"] < 2e-12 * scale:
+        raise BenchError(f"Cf replica {values['cf_replica']:g} F is not near {scale:g} pF")
 
     slope, line = end_point_line(currents, steps)
 
@@ -55,7 +63,15 @@ def figures(values):
         "power_mw":       (values["ivdd_avg"] * values["vdd"] + values["ivddd_avg"] * values["vddd"]) * 1e3,
         "monotonic":      int(np.all(np.diff(steps) > 0)),
     }
-    for label, step in zip(LABELS, steps):
+    # CDS result, aout at first less aout at hold, over the shorter interval
+    cds_slope, cds_line = end_point_line(currents, cds)
+    result |= {
+        "cds_zero_mv":        abs(cds[0] - cds_slope * currents[0]) * 1e3,
+        "cds_inl_mv":         np.max(np.abs(cds - cds_line)) * 1e3,
+        "cds_gain_error_pct": (cds_slope / (values["t_cds"] / values["cf_replica"]) - 1) * 100,
+    }
+    for nominal, step in zip(CURRENTS_NA, steps):
+        label = f"{scale * nominal:g}".replace(".", "p")
         result[f"step_{label}na_v"] = step
     return result
 

@@ -9,9 +9,11 @@
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* 128 reset + 1000 integrate + 32 hold + 2 gap cycles of 100 ns
+* 128 reset + 1000 integrate + 32 hold + 2 gap cycles of 100 ns, with
+* the first sample of CDS 32 cycles into the integration
 .param seq_period  = 1000
 .param seq_gap     = 2
+.param seq_cds     = 1
 .param seq_release = 2u
 .param cycle       = {(128 + seq_period + 32 + seq_gap) * 100n}
 .param start       = seq_release
@@ -65,6 +67,11 @@ rt4     tlow      t4       10k
 rt5     thigh     t5       10k
 
 * ----------------------------------------------------------------------------
+* 1 pF range
+* ----------------------------------------------------------------------------
+rrange  range10   0        10k
+
+* ----------------------------------------------------------------------------
 * Channel and ADC load
 * ----------------------------------------------------------------------------
 xdut    vdd vddd 0 iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout  kerint
@@ -88,7 +95,7 @@ xcfr    cfr       0        cap_cmim  w=25.7u  l=25.7u
 .control
 set num_threads=1
 set numdgt=10
-save v(aout) v(reset_on) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vcfa)
+save v(aout) v(reset_on) v(first) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vcfa)
 run
 rusage time
 
@@ -97,6 +104,7 @@ meas tran vddd_avg avg v(vddd)
 let half = vddd_avg/2
 echo "vdd $&vdd_avg"   > channel_meas.txt
 echo "vddd $&vddd_avg" >> channel_meas.txt
+echo "range10 0" >> channel_meas.txt
 
 meas tran open1  find v(aout) when v(reset_on)=half fall=1
 meas tran close1 find v(aout) when v(hold)=half rise=1
@@ -135,11 +143,36 @@ echo "step_6 $&step6" >> channel_meas.txt
 echo "current_7 10e-9" >> channel_meas.txt
 echo "step_7 $&step7" >> channel_meas.txt
 
-* integration time and Cf of the 10 nA cycle
+* CDS result, aout at first less aout at hold
+meas tran first1 find v(aout) when v(first)=half rise=1
+meas tran first2 find v(aout) when v(first)=half rise=2
+meas tran first3 find v(aout) when v(first)=half rise=3
+meas tran first4 find v(aout) when v(first)=half rise=4
+meas tran first5 find v(aout) when v(first)=half rise=5
+meas tran first6 find v(aout) when v(first)=half rise=6
+meas tran first7 find v(aout) when v(first)=half rise=7
+let cds1 = first1 - close1
+let cds2 = first2 - close2
+let cds3 = first3 - close3
+let cds4 = first4 - close4
+let cds5 = first5 - close5
+let cds6 = first6 - close6
+let cds7 = first7 - close7
+echo "cds_1 $&cds1" >> channel_meas.txt
+echo "cds_2 $&cds2" >> channel_meas.txt
+echo "cds_3 $&cds3" >> channel_meas.txt
+echo "cds_4 $&cds4" >> channel_meas.txt
+echo "cds_5 $&cds5" >> channel_meas.txt
+echo "cds_6 $&cds6" >> channel_meas.txt
+echo "cds_7 $&cds7" >> channel_meas.txt
+
+* integration time, CDS interval and Cf of the 10 nA cycle
 meas tran t_int trig v(reset_on) val=half fall=7 targ v(hold) val=half rise=7
+meas tran t_cds trig v(first) val=half rise=7 targ v(hold) val=half rise=7
 meas tran icfr  avg i(vcfa) from=20u to=180u
 let cf_replica = abs(icfr)*200e-6
 echo "t_int $&t_int" >> channel_meas.txt
+echo "t_cds $&t_cds" >> channel_meas.txt
 echo "cf_replica $&cf_replica" >> channel_meas.txt
 
 meas tran tfirst when v(reset_on)=half fall=1
