@@ -172,6 +172,18 @@ simulations with signoff sim at the corner named.
     resistors again, and the leak bench keeps the shifters, where the off
     level of S1 matters.
 
+6.6 Range switch wiring at other widths
+    The first wiring of the range switch ran its tracks across the stripes
+    at fixed heights and gave its ref tap a fixed place. With xrange at 2
+    or 5 um the tap stood out of the shrunken well, which broke DRC and
+    LU.b, and with xpark at 1 um the plate via missed its stripe, which
+    broke LVS. Every stripe now leaves downwards below the channels, and
+    the well and the tap follow the taller device. At 30 um the top of
+    xrange then lay beyond LU.a's 20 um from a 3 um tap, so the tap grows
+    with the device up to 12 um. DRC, LVS and make rules pass with xrange
+    at 0.3, 1, 2, 5, 10, 20 and 30 um and with xpark at 0.3, 1, 2, 4, 10
+    and 20 um.
+
 
 7 Channel model
 ---------------

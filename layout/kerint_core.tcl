@@ -1,5 +1,5 @@
 # ============================================================================
-# kerint_core.tcl  drawn OTA, T-switch, Cf and Cc of the integrator
+# kerint_core.tcl  drawn OTA, switches and capacitors of the integrator
 # ============================================================================
 # make layout runs it from the project's root in Magic with the kit's
 # magicrc and no display, as
@@ -361,43 +361,112 @@ proc draw_core {out_file} {
     hstrap metal2 41.9 45.5 47.22 0.3
 
     # ------------------------------------------------------------------------
-    # Cf and Cc, a 3 by 3 array of equal MIM units
+    # Range switch, own n-well on ref
     # ------------------------------------------------------------------------
-    # Cf is the middle unit of the left column, next to the T-switch, and the
-    # other eight units are Cc. Every unit is 25.7 um square.
+    # Above the T-switch, xpark on the left and xrange on the right, with
+    # their plate stripes facing each other and the sum stripe of xrange
+    # straight above the Cf stack. The well is tied to ref and never to
+    # plate, which the summing node reaches undriven in the 10 pF range.
+    # Both channels start at y_floor, and every stripe leaves downwards,
+    # away from the gate contacts, so that either width may change alone.
+    set range_width 10
+    set park_width  2
+    set y_floor     51.0
+    set x_sum       46.5
+    set x_range     [expr {$x_sum - 0.44}]
+    set x_park      [expr {$x_range - 1.7}]
+    set x_plate     48.0
+    set y_plate     [expr {$y_floor - 0.45}]
+    set y_low       [expr {$y_floor - 1.1}]
+    set y_range_b   [expr {$y_floor + $range_width + 0.22}]
+    set y_park_b    [expr {$y_floor + $park_width + 0.22}]
+    set range_params {l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0}
+    place xrange [kit_cell sg13_hv_pmos [list w $range_width {*}$range_params]] \
+        $x_range [expr {$y_floor + $range_width / 2.0}]
+    place xpark [kit_cell sg13_hv_pmos [list w $park_width {*}$range_params]] \
+        $x_park [expr {$y_floor + $park_width / 2.0}]
+    # plate stripes joined below the channels, then up to TopMetal1 and Crange
+    foreach x [list [expr {$x_park + 0.44}] [expr {$x_range - 0.44}]] {
+        vstrap metal1 $x $y_plate [expr {$y_floor + 0.1}] 0.26
+    }
+    hstrap metal1 [expr {$x_park + 0.31}] [expr {$x_range - 0.31}] $y_plate 0.3
+    set x_join [expr {($x_park + $x_range) / 2.0}]
+    via via1 $x_join $y_plate
+    hstrap metal2 $x_join [expr {$x_plate + 0.2}] $y_plate 0.3
+    stack $x_plate $y_plate 2 6
+    vstrap metal6 $x_plate [expr {$y_plate - 1.0}] 65.5 2.0
+    hstrap metal6 [expr {$x_plate - 1.0}] 51.5 64.5 2.0
+    # sum down to the Cf stack
+    vstrap metal1 $x_sum [expr {$y_low - 0.15}] [expr {$y_floor + 0.1}] 0.26
+    stack $x_sum $y_low 1 3
+    vstrap metal3 $x_sum 44.3 $y_low 0.3
+    # out from the out trunk
+    set x_out [expr {$x_park - 0.44}]
+    vstrap metal1 $x_out [expr {$y_low - 0.15}] [expr {$y_floor + 0.1}] 0.26
+    via via1 $x_out $y_low
+    hstrap metal2 33.75 $x_out $y_low 0.3
+    via via2 34.0 $y_low
+    # gates out to their labels
+    via via1 $x_range $y_range_b
+    hstrap metal2 [expr {$x_range - 0.15}] 47.8 $y_range_b 0.3
+    via via1 $x_park $y_park_b
+    hstrap metal2 42.8 [expr {$x_park + 0.15}] $y_park_b 0.3
+    # ref tap at the left end of the well, as tall as the taller device up
+    # to 12 um, beyond which its one row of contacts would break LU.d
+    set height [expr {max($range_width, $park_width, 3.0)}]
+    rect nwell 40.9 50.0 47.5 [expr {$y_floor + $height + 1.0}]
+    tap_strip n 41.6 $y_floor 42.6 [expr {$y_floor + min($height, 12.0)}]
+    via via1 42.1 [expr {$y_floor + 1.5}]
+    hstrap metal2 30.75 42.25 [expr {$y_floor + 1.5}] 0.3
+    via via2 31.0 [expr {$y_floor + 1.5}]
+
+    # ------------------------------------------------------------------------
+    # Cf, Cc and Crange, a 6 by 3 array of equal MIM units
+    # ------------------------------------------------------------------------
+    # Every unit is 25.7 um square. Cc takes the bottom row, next to vss, and
+    # the right end of the rows above. Cf sits at the left end of the middle
+    # row, next to the T-switch, and Crange fills the rest of the two upper
+    # rows, nearest the range switch. groups lists the rows from the bottom.
     set unit [kit_cell cap_cmim {w 25.7 l 25.7}]
-    set cap_x0 63.45
-    set cap_y0 15.5
+    set cap_x0    63.45
+    set cap_y0    15.5
     set cap_pitch 30.0
-    set count 0
-    foreach column {0 1 2} {
-        foreach row {0 1 2} {
+    set groups {
+        {cc cc cc cc cc cc}
+        {cf cr cr cr cr cc}
+        {cr cr cr cr cr cc}
+    }
+    array set count {cc 0 cr 0}
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 6} {incr column} {
+            set group [lindex $groups $row $column]
             set x [expr {$cap_x0 + $column * $cap_pitch}]
             set y [expr {$cap_y0 + $row * $cap_pitch}]
-            if {$column == 0 && $row == 1} {
+            if {$group eq "cf"} {
                 place xcf $unit $x $y
             } else {
-                place xcc[incr count] $unit $x $y
+                place x$group[incr count($group)] $unit $x $y
             }
         }
     }
-    # Cc units joined, top plates on TopMetal1 to out, bottom plates on Metal5 to vss
-    set bridges {
-        {0 0 1 0} {1 0 2 0} {0 2 1 2} {1 2 2 2} {1 1 2 1}
-        {2 0 2 1} {2 1 2 2}
-    }
-    foreach bridge $bridges {
-        lassign $bridge c1 r1 c2 r2
-        set xa [expr {$cap_x0 + $c1 * $cap_pitch}]
-        set ya [expr {$cap_y0 + $r1 * $cap_pitch}]
-        set xb [expr {$cap_x0 + $c2 * $cap_pitch}]
-        set yb [expr {$cap_y0 + $r2 * $cap_pitch}]
-        if {$ya == $yb} {
-            hstrap metal5 [expr {$xa + 13.0}] [expr {$xb - 13.0}] $ya 2.0
-            hstrap metal6 [expr {$xa + 12.0}] [expr {$xb - 12.0}] $ya 2.0
-        } else {
-            vstrap metal5 $xa [expr {$ya + 13.0}] [expr {$yb - 13.0}] 2.0
-            vstrap metal6 $xa [expr {$ya + 12.0}] [expr {$yb - 12.0}] 2.0
+    # Neighbours of one group are joined plate to plate, bottom plates on
+    # Metal5 and top plates on TopMetal1. Cf is joined to no other unit.
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 6} {incr column} {
+            set group [lindex $groups $row $column]
+            set x [expr {$cap_x0 + $column * $cap_pitch}]
+            set y [expr {$cap_y0 + $row * $cap_pitch}]
+            if {$group eq "cf"} {
+                continue
+            }
+            if {$column < 5 && [lindex $groups $row [expr {$column + 1}]] eq $group} {
+                hstrap metal5 [expr {$x + 13.0}] [expr {$x + $cap_pitch - 13.0}] $y 2.0
+                hstrap metal6 [expr {$x + 12.0}] [expr {$x + $cap_pitch - 12.0}] $y 2.0
+            }
+            if {$row < 2 && [lindex $groups [expr {$row + 1}] $column] eq $group} {
+                vstrap metal5 $x [expr {$y + 13.0}] [expr {$y + $cap_pitch - 13.0}] 2.0
+                vstrap metal6 $x [expr {$y + 12.0}] [expr {$y + $cap_pitch - 12.0}] 2.0
+            }
         }
     }
     # Cf top plate on sum
@@ -406,11 +475,14 @@ proc draw_core {out_file} {
     # Cf bottom plate on out
     stack 48.5 46.7 2 5
     hstrap metal5 48.1 50.5 46.7 0.8
-    # Cc top plates on out, from the out trunk on Metal4
+    # Crange bottom plates on out, from the out trunk on Metal4
     via via3 34.0 75.5
     hstrap metal4 33.8 48.7 75.5 0.4
-    stack 48.5 75.5 4 6
-    hstrap metal6 47.65 51.5 75.5 2.0
+    stack 48.5 75.5 4 5
+    hstrap metal5 48.1 50.5 75.5 0.8
+    # Cc top plates on out, from the out trunk on TopMetal1
+    stack 34.0 27.0 3 6
+    hstrap metal6 33.15 51.5 27.0 2.0
     # Cc bottom plates on vss, from the lowest tie strip
     stack 48.5 3.0 1 5
     hstrap metal5 48.1 50.5 3.0 0.8
@@ -418,19 +490,21 @@ proc draw_core {out_file} {
     # ------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------
-    pin_label vdd   metal3  17.0 75.0
-    pin_label vss   metal3 -32.5 12.0
-    pin_label sum   metal3  32.5 40.0
-    pin_label ref   metal3  31.0 50.0
-    pin_label out   metal3  34.0 60.0
-    pin_label sw_b  metal2  45.3 47.22
-    pin_label sh_b  metal2  36.2 48.0
-    pin_label foldp metal3 -28.0 30.0
-    pin_label foldn metal3  28.0 30.0
-    pin_label vbp   metal2 -35.8 74.52
-    pin_label vbpc  metal2 -35.8 80.72
-    pin_label vbn   metal2 -35.8 14.97
-    pin_label vbnc  metal2 -35.8 27.72
+    pin_label vdd     metal3  17.0 75.0
+    pin_label vss     metal3 -32.5 12.0
+    pin_label sum     metal3  32.5 40.0
+    pin_label ref     metal3  31.0 50.0
+    pin_label out     metal3  34.0 60.0
+    pin_label sw_b    metal2  45.3 47.22
+    pin_label sh_b    metal2  36.2 48.0
+    pin_label range_b metal2  47.6 $y_range_b
+    pin_label park_b  metal2  43.0 $y_park_b
+    pin_label foldp   metal3 -28.0 30.0
+    pin_label foldn   metal3  28.0 30.0
+    pin_label vbp     metal2 -35.8 74.52
+    pin_label vbpc    metal2 -35.8 80.72
+    pin_label vbn     metal2 -35.8 14.97
+    pin_label vbnc    metal2 -35.8 27.72
 
     # ------------------------------------------------------------------------
     # Output
