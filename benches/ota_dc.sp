@@ -20,19 +20,23 @@ rbias   vdd       ibias     100meg
 xbias   vdd 0 ibias vbp vbpc vbn vbnc                                  kerint_bias
 
 * ----------------------------------------------------------------------------
-* Core with S1 open and S2 closed
+* Core with S1 open and S2 closed, in the 10 pF range
 * ----------------------------------------------------------------------------
 * The gates are strapped through resistors and not driven by the level
 * shifters, whose latches leave the DC sweep without a unique operating
 * point. S1 then sits off at vdd instead of at the shifter's lower high
 * level, which changes only its off leakage; the leak bench measures that
-* through the shifters.
+* through the shifters. In the 1 pF range plate has no DC path while xpark
+* is off in the lower half of the swing, and the sweep lost its operating
+* point there, so the range switch joins plate to sum here.
 vref    vref_src  0         1.6
 rref    vref_src  ref       1k
 cref    ref       0         100p
 rswb    vdd       sw_b      10k
 rshb    sh_b      0         10k
-xcore   vdd 0 sum ref out sw_b sh_b foldp foldn vbp vbpc vbn vbnc      kerint_core
+rrangeb range_b   0         10k
+rparkb  vdd       park_b    10k
+xcore   vdd 0 sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 
 * ----------------------------------------------------------------------------
 * Loads

@@ -184,6 +184,15 @@ simulations with signoff sim at the corner named.
     at 0.3, 1, 2, 5, 10, 20 and 30 um and with xpark at 0.3, 1, 2, 4, 10
     and 20 um.
 
+6.7 Floating plate in the DC sweep
+    ota_dc first strapped the range switch in the 1 pF range, where xpark
+    is off in the lower half of the swing and plate has no DC path. At
+    typical the operating point converged only by ngspice's transient
+    fallback, and the gain of the extracted core dipped near 0.61 V, which
+    gave a least gain of 86.8 dB instead of 87.3 dB (signoff run of
+    signoff/kerint_core.toml). ota_dc now holds the core in the 10 pF range,
+    where xrange joins plate to sum, and reads 87.3 dB at typical again.
+
 
 7 Channel model
 ---------------
