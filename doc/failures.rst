@@ -172,6 +172,27 @@ simulations with signoff sim at the corner named.
     resistors again, and the leak bench keeps the shifters, where the off
     level of S1 matters.
 
+6.6 Range switch wiring at other widths
+    The first wiring of the range switch ran its tracks across the stripes
+    at fixed heights and gave its ref tap a fixed place. With xrange at 2
+    or 5 um the tap stood out of the shrunken well, which broke DRC and
+    LU.b, and with xpark at 1 um the plate via missed its stripe, which
+    broke LVS. Every stripe now leaves downwards below the channels, and
+    the well and the tap follow the taller device. At 30 um the top of
+    xrange then lay beyond LU.a's 20 um from a 3 um tap, so the tap grows
+    with the device up to 12 um. DRC, LVS and make rules pass with xrange
+    at 0.3, 1, 2, 5, 10, 20 and 30 um and with xpark at 0.3, 1, 2, 4, 10
+    and 20 um.
+
+6.7 Floating plate in the DC sweep
+    ota_dc first strapped the range switch in the 1 pF range, where xpark
+    is off in the lower half of the swing and plate has no DC path. At
+    typical the operating point converged only by ngspice's transient
+    fallback, and the gain of the extracted core dipped near 0.61 V, which
+    gave a least gain of 86.8 dB instead of 87.3 dB (signoff run of
+    signoff/kerint_core.toml). ota_dc now holds the core in the 10 pF range,
+    where xrange joins plate to sum, and reads 87.3 dB at typical again.
+
 
 7 Channel model
 ---------------
