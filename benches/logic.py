@@ -24,10 +24,10 @@ RTL        = ROOT / "rtl" / "kerint_seq.sv"
 MODEL      = ROOT / "model" / "kerint_model.sv"
 PARAMETERS = ROOT / "tests" / "cases" / "model_ideal.txt"
 
-# the benches make about 478 000 checks and 10 000 samples; far fewer means
-# that cases were left out
-LEAST_CHECKS  = 400000
-LEAST_SAMPLES = 8000
+# the benches make about 2 023 000 checks and 11 300 samples; far fewer
+# means that cases were left out
+LEAST_CHECKS  = 1700000
+LEAST_SAMPLES = 9000
 
 # ----------------------------------------------------------------------------
 # Results

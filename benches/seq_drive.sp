@@ -4,7 +4,9 @@
 * ============================================================================
 * vdd ramps while vddd is absent, so the shifters start from a zero operating
 * point and settle in their rest states. vddd follows, rst_n is released, and
-* two short cycles run through the shifters into the switch gate loads.
+* two short cycles in CDS mode run through the shifters into the switch gate
+* loads. The period of 20 is below the CDS floor, so each integration lasts
+* 33 cycles.
 
 * Kit models for a run by hand at typical; signoff puts in its own
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -18,6 +20,7 @@
 .param vddd        = 1.2
 .param seq_period  = 20
 .param seq_gap     = 2
+.param seq_cds     = 1
 .param seq_release = 18u
 
 * ----------------------------------------------------------------------------
@@ -87,6 +90,8 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .meas tran t_shunt_fall  when v(shunt_on)={vddd/2} fall=1 td={seq_release}
 .meas tran t_reset_rise  when v(reset_on)={vddd/2} rise=1 td={seq_release}
 .meas tran t_reset_fall2 when v(reset_on)={vddd/2} fall=2 td={seq_release}
+.meas tran t_first_rise  when v(first)={vddd/2}    rise=1 td={seq_release}
+.meas tran t_first_fall  when v(first)={vddd/2}    fall=1 td={seq_release}
 
 .meas tran first_reset_cycles param='(t_reset_fall - seq_release)/seq_tclk'
 .meas tran shunt_cycles       param='(t_shunt_rise - t_reset_fall)/seq_tclk'
@@ -95,10 +100,12 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .meas tran shunt_hold_ns      param='(t_shunt_fall - t_hold_fall)/1n'
 .meas tran gap_cycles         param='(t_reset_rise - t_shunt_fall)/seq_tclk'
 .meas tran reset_cycles       param='(t_reset_fall2 - t_reset_rise)/seq_tclk'
+.meas tran first_cycles       param='(t_first_rise - t_reset_fall)/seq_tclk'
+.meas tran first_hold_ns      param='(t_first_fall - t_hold_fall)/1n'
 .meas tran clock_to_reset_ns  param='(t_reset_fall - 51n - seq_tclk*floor((t_reset_fall - 51n)/seq_tclk))/1n'
 
 * Largest distance of a phase length from the one the pins ask for
-.meas tran phase_error_cycles param='max(max(max(abs(shunt_cycles - max(seq_gap, 1)), abs(integrate_cycles - max(seq_period, max(seq_gap, 1) + 1))), max(abs(hold_cycles - 32), abs(gap_cycles - max(seq_gap, 1)))), abs(reset_cycles - 128))'
+.meas tran phase_error_cycles param='max(max(max(abs(shunt_cycles - max(seq_gap, 1)), abs(integrate_cycles - max(seq_period, max(max(seq_gap, 1) + 1, 33*seq_cds)))), max(abs(hold_cycles - 32), abs(gap_cycles - max(seq_gap, 1)))), max(abs(reset_cycles - 128), abs(first_cycles - 32)))'
 
 * ----------------------------------------------------------------------------
 * Shifter delays
@@ -121,7 +128,7 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .meas tran s2_s1_gap_ns     param='s2_s1_gap/1n'
 .meas tran shifter_delay_ns param='max(max(s1_open, s1_close), max(s2_close, s2_open))/1n'
 
-.save v(reset_on) v(shunt_on) v(hold) v(sw_b) v(sh_b) v(xshift_reset.rail) v(xshift_shunt.rail) i(Vvdd) i(Vvddd)
+.save v(reset_on) v(shunt_on) v(hold) v(first) v(sw_b) v(sh_b) v(xshift_reset.rail) v(xshift_shunt.rail) i(Vvdd) i(Vvddd)
 
 .control
 set num_threads=1

@@ -7,9 +7,11 @@
 *   vddd          logic supply, clock and bridge levels         V
 *   seq_period    period pins, 0 to 4095                        cycles
 *   seq_gap       gap pins, 0 to 7                              cycles
+*   seq_cds       cds pin, 0 or 1
 *   seq_release   rise of rst_n                                 s
 *
-* reset_on, shunt_on and hold come out on vddd from one sg13g2_buf_1 each.
+* reset_on, shunt_on, hold and first each come out on vddd from one
+* sg13g2_buf_1.
 * The clock runs at 10 MHz (seq_tclk) with its first rising edge at 51 ns.
 * Build the sequencer first with
 *   iverilog -g2012 -s kerint_seq_cosim -o build/tb/kerint_seq_cosim.vvp
@@ -51,6 +53,7 @@ Vseq_p0  seq_p0_source  0 {vddd*(floor(seq_period)      - 2*floor(seq_period/2))
 Vseq_g2  seq_g2_source  0 {vddd*(floor(seq_gap/4)       - 2*floor(seq_gap/8))}
 Vseq_g1  seq_g1_source  0 {vddd*(floor(seq_gap/2)       - 2*floor(seq_gap/4))}
 Vseq_g0  seq_g0_source  0 {vddd*(floor(seq_gap)         - 2*floor(seq_gap/2))}
+Vseq_cds seq_cds_source 0 {vddd*(floor(seq_cds)         - 2*floor(seq_cds/2))}
 
 Xseq_rp11 seq_p11_source seq_p11 0 rppd w=0.5u l=2u
 Xseq_rp10 seq_p10_source seq_p10 0 rppd w=0.5u l=2u
@@ -67,6 +70,7 @@ Xseq_rp0  seq_p0_source  seq_p0  0 rppd w=0.5u l=2u
 Xseq_rg2  seq_g2_source  seq_g2  0 rppd w=0.5u l=2u
 Xseq_rg1  seq_g1_source  seq_g1  0 rppd w=0.5u l=2u
 Xseq_rg0  seq_g0_source  seq_g0  0 rppd w=0.5u l=2u
+Xseq_rcds seq_cds_source seq_cds 0 rppd w=0.5u l=2u
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -79,20 +83,20 @@ Xseq_rg0  seq_g0_source  seq_g0  0 rppd w=0.5u l=2u
 * must start in reset.
 
 Aseq_in  [seq_clk seq_rst_n seq_p11 seq_p10 seq_p9 seq_p8 seq_p7 seq_p6 seq_p5
-+         seq_p4 seq_p3 seq_p2 seq_p1 seq_p0 seq_g2 seq_g1 seq_g0]
++         seq_p4 seq_p3 seq_p2 seq_p1 seq_p0 seq_g2 seq_g1 seq_g0 seq_cds]
 +        [seq_clk_d seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
 +         seq_p6_d seq_p5_d seq_p4_d seq_p3_d seq_p2_d seq_p1_d seq_p0_d
-+         seq_g2_d seq_g1_d seq_g0_d] seq_input
++         seq_g2_d seq_g1_d seq_g0_d seq_cds_d] seq_input
 .model seq_input adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 
 Aseq     [seq_clk_d seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
 +         seq_p6_d seq_p5_d seq_p4_d seq_p3_d seq_p2_d seq_p1_d seq_p0_d
-+         seq_g2_d seq_g1_d seq_g0_d]
-+        [seq_reset_off_d seq_shunt_on_d seq_hold_d] seq_logic
++         seq_g2_d seq_g1_d seq_g0_d seq_cds_d]
++        [seq_reset_off_d seq_shunt_on_d seq_hold_d seq_first_d] seq_logic
 .model seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tb/kerint_seq_cosim.vvp"] delay=300p)
 
 Aseq_reset [seq_reset_off_d] [seq_reset_on_a] seq_output_inverted
-Aseq_out   [seq_shunt_on_d seq_hold_d] [seq_shunt_on_a seq_hold_a] seq_output
+Aseq_out   [seq_shunt_on_d seq_hold_d seq_first_d] [seq_shunt_on_a seq_hold_a seq_first_a] seq_output
 .model seq_output_inverted dac_bridge(out_low={vddd} out_high=0 out_undef={vddd/2} t_rise=200p t_fall=200p)
 .model seq_output          dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=200p t_fall=200p)
 
@@ -103,4 +107,6 @@ Aseq_out   [seq_shunt_on_d seq_hold_d] [seq_shunt_on_a seq_hold_a] seq_output
 Xseq_buf_reset reset_on seq_reset_on_a vddd 0 sg13g2_buf_1
 Xseq_buf_shunt shunt_on seq_shunt_on_a vddd 0 sg13g2_buf_1
 Xseq_buf_hold  hold     seq_hold_a     vddd 0 sg13g2_buf_1
+Xseq_buf_first first    seq_first_a    vddd 0 sg13g2_buf_1
 Xseq_whold     hold     0 cparasitic c=50f                 ; line to the ADC
+Xseq_wfirst    first    0 cparasitic c=50f                 ; line to the ADC

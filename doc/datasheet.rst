@@ -98,12 +98,19 @@ The sequencer kerint_seq runs on vddd and has the pins below.
    * - gap[2:0]
      - in
      - non-overlap in clock cycles between reset_on and shunt_on, 0 taken as 1
+   * - cds
+     - in
+     - correlated double sampling, taken at the first clock edge of each reset
    * - reset_on, shunt_on
      - out
      - to the channel
    * - hold
      - out
      - to the ADC, which samples at its rising edge
+   * - first
+     - out
+     - to the ADC, which takes the first sample of a CDS cycle at its rising
+       edge
 
 3 Operating conditions
 ----------------------
@@ -356,9 +363,11 @@ edge at which each output changes. With period 1000 the integration lasts
      - reset_on
      - shunt_on
      - hold
+     - first
      - Length
    * - reset
      - 1
+     - 0
      - 0
      - 0
      - 128 cycles
@@ -366,13 +375,17 @@ edge at which each output changes. With period 1000 the integration lasts
      - 0
      - 1 after the gap
      - 0
-     - max(period, gap + 1) cycles from the fall of reset_on
+     - 1 after 32 cycles in a CDS cycle
+     - max(period, gap + 1) cycles from the fall of reset_on, at least 33 in
+       a CDS cycle
    * - hold
      - 0
      - 1
      - 1
+     - 1 in a CDS cycle
      - 32 cycles
    * - gap
+     - 0
      - 0
      - 0
      - 0
@@ -383,6 +396,15 @@ a phase ends that phase on the first edge at which its count reaches the
 length that the pins give at that edge, so the phase lasts between the
 shorter and the longer of the two lengths and the counter never wraps.
 
+The sequencer takes cds at the first clock edge of each reset phase, which is
+the edge after the one that raises reset_on, or the first edge after rst_n
+rises. A cycle that takes it high is a CDS cycle. first then rises 32 cycles
+(3.2 us) after the fall of reset_on and falls with hold, and the integration
+lasts at least 33 cycles, so that hold rises at least one cycle after first.
+A change of cds acts from the next cycle, so neither first nor the
+integration length follows it within a cycle. In a cycle that takes cds low,
+first stays low.
+
 6.2 Verification
 ~~~~~~~~~~~~~~~~
 
@@ -390,13 +412,18 @@ The logic bench (benches/logic.py) runs two Icarus benches. tb/kerint_seq_tb.sv
 runs kerint_seq around the channel model with the ideal parameter file
 tests/cases/model_ideal.txt, so that aout at the rise of hold must equal
 1.6 V - I·T/Cf, clipped at 0.4 V. It checks every phase length for period 0,
-1, gap, gap + 1, 1000 and 4095 with gap 0, 1 and 7, the non-overlap of
-reset_on and shunt_on, that hold rises only after the integration, ten
-changes of the pins in mid-phase, and aout within 1 mV at five currents. In
-the sign-off run it made 477,690 checks with 0 failures. The reset test
-tb/kerint_seq_reset_tb.sv drives unknown values on clk, rst_n, period and gap,
-then asserts and releases rst_n, and counts unknown outputs while rst_n is
-low and after its release. It found 0 unknown samples. The channel bench
+1, gap, gap + 1, 32, 33, 34, 1000 and 4095 with gap 0, 1 and 7, each case
+started once with cds low and once with cds high, the non-overlap of
+reset_on and shunt_on, that hold rises only after the integration, and aout
+within 1 mV at seven currents. In each case cds changes in every phase, and
+first is checked at every clock cycle against the value of cds taken at the
+first edge of the cycle's reset, together with the 33-cycle least
+integration and the rise of hold after first. Ten changes of the pins in
+mid-phase follow, with cds held low and then high. The bench makes
+2,023,257 checks. The reset test tb/kerint_seq_reset_tb.sv drives unknown
+values on clk, rst_n, period, gap and cds, then asserts and releases rst_n,
+and counts unknown outputs, first among them, while rst_n is low and after
+its release. It found 0 unknown samples. The channel bench
 runs the same RTL under d_cosim on every corner.
 
 6.3 Implementation
@@ -464,13 +491,19 @@ which the header of each patch names.
      - reset_phase_margin, 48.1 to 49.7 deg
    * - seq_gap_zero_kept
      - kerint_seq keeps a gap of 0 as 0
-     - logic_bench, 32 failed checks
+     - logic_bench, 58 failed checks
+   * - seq_cds_unlatched
+     - kerint_seq reads the cds pin where it should read the value taken at
+       the first edge of the reset
+     - logic_bench, 64,704 failed checks
    * - layout_cf_strap_missing
      - the strap from Cf's bottom plate to out left out of the layout script
      - LVS of kerint_core
 
-The first three are faults of signoff/kerint.toml, and all three were caught
-in the sign-off run, in 11 s together. The layout fault belongs to
+The first four are faults of signoff/kerint.toml. The sign-off run caught
+bias_cascode_diode_wide, tswitch_s1_narrow and the form of seq_gap_zero_kept
+written for the sequencer without cds, in 11 s together. The present
+seq_gap_zero_kept and seq_cds_unlatched have not been through a sign-off run. The layout fault belongs to
 signoff/kerint_core.toml and was caught there. Each circuit fault patches the
 cell that the sign-off simulates: tswitch_s1_narrow changes the T-switch
 cell and the layout script together, and the core is drawn again. With it,

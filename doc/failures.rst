@@ -208,6 +208,20 @@ simulations with signoff sim at the corner named.
     Icarus refuses inout arguments of functions. The helper of the logic
     bench that needed one became a task.
 
+8.4 Name of an enumeration in an array
+    Icarus 13 stopped the logic bench with a compiler error when name() was
+    called on an element of the array that lists the planned changes of
+    cds by phase. The element is now copied into a variable of the
+    enumeration first.
+
+8.5 Reset test with cds unconnected
+    Once kerint_seq had its cds input, the reset test stalled in its first
+    round with no fall of hold, because its instance did not connect the
+    pin yet. Icarus left cds at z, the first edge of the reset took x into
+    the sequencer, the least integration length became unknown and the
+    integration never ended. The test now drives cds, x while rst_n is low
+    and known before the release.
+
 9 Planted faults
 ----------------
 
@@ -225,3 +239,10 @@ simulations with signoff sim at the corner named.
     contact pad, and M1.d on the contacts left on their own. The source via
     moved down and the drain risers moved out from the device axis. DRC
     and LVS of the patched core then passed.
+
+9.3 Gap fault after the CDS floor
+    tests/faults/seq_gap_zero_kept.patch no longer applied once the
+    sequencer had its CDS floor, because its context held the old comment
+    and assignments. It was written again against the new lines. With the
+    bench that starts each case with cds low and high and changes cds in
+    every phase, it gives 58 failed checks instead of 32.

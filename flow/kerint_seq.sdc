@@ -15,10 +15,11 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-# period and gap are set by pins and rst_n by the bench, all from the clock's
-# own edge. The outputs feed the level shifters and the ADC's hold input.
+# period, gap and cds are set by pins and rst_n by the bench, all from the
+# clock's own edge. The outputs feed the level shifters and the ADC's hold
+# and first inputs.
 
-set inputs  [list [get_ports rst_n] [get_ports period*] [get_ports gap*]]
+set inputs  [list [get_ports rst_n] [get_ports period*] [get_ports gap*] [get_ports cds]]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs

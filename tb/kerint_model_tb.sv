@@ -44,9 +44,11 @@ module kerint_model_tb #(
         .rst_n    (rst_n),
         .period   (12'(PERIOD)),
         .gap      (3'(GAP)),
+        .cds      (1'b0),
         .reset_on (reset_on),
         .shunt_on (shunt_on),
-        .hold     (hold)
+        .hold     (hold),
+        .first    ()
     );
 
     kerint_model #(

@@ -10,29 +10,33 @@
 `timescale 1ns / 1ps
 
 module kerint_seq_cosim (
-    input  wire [16:0] pins,
-    output wire [2:0]  outs
+    input  wire [17:0] pins,
+    output wire [3:0]  outs
 );
 
-    wire        clk    = pins[16];
-    wire        rst_n  = pins[15];
-    wire [11:0] period = pins[14:3];
-    wire [2:0]  gap    = pins[2:0];
+    wire        clk    = pins[17];
+    wire        rst_n  = pins[16];
+    wire [11:0] period = pins[15:4];
+    wire [2:0]  gap    = pins[3:1];
+    wire        cds    = pins[0];
 
     wire reset_on;
     wire shunt_on;
     wire hold;
+    wire first;
 
     kerint_seq sequencer (
         .clk      (clk),
         .rst_n    (rst_n),
         .period   (period),
         .gap      (gap),
+        .cds      (cds),
         .reset_on (reset_on),
         .shunt_on (shunt_on),
-        .hold     (hold)
+        .hold     (hold),
+        .first    (first)
     );
 
-    assign outs = {~reset_on, shunt_on, hold};
+    assign outs = {~reset_on, shunt_on, hold, first};
 
 endmodule

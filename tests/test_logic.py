@@ -27,11 +27,11 @@ def text(name):
 # ----------------------------------------------------------------------------
 
 def test_passing_bench():
-    assert logic.read_bench(text("logic_bench_pass.txt")) == (0, 477690)
+    assert logic.read_bench(text("logic_bench_pass.txt")) == (0, 2023257)
 
 
 def test_failing_bench_gives_its_count():
-    assert logic.read_bench(text("logic_bench_failed.txt")) == (3, 477638)
+    assert logic.read_bench(text("logic_bench_failed.txt")) == (3, 2023205)
 
 
 def test_failure_lines_are_passed_on():
@@ -45,6 +45,14 @@ def test_failure_lines_are_passed_on():
 def test_bad_bench_output_raises(case):
     with pytest.raises(BenchError):
         logic.read_bench(text(case))
+
+
+# the bench before cds and first made 477 690 checks
+@pytest.mark.parametrize("checks", [477690, logic.LEAST_CHECKS - 1])
+def test_too_few_checks_raise(checks):
+    short = text("logic_bench_pass.txt").replace("checks = 2023257", f"checks = {checks}")
+    with pytest.raises(BenchError, match="fewer than"):
+        logic.read_bench(short)
 
 
 @pytest.mark.parametrize("line", ["failures = -1", "failures = 1.5", "failures = 2 3", "failures ="])

@@ -44,14 +44,17 @@ The block diagram shows the channel and its sequencer.
                          |                   Cc from out to vss|
                          +-------------------------------------+
   ibias --> kerint_bias --> vbp vbpc vbn vbnc to the OTA, trim DAC and follower
-  clk rst_n period gap --> kerint_seq (vddd) --> reset_on shunt_on --> 2 x kerint_lvlshift --> T-switch
-                                             --> hold to the ADC
+  clk rst_n period gap cds --> kerint_seq (vddd) --> reset_on shunt_on --> 2 x kerint_lvlshift --> T-switch
+                                                 --> hold and first to the ADC
 ```
 
 One cycle is a reset of 128 clock cycles, an integration of max(period,
 gap + 1) cycles from the fall of reset_on, and a hold of 32 cycles, followed
 by gap cycles before the next reset. With a 10 MHz clock and period 1000 the
-integration lasts 100 us.
+integration lasts 100 us. A cycle that takes cds high at the first clock edge
+of its reset is a CDS cycle: first rises 32 cycles after the fall of reset_on
+for the first sample and falls with hold, and the integration lasts at least
+33 cycles.
 
 ## 2 Results
 
