@@ -118,20 +118,24 @@ xcfr    cfr       0        cap_cmim  w=25.7u  l=25.7u
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.tran 20n {start + 7*cycle + 1u}
+* The step is held to 10 ns: when S1 closes on 10 pF the folding nodes
+* swing far, and with 20 ns steps the solver stalls there.
+.tran 20n {start + 7*cycle + 1u} 0 10n
 
 .control
 set num_threads=1
 set numdgt=10
-save v(aout) v(reset_on) v(first) v(hold) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vcfa)
+save v(aout) v(reset_on) v(first) v(hold) v(vdd) v(vddd) v(range_src) i(vvdd) i(vvddd) i(vcfa)
 run
 rusage time
 
 meas tran vdd_avg  avg v(vdd)
 meas tran vddd_avg avg v(vddd)
 let half = vddd_avg/2
-let scale = 1 + 9*range10
-let range_pin = range10
+* the range pin's level gives range10 to the control block
+meas tran range_level avg v(range_src)
+let range_pin = floor(range_level/vddd_avg + 0.5)
+let scale = 1 + 9*range_pin
 echo "vdd $&vdd_avg"   > channel_meas.txt
 echo "vddd $&vddd_avg" >> channel_meas.txt
 echo "range10 $&range_pin" >> channel_meas.txt

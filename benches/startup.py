@@ -29,16 +29,27 @@ def settle_time(table, ramp_start, name):
     return settled - ramp_start
 
 
+# gate columns of the tables and their rest levels while vddd is absent:
+# S1 closed, S2 open, the range switch open and Crange parked
+GATES = {"sw_b": (2, "low"), "sh_b": (3, "high"), "range_b": (4, "high"), "park_b": (5, "low")}
+
+
 def rest_state(table, start, stop, vdd):
-    """Gate levels while vddd is absent; reset state is sw_b low and sh_b high."""
+    """Worst level of each switch gate while vddd is absent, and whether all rest."""
     time = table[:, 0]
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise BenchError(f"startup_late.txt holds too few points between {start * 1e6:g} and {stop * 1e6:g} us")
-    highest_sw = np.max(table[inside, 2])
-    lowest_sh  = np.min(table[inside, 3])
-    resting = int(highest_sw < LOW_GATE * vdd and lowest_sh > HIGH_GATE * vdd)
-    return highest_sw, lowest_sh, resting
+    levels  = {}
+    resting = True
+    for gate, (column, rest) in GATES.items():
+        if rest == "low":
+            levels[f"late_{gate}_max_v"] = np.max(table[inside, column])
+            resting &= levels[f"late_{gate}_max_v"] < LOW_GATE * vdd
+        else:
+            levels[f"late_{gate}_min_v"] = np.min(table[inside, column])
+            resting &= levels[f"late_{gate}_min_v"] > HIGH_GATE * vdd
+    return levels, int(resting)
 
 
 def main(argv):
@@ -46,16 +57,16 @@ def main(argv):
     setup  = read_values(folder / "startup_setup.txt", ["ramp_start", "ramp_time", "vddd_delay", "vdd"])
     if setup["vddd_delay"] <= setup["ramp_time"] or setup["vdd"] <= 0:
         raise BenchError("startup_setup.txt needs vddd_delay > ramp_time and vdd > 0")
-    together = read_table(folder / "startup_together.txt", 4, 20)
-    late     = read_table(folder / "startup_late.txt", 4, 20)
+    together = read_table(folder / "startup_together.txt", 6, 20)
+    late     = read_table(folder / "startup_late.txt", 6, 20)
 
     result = {
         "settle_us":      settle_time(together, setup["ramp_start"], "startup_together.txt") * 1e6,
         "settle_late_us": settle_time(late, setup["ramp_start"], "startup_late.txt") * 1e6,
     }
-    highest_sw, lowest_sh, resting = rest_state(late, setup["ramp_start"] + setup["ramp_time"],
-                                                setup["ramp_start"] + setup["vddd_delay"], setup["vdd"])
-    result |= {"late_sw_b_max_v": highest_sw, "late_sh_b_min_v": lowest_sh, "late_reset_state": resting}
+    levels, resting = rest_state(late, setup["ramp_start"] + setup["ramp_time"],
+                                 setup["ramp_start"] + setup["vddd_delay"], setup["vdd"])
+    result |= levels | {"late_rest_state": resting}
     for name, value in result.items():
         figure(name, value)
 

@@ -64,12 +64,12 @@ set wr_singlescale
 set wr_vecnames
 * a failed operating point must stop the run rather than fall back to a transient
 optran 1 1 1 0 10u 0
-save v(xdut.out) v(xdut.sw_b) v(xdut.sh_b) v(vdd)
+save v(xdut.out) v(xdut.sw_b) v(xdut.sh_b) v(xdut.range_b) v(xdut.park_b) v(vdd)
 
 * vdd and vddd together; the step is held to 10 ns because with 50 ns the
 * solver stalls at slow_cold while the folding nodes come down
 tran 10n 60u 0 10n
-wrdata startup_together.txt v(xdut.out) v(xdut.sw_b) v(xdut.sh_b)
+wrdata startup_together.txt v(xdut.out) v(xdut.sw_b) v(xdut.sh_b) v(xdut.range_b) v(xdut.park_b)
 let supply = v(vdd)[length(v(vdd)) - 1]
 echo "ramp_start 1e-6"    > startup_setup.txt
 echo "ramp_time 10e-6"    >> startup_setup.txt
@@ -80,7 +80,7 @@ echo "vdd $&supply"       >> startup_setup.txt
 alterparam vddd_delay = 50u
 reset
 tran 10n 120u 0 10n
-wrdata startup_late.txt v(xdut.out) v(xdut.sw_b) v(xdut.sh_b)
+wrdata startup_late.txt v(xdut.out) v(xdut.sw_b) v(xdut.sh_b) v(xdut.range_b) v(xdut.park_b)
 .endc
 
 .end

@@ -24,16 +24,18 @@ def output(time, glitch_at=None):
     return volts
 
 
-def write(folder, name, time, out, sw_b, sh_b):
-    rows = [f"{t:.10e} {a:.10e} {b:.6e} {c:.6e}" for t, a, b, c in zip(time, out, sw_b, sh_b)]
-    (folder / name).write_text("time v(out) v(sw_b) v(sh_b)\n" + "\n".join(rows) + "\n")
+def write(folder, name, time, out, *gates):
+    rows = [" ".join(f"{value:.10e}" for value in row) for row in zip(time, out, *gates)]
+    (folder / name).write_text("time v(out) v(sw_b) v(sh_b) v(range_b) v(park_b)\n" + "\n".join(rows) + "\n")
 
 
-def write_case(folder, sw_b_late=0.01, sh_b_late=3.29, glitch_at=55e-6):
+def write_case(folder, sw_b_late=0.01, sh_b_late=3.29, glitch_at=55e-6, range_b_late=3.2, park_b_late=0.02):
     time = np.linspace(0, 60e-6, 3001)
-    write(folder, "startup_together.txt", time, output(time), np.full_like(time, 0.01), np.full_like(time, 3.29))
+    write(folder, "startup_together.txt", time, output(time),
+          *(np.full_like(time, level) for level in (0.01, 3.29, 3.2, 0.02)))
     time = np.linspace(0, 120e-6, 6001)
-    write(folder, "startup_late.txt", time, output(time, glitch_at), np.full_like(time, sw_b_late), np.full_like(time, sh_b_late))
+    write(folder, "startup_late.txt", time, output(time, glitch_at),
+          *(np.full_like(time, level) for level in (sw_b_late, sh_b_late, range_b_late, park_b_late)))
     shutil.copy(CASES / "startup_setup.txt", folder / "startup_setup.txt")
 
 
@@ -52,17 +54,22 @@ def test_settle_times_from_the_ramp_start(tmp_path):
     expected = 5e-6 + 2e-6 * np.log(1.6 / 1e-3) - START
     assert figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.05)
     assert figures["settle_late_us"] == pytest.approx((55e-6 + 1e-6 * np.log(8) - START) * 1e6, abs=0.05)
-    assert figures["late_reset_state"] == 1
+    assert figures["late_rest_state"] == 1
     assert figures["late_sw_b_max_v"] == pytest.approx(0.01)
     assert figures["late_sh_b_min_v"] == pytest.approx(3.29)
+    assert figures["late_range_b_min_v"] == pytest.approx(3.2)
+    assert figures["late_park_b_max_v"] == pytest.approx(0.02)
 
 
-@pytest.mark.parametrize("sw_b, sh_b", [(3.29, 3.29), (0.01, 0.01), (3.29, 0.01)])
-def test_other_rest_states_are_not_reset(tmp_path, sw_b, sh_b):
-    write_case(tmp_path, sw_b, sh_b)
+@pytest.mark.parametrize("sw_b, sh_b, range_b, park_b", [
+    (3.29, 3.29, 3.2, 0.02), (0.01, 0.01, 3.2, 0.02), (3.29, 0.01, 3.2, 0.02),
+    (0.01, 3.29, 0.02, 0.02), (0.01, 3.29, 3.2, 3.2), (0.01, 3.29, 0.02, 3.2),
+])
+def test_any_switch_out_of_rest_is_caught(tmp_path, sw_b, sh_b, range_b, park_b):
+    write_case(tmp_path, sw_b, sh_b, range_b_late=range_b, park_b_late=park_b)
     done, figures = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures["late_reset_state"] == 0
+    assert figures["late_rest_state"] == 0
 
 
 # ----------------------------------------------------------------------------
