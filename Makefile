@@ -96,7 +96,8 @@ SIGNOFF_RUN ?= build/signoff/kerint
 
 datasheet: build/venv/.done
 	$(PYTHON) doc/plots.py $(SIGNOFF_RUN) doc
-	$(PYTHON) doc/results.py $(SIGNOFF_RUN) --readme README.md --rst doc/datasheet_results.rst
+	$(PYTHON) doc/results.py $(SIGNOFF_RUN) --readme README.md --rst doc/datasheet_results.rst \
+	    --mode-rst doc/datasheet_modes.rst
 
 # ----------------------------------------------------------------------------
 # Crossings

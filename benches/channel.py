@@ -66,6 +66,7 @@ def figures(values):
     # CDS result, aout at first less aout at hold, over the shorter interval
     cds_slope, cds_line = end_point_line(currents, cds)
     result |= {
+        "cds_step_v":         cds[-1],
         "cds_zero_mv":        abs(cds[0] - cds_slope * currents[0]) * 1e3,
         "cds_inl_mv":         np.max(np.abs(cds - cds_line)) * 1e3,
         "cds_gain_error_pct": (cds_slope / (values["t_cds"] / values["cf_replica"]) - 1) * 100,

@@ -9,7 +9,8 @@ kerint design review
 -------
 
 The channel plan was reviewed before circuit work against the specification
-alone. Each finding below was worked through with a concrete failing case,
+alone, and the plan for the 10 pF range with CDS and the drawn leaves was
+reviewed again in the same way before that work began (findings E1 to E8). Each finding below was worked through with a concrete failing case,
 and the plan was fixed before the first circuit was drawn. The first five
 findings are serious and each has a bench or test in this project. No
 specification limit was eased in response to any finding.
@@ -229,3 +230,72 @@ form as above.
      - the model bench (benches/model.py), which takes the pedestal from a
        0 nA cycle, Cf and the lag from an 8 nA ramp of 50 us at trim code
        32, and compares a 5 nA, 100 us cycle at trim code 40
+   * - E1
+     - The level shifter takes its rest state as a parameter that changes
+       its sizes, and the channel uses both rest states, so one drawn cell
+       cannot serve every instance, and a shunt shifter with the reset
+       shifter's sizes would close S2 with S1 while vddd is absent.
+     - serious
+     - Two shifter cells, one for each rest state, each drawn and judged in
+       its own configuration. The start-up case with vddd 50 us late is a
+       row at every corner that checks the gates of all three shifters.
+     - the rows startup_vddd_late and startup_vddd_late_rest of
+       signoff/kerint.toml at every corner; the two drawn shifter cells are
+       listed in signoff/pending for the drawn-leaves work
+   * - E2
+     - An n-well of the range switch tied to its middle node would put the
+       well-to-substrate diode, reverse-biased by about 1.6 V, on the
+       summing node in the 10 pF range. No MOS model card and no
+       capacitance-only extraction shows that leakage.
+     - serious
+     - Both range-switch devices share one n-well tied to ref, so every
+       junction that reaches sum sits at the OTA offset in both ranges.
+     - LVS of the drawn core, which compares the bulk terminal of xrange
+       and xpark with ref in the schematic; leakage_10p; the planted fault
+       rangeswitch_well_on_out, which straps the well to out
+   * - E3
+     - A range-switch gate driven from vdd puts 3.6 V on an inverter's
+       oxides at fast, and 3.55 V from gate to drain on an off range
+       device whose far side follows the railed output.
+     - serious
+     - range10 is a vddd-level pin, taken to the switch gates by a third
+       shifter instance that swings from vss to the shifter rail and rests
+       in the 1 pF range.
+     - stress_v, from the stress bench run in both ranges with the railed
+       over-range cycle in each (200 nA at 10 pF)
+   * - E4
+     - The leaf rows of the drawn-leaves plan did not test what the leaves
+       do (bias outputs loaded by nothing, DNL without mismatch, follower
+       stopping at 0.6 V).
+     - serious
+     - Replica loads for the bias, 30 mismatch samples for the DNL and the
+       follower over 0.44 to 1.6 V.
+     - the drawn-leaves work, listed in signoff/pending
+   * - E5
+     - A second channel run under d_cosim at every corner and the extracted
+       leaves would take CI past 30 minutes.
+     - serious
+     - channel_10p drives reset_on, shunt_on, first and hold by pulse edges
+       through sg13g2_buf_1, and the 1 pF run under d_cosim with cds high
+       and the logic bench judge the sequencer.
+     - CI wall time and the channel CPU times in README.md
+   * - E6
+     - cds read live would raise first at once when set after cycle 32,
+       and the CDS interval would be short without a sign.
+     - lesser
+     - cds is latched on the first clock edge of each reset phase.
+     - the logic bench, which changes cds in every phase, and the planted
+       fault seq_cds_unlatched
+   * - E7
+     - The recovery after a 1 V step at 10 pF and the integrate-state
+       crossover were planned too high.
+     - lesser
+     - The model's recovery term comes from a block run at 10 pF, and the
+       integrate-state loop bench prints its crossover.
+     - the model bench at 10 pF and integrate_phase_margin_10p
+   * - E8
+     - An extracted 32-unit DAC bit or 80-unit bias diode written as m
+       copies shares one mismatch draw.
+     - lesser
+     - The extracted DAC and bias are read for separate unit devices.
+     - the drawn-leaves work, listed in signoff/pending

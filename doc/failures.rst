@@ -120,6 +120,15 @@ simulations with signoff sim at the corner named.
     failed and the run gave no figures. The replica ramp and its window are
     now written as numbers.
 
+4.7 Time step at the reset of the 10 pF range
+    The first channel_10p run stopped with 'timestep too small' at typical,
+    150 ns into the reset after its 40 nA cycle. S1 closes there on 10 pF
+    charged by 0.4 V, the summing node is pulled down and the folding nodes
+    swing by more than a volt while the OTA slews. Neither 10 ns printed
+    steps, 10 ns input edges nor a lower integration order helped. A
+    maximum step of 10 ns on the transient, as in the startup bench, lets
+    every cycle run, for 97 s of CPU at typical on the schematic.
+
 5 Layout rule script
 --------------------
 

@@ -4,9 +4,11 @@
 # Draws the datasheet's curves from what the benches of one
 # `signoff run signoff/kerint.toml` left in their run folders:
 #
-#   datasheet_transfer.png  steps and INL of the channel bench at each corner
-#   datasheet_offset.png    offset of the 30 trim samples before and after trim
-#   datasheet_noise.png     the noise bench's two spectra at typical, 70 C
+#   datasheet_transfer.png      steps and INL of the channel bench at each corner
+#   datasheet_transfer_10p.png  the same of the channel_10p bench, 10 pF range
+#   datasheet_offset.png        offset of the 30 trim samples before and after trim
+#   datasheet_noise.png         the noise bench's two spectra at typical, 70 C
+#   datasheet_noise_modes.png   noise at hold of each mode at each corner, 70 C
 #
 #   plots.py RUN OUT        RUN such as build/signoff/kerint, OUT such as doc
 
@@ -39,8 +41,8 @@ def pyplot():
 # Transfer and INL
 # ----------------------------------------------------------------------------
 
-def channel_steps(run, corner):
-    path = Path(run) / "spec/channel" / corner / "channel_meas.txt"
+def channel_steps(run, corner, bench="channel"):
+    path = Path(run) / "spec" / bench / corner / "channel_meas.txt"
     names = [f"current_{k}" for k in range(1, 8)] + [f"step_{k}" for k in range(1, 8)]
     values = read_values(path, names)
     currents = np.array([values[f"current_{k}"] for k in range(1, 8)])
@@ -53,11 +55,11 @@ def end_point_inl(currents, steps):
     return steps - end_point_line(currents, steps)[1]
 
 
-def transfer_plot(run, path):
+def transfer_plot(run, path, bench="channel", title="Channel bench, 1 pF range"):
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for corner in CORNERS:
-        currents, steps = channel_steps(run, corner)
+        currents, steps = channel_steps(run, corner, bench)
         axes[0].plot(currents * 1e9, steps, "o-", markersize=3, label=corner)
         axes[1].plot(currents * 1e9, end_point_inl(currents, steps) * 1e3, "o-", markersize=3, label=corner)
     axes[0].set_xlabel("sensor current (nA)")
@@ -65,7 +67,7 @@ def transfer_plot(run, path):
     axes[1].set_xlabel("sensor current (nA)")
     axes[1].set_ylabel("INL, end-point line (mV)")
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Channel bench, {SOURCE}", fontsize=9)
+    figure.suptitle(f"{title}, {SOURCE}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -109,20 +111,29 @@ def offset_plot(run, path):
 # Noise spectrum
 # ----------------------------------------------------------------------------
 
+def post_figure(folder, name):
+    """One figure that a bench's script printed into the run folder's post.log."""
+    figures = {}
+    try:
+        text = (folder / "post.log").read_text()
+    except OSError as error:
+        raise BenchError(f"{folder / 'post.log'} cannot be read: {error}") from None
+    for line in text.splitlines():
+        key, _, value = line.partition(" = ")
+        figures[key.strip()] = value.strip()
+    try:
+        return float(figures[name])
+    except (KeyError, ValueError):
+        raise BenchError(f"{folder / 'post.log'} lacks a number for {name}") from None
+
+
 def noise_plot(run, path):
     plt = pyplot()
     folder = Path(run) / "spec/noise" / NOISE_RUN
     reset = read_table(folder / "noise_reset.txt", 2, 20)
     integrate = read_table(folder / "noise_integrate.txt", 2, 20)
-    figures = {}
-    for line in (folder / "post.log").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = value.strip()
-    for name in ("reset_noise_mv", "integrate_noise_mv", "out_noise_mv"):
-        try:
-            figures[name] = f"{float(figures[name]):.3f}"
-        except (KeyError, ValueError):
-            raise BenchError(f"{folder / 'post.log'} lacks a number for {name}") from None
+    figures = {name: f"{post_figure(folder, name):.3f}"
+               for name in ("reset_noise_mv", "integrate_noise_mv", "out_noise_mv")}
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     axis.loglog(reset[:, 0], reset[:, 1], label=f"reset state, q0/Cf ({figures['reset_noise_mv']} mV rms)")
     axis.loglog(integrate[:, 0], integrate[:, 1],
@@ -136,6 +147,29 @@ def noise_plot(run, path):
     figure.savefig(path)
 
 
+def noise_modes_plot(run, path):
+    """Noise at hold of each mode at each corner, 70 C."""
+    plt = pyplot()
+    modes = (("1 pF, single sample", "", "out_noise_mv"), ("1 pF, CDS", "", "cds_noise_mv"),
+             ("10 pF, single sample", "range10_1_", "out_noise_mv"))
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    width = 0.8 / len(modes)
+    for k, (mode, tokens, name) in enumerate(modes):
+        values = []
+        for corner in CORNERS:
+            folder = Path(run) / "spec/noise" / f"{corner}_{tokens}temp_70"
+            values.append(post_figure(folder, name))
+        axis.bar(np.arange(len(CORNERS)) + (k - 1) * width, values, width, label=mode)
+    axis.axhline(0.6, color="grey", linewidth=0.8, linestyle="--", label="0.6 mV, single sample")
+    axis.axhline(0.3, color="grey", linewidth=0.8, linestyle=":", label="0.3 mV, CDS")
+    axis.set_xticks(np.arange(len(CORNERS)), CORNERS)
+    axis.set_ylabel("rms noise at hold, 70 C (mV)")
+    axis.legend(fontsize=7)
+    axis.set_title(f"Noise bench, estimated from .noise, {SOURCE}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(argv):
     if len(argv) != 3:
         raise BenchError("usage: plots.py RUN OUT")
@@ -143,8 +177,10 @@ def main(argv):
     if not (run / "spec").is_dir():
         raise BenchError(f"{run} holds no spec folder of a signoff run")
     transfer_plot(run, out / "datasheet_transfer.png")
+    transfer_plot(run, out / "datasheet_transfer_10p.png", "channel_10p", "channel_10p bench, 10 pF range")
     offset_plot(run, out / "datasheet_offset.png")
     noise_plot(run, out / "datasheet_noise.png")
+    noise_modes_plot(run, out / "datasheet_noise_modes.png")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@
 # (doc/datasheet_results.rst). Both say that they are generated.
 #
 #   results.py RUN [--readme README.md] [--rst doc/datasheet_results.rst]
+#              [--mode-rst doc/datasheet_modes.rst]
 #
 # RUN is the run's folder, build/signoff/kerint after `make signoff`.
 
@@ -23,6 +24,31 @@ CORNERS = ("typical", "slow", "slow_cold", "fast")
 
 BEGIN = "<!-- results table: written by doc/results.py from one signoff run; edit the script, not the table -->"
 END   = "<!-- end of results table -->"
+
+MODE_BEGIN = "<!-- mode table: written by doc/results.py from one signoff run; edit the script, not the table -->"
+MODE_END   = "<!-- end of mode table -->"
+
+# The figures of each mode, printed by the benches of the same run: the mode,
+# the figure's label and unit, its bench, the tokens of its run folder beside
+# the corner, and the printed name. Figures without a row reach no
+# values.csv, so they are read from the run folders' post.log.
+MODE_FIGURES = (
+    ("1 pF, single sample", "full-scale step", "V",  "channel",     (),                      "fs_step_v"),
+    ("1 pF, single sample", "INL",             "mV", "channel",     (),                      "inl_mv"),
+    ("1 pF, single sample", "pedestal",        "mV", "channel",     (),                      "pedestal_mv"),
+    ("1 pF, single sample", "gain error",      "%",  "channel",     (),                      "gain_error_pct"),
+    ("1 pF, single sample", "noise at 70 C",   "mV", "noise",       ("temp_70",),            "out_noise_mv"),
+    ("1 pF, CDS",           "CDS step at 10 nA", "V", "channel",    (),                      "cds_step_v"),
+    ("1 pF, CDS",           "INL",             "mV", "channel",     (),                      "cds_inl_mv"),
+    ("1 pF, CDS",           "zero (cds_zero)", "mV", "channel",     (),                      "cds_zero_mv"),
+    ("1 pF, CDS",           "gain error",      "%",  "channel",     (),                      "cds_gain_error_pct"),
+    ("1 pF, CDS",           "noise at 70 C",   "mV", "noise",       ("temp_70",),            "cds_noise_mv"),
+    ("10 pF, single sample", "full-scale step", "V", "channel_10p", (),                      "fs_step_v"),
+    ("10 pF, single sample", "INL",            "mV", "channel_10p", (),                      "inl_mv"),
+    ("10 pF, single sample", "pedestal",       "mV", "channel_10p", (),                      "pedestal_mv"),
+    ("10 pF, single sample", "gain error",     "%",  "channel_10p", (),                      "gain_error_pct"),
+    ("10 pF, single sample", "noise at 70 C",  "mV", "noise",       ("range10_1", "temp_70"), "out_noise_mv"),
+)
 
 # what each bench simulates, where it is not the channel's cells
 SOURCES = {"logic": "RTL and model in Icarus", "flow": "routed sequencer", "model": "model and extracted core"}
@@ -162,6 +188,38 @@ def table_rows(run, values, pending, rows):
     return table
 
 
+def printed(folder, name):
+    """One figure of a run folder's post.log."""
+    path = folder / "post.log"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultsError(f"{path} cannot be read: {error}") from None
+    found = [line.partition(" = ")[2] for line in text.splitlines() if line.partition(" = ")[0].strip() == name]
+    if len(found) != 1:
+        raise ResultsError(f"{path} prints {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ResultsError(f"{path}: {name} = {found[0]!r} is not a number") from None
+
+
+def mode_folder(run, bench, corner, tokens):
+    """The run folder of bench at corner whose name holds exactly these tokens."""
+    wanted = "_".join((corner,) + tuple(tokens))
+    folder = Path(run) / "spec" / bench / wanted
+    if not folder.is_dir():
+        raise ResultsError(f"{folder} is missing; the run has no {bench} run at {wanted}")
+    return folder
+
+
+def mode_rows(run):
+    """One entry per mode figure, with its value at each corner."""
+    return [{"mode": mode, "label": f"{label} ({unit})",
+             "corners": {corner: printed(mode_folder(run, bench, corner, tokens), name) for corner in CORNERS}}
+            for mode, label, unit, bench, tokens, name in MODE_FIGURES]
+
+
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
@@ -199,10 +257,28 @@ def restructured(table):
     return "\n".join(lines) + "\n"
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError("the README needs one begin and one end marker of the results table, in order")
-    return text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):]
+def mode_markdown(modes):
+    lines = [MODE_BEGIN, "", "| mode | figure | typical | slow | slow_cold | fast |", "|---|---|---|---|---|---|"]
+    for entry in modes:
+        cells = [f"{entry['corners'][corner]:.4g}" for corner in CORNERS]
+        lines.append(f"| {entry['mode']} | {entry['label']} | " + " | ".join(cells) + " |")
+    return "\n".join(lines + ["", MODE_END])
+
+
+def mode_restructured(modes):
+    lines = [".. This table is written by doc/results.py from one signoff run; edit the script, not the table.",
+             "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Mode", "     - Figure", "     - typical", "     - slow", "     - slow_cold", "     - fast"]
+    for entry in modes:
+        lines += [f"   * - {entry['mode']}", f"     - {entry['label']}"]
+        lines += [f"     - {entry['corners'][corner]:.4g}" for corner in CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def replace_block(text, block, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"the README needs one {begin!r} and one {end!r} marker, in order")
+    return text[:text.index(begin)] + block + text[text.index(end) + len(end):]
 
 
 def main(argv):
@@ -210,17 +286,23 @@ def main(argv):
     parser.add_argument("run", help="the run's folder, such as build/signoff/kerint")
     parser.add_argument("--readme", help="README to update between its markers")
     parser.add_argument("--rst", help="reStructuredText table to write")
+    parser.add_argument("--mode-rst", help="reStructuredText table of the figures of each mode to write")
     arguments = parser.parse_args(argv[1:])
     try:
         table = table_rows(arguments.run, read_values(Path(arguments.run) / "spec/values.csv"), pending_keys(),
                            spec_rows())
+        modes = mode_rows(arguments.run)
         if arguments.readme:
             path = Path(arguments.readme)
-            path.write_text(replace_block(path.read_text(), markdown(table)))
+            text = replace_block(path.read_text(), markdown(table))
+            path.write_text(replace_block(text, mode_markdown(modes), MODE_BEGIN, MODE_END))
         if arguments.rst:
             Path(arguments.rst).write_text(restructured(table))
-        if not arguments.readme and not arguments.rst:
+        if arguments.mode_rst:
+            Path(arguments.mode_rst).write_text(mode_restructured(modes))
+        if not arguments.readme and not arguments.rst and not arguments.mode_rst:
             print(markdown(table))
+            print(mode_markdown(modes))
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -83,6 +83,7 @@ def test_cds_figures_of_a_known_line(tmp_path):
     done, figures = run(tmp_path, "channel_bow_low.txt")
     assert done.returncode == 0, done.stderr
     assert figures["cds_zero_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["cds_step_v"] == pytest.approx(10e-9 * 9.68e-5 / 1e-12 * 0.99 + 0.0004, abs=1e-8)
     assert figures["cds_inl_mv"] == pytest.approx(0.0, abs=1e-5)
     assert figures["cds_gain_error_pct"] == pytest.approx(-1.0, abs=1e-5)
 

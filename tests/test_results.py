@@ -109,3 +109,50 @@ def test_plots_need_a_run_folder(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(BenchError):
         plots.main(["plots.py", str(tmp_path), str(tmp_path)])
+
+
+# ----------------------------------------------------------------------------
+# Figures of each mode
+# ----------------------------------------------------------------------------
+
+def mode_run(folder, skip=None, extra=""):
+    """Run folders holding every mode figure; the value encodes its corner and name."""
+    for k, (_, _, _, bench, tokens, name) in enumerate(results.MODE_FIGURES):
+        for c, corner in enumerate(results.CORNERS):
+            if (bench, name) == skip:
+                continue
+            place = folder / "spec" / bench / "_".join((corner,) + tuple(tokens))
+            place.mkdir(parents=True, exist_ok=True)
+            with open(place / "post.log", "a") as log:
+                log.write(f"{name} = {k + c / 10}\n{extra}")
+
+
+def test_mode_rows_read_each_corner_and_folder(tmp_path):
+    mode_run(tmp_path)
+    modes = results.mode_rows(tmp_path)
+    assert len(modes) == len(results.MODE_FIGURES)
+    ten_noise = next(k for k, row in enumerate(results.MODE_FIGURES) if row[4] == ("range10_1", "temp_70"))
+    assert modes[ten_noise]["corners"]["fast"] == pytest.approx(ten_noise + 0.3)
+    assert modes[0]["corners"]["slow"] == pytest.approx(0.1)
+    text = results.mode_markdown(modes)
+    assert text.startswith(results.MODE_BEGIN) and text.endswith(results.MODE_END)
+
+
+def test_mode_rows_fail_on_a_missing_figure(tmp_path):
+    mode_run(tmp_path, skip=("channel_10p", "inl_mv"))
+    (tmp_path / "spec/channel_10p/typical/post.log").write_text("fs_step_v = 1.0\n")
+    with pytest.raises(results.ResultsError, match="inl_mv 0 times"):
+        results.mode_rows(tmp_path)
+
+
+def test_mode_rows_fail_on_a_missing_folder(tmp_path):
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.mode_rows(tmp_path)
+
+
+def test_mode_rows_fail_on_a_garbled_figure(tmp_path):
+    mode_run(tmp_path)
+    log = tmp_path / "spec/channel/typical/post.log"
+    log.write_text(log.read_text().replace("fs_step_v = 0.0", "fs_step_v = 0.O"))
+    with pytest.raises(results.ResultsError, match="not a number"):
+        results.mode_rows(tmp_path)

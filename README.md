@@ -30,31 +30,54 @@ three long NMOS diodes holds the rail, so each shifter draws 0.12 to
 that compares its pin with vbpc, and a guard PMOS keeps the pin device's
 drain above 1.5 V. Every device is at or above its rated length.
 
+The channel has two ranges, chosen by the static pin range10 at vddd
+levels. With range10 low it integrates onto Cf alone (the 1 pF range, 10 nA
+full scale). With range10 high a range switch puts Crange of 9 pF, nine MIM
+units of the size of Cf, in parallel with Cf (the 10 pF range), so that
+100 nA over 100 us gives the 1 V step. In the 1 pF range a park switch
+across Crange holds its plate at out during reset, so Crange only loads the
+output. Both switches are PMOS devices in one n-well on vref, and every
+junction that reaches the summing node then sits at the OTA offset in both
+ranges. A third level shifter drives their gates from vss to the shifter
+rail and rests in the 1 pF range while vddd is absent. In the lower half of
+the swing the park switch turns off, and its plate follows out through
+Crange, whose charge each reset sets to zero.
+
 The block diagram shows the channel and its sequencer.
 
 ```
                                kerint_core
-  sensor                 +-------------------------------------+
-  1 GOhm || 10 pF   iin  |  sum --S1a-- mid --S1b-- out        |
-  Iin ------------------>+--+         S2 to vref    |          |
-                         |  +---------- Cf ---------+          |      kerint_follower
-                         |  +-- (-) OTA             |          |
-  vref 1.6 V ----------->+----- (+) folded cascode -+-- out ---+----> PMOS follower --> aout --> 5 pF ADC
-                         |     folding nodes <-- kerint_trimdac|
-                         |                   Cc from out to vss|
-                         +-------------------------------------+
+  sensor                 +--------------------------------------------+
+  1 GOhm || 10 pF   iin  |  sum --S1a-- mid --S1b-- out               |
+  Iin ------------------>+--+         S2 to vref    |                 |
+                         |  +---------- Cf ---------+                 |
+                         |  +-- range --+-- Crange -+  park across    |      kerint_follower
+                         |  |  switch   plate       |  Crange         |
+                         |  +-- (-) OTA             |                 |
+  vref 1.6 V ----------->+----- (+) folded cascode -+-- out ----------+----> PMOS follower --> aout --> 5 pF ADC
+                         |     folding nodes <-- kerint_trimdac       |
+                         |                   Cc from out to vss       |
+                         +--------------------------------------------+
   ibias --> kerint_bias --> vbp vbpc vbn vbnc to the OTA, trim DAC and follower
   clk rst_n period gap cds --> kerint_seq (vddd) --> reset_on shunt_on --> 2 x kerint_lvlshift --> T-switch
-                                                 --> hold and first to the ADC
+                                                 --> hold, first to the ADC
+  range10 (vddd) --> kerint_lvlshift --> range and park switch gates
 ```
 
 One cycle is a reset of 128 clock cycles, an integration of max(period,
 gap + 1) cycles from the fall of reset_on, and a hold of 32 cycles, followed
 by gap cycles before the next reset. With a 10 MHz clock and period 1000 the
-integration lasts 100 us. A cycle that takes cds high at the first clock edge
-of its reset is a CDS cycle: first rises 32 cycles after the fall of reset_on
-for the first sample and falls with hold, and the integration lasts at least
-33 cycles.
+integration lasts 100 us.
+
+The sequencer's input cds selects correlated double sampling (CDS). It is
+taken on the first clock edge of each reset, so that a change acts from the
+next cycle. With cds high the output first rises 32 cycles after the fall of
+reset_on, the ADC samples aout at the rising edges of first and of hold, and
+the CDS result is aout(first) - aout(hold), integrated over the period less
+32 cycles (96.8 us at period 1000). The integration then lasts at least 33
+cycles, and hold does not move. The CDS result loses what both samples
+share: the reset pedestal, the OTA noise frozen on the summing node when S1a
+opens, the offset and the settled part of the integrate-state lag.
 
 ## 2 Results
 
