@@ -115,7 +115,8 @@ def run_icarus(folder, top, sources, parameters=None):
 
     Parameters of top go in by -P, strings and paths quoted, numbers as they are.
     """
-    image = folder / f"{top}.vvp"
+    # vvp runs in folder, so the image's path must not be relative to here
+    image = (Path(folder) / f"{top}.vvp").resolve()
     command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
     for name, value in (parameters or {}).items():
         text = f'"{value}"' if isinstance(value, (str, Path)) else f"{value}"

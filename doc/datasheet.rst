@@ -195,15 +195,26 @@ integrate-state spectrum is that of aout before the weighting for 100 us.
 ~~~~~~~~~~~~~
 
 model/kerint_model.sv is a real-number SystemVerilog model of the channel with
-the channel's own ports. It reads its parameters from a file named at
-elaboration, so that one model serves every corner. In reset the OTA output
-returns to the reset level of the trim code at the model's temperature with
-the recovery time constant. When reset_on falls, the pedestal and a draw of
-the reset-state noise are added. While S1 is open the output follows
--(iin + leakage)·t/Cf through a first-order lag and stops at the swing
-limit. At the rise of hold a draw of the integrate-state noise is added. aout
-is the OTA output mapped through the follower's static curve. The model
-counts every cycle in which reset_on and shunt_on are high together.
+the channel's own ports and range10. It reads its parameters from a file
+named at elaboration, so that one model serves every corner. In reset the
+OTA output returns to the reset level of the trim code at the model's
+temperature with the recovery time constant. When reset_on falls, the
+pedestal and a draw of the reset-state noise are added. While S1 is open the
+output follows -(iin + leakage)·t/Cf through a first-order lag, with the
+integrate-state noise added, and stops at the swing limit. aout is the OTA
+output mapped through the follower's static curve. The model counts every
+cycle in which reset_on and shunt_on are high together.
+
+The pedestal, Cf, the lag, the recovery and both noise terms are given for
+each range, and the model takes the terms of the range that range10 selects
+as S1 opens. The reset-state noise is one draw a cycle, common to every read
+of that cycle, so that it cancels in the CDS result. The integrate-state
+noise is a sum of first-order processes, each with its own rms and time
+constant, started as S1 opens. Between two reads a time dt apart the output
+then moves by a variance of 2·rms²·(1 - exp(-dt/tau)) summed over the
+processes, which matches the noise bench's integrate-state spectrum weighted
+for that interval: the integration time for a single sample, and the
+integration time less 32 cycles between first and hold.
 
 5.2 Parameters
 ~~~~~~~~~~~~~~
@@ -224,21 +235,33 @@ The table lists the source of each term.
        output crosses 0.25 V below its reset level
    * - offset at code 32, code step, both temperature slopes
      - reset-state operating points at codes 0, 32 and 63 at 0, 27 and 70 C
-   * - pedestal
+   * - pedestal, each range
      - a cycle at 0 nA on the channel
-   * - Cf and lag
-     - an 8 nA ramp of 50 us on the channel at code 32
-   * - recovery
+   * - Cf and lag, each range
+     - a ramp of 50 us on the channel at code 32, 8 nA at 1 pF and 80 nA at
+       10 pF
+   * - recovery, each range
      - the return to the reset level after that 0.4 V step
-   * - the two noise terms
-     - the noise bench's two .noise runs and its weighting
+   * - reset-state noise, each range
+     - the noise bench's reset-state .noise run
+   * - integrate-state noise, each range
+     - the noise bench's integrate-state .noise run, weighted for intervals
+       from 1 us to 1 ms, eight a decade, and for 96.8 us; the processes' rms
+       values are fitted at
+       time constants spaced six a decade from 10 ns to 10 s, with no
+       negative power, and the bench stops if the fit misses any interval by
+       more than 1 %
 
-None of them comes from the compared cycle, which is a 5 nA cycle of 100 us at
-trim code 40 with the model's noise off. The transistor cycle is driven by
-PWL edges through the kit's buffer at the times that kerint_seq gives in the
-model run. The next table gives the parameters and the agreement at each
-corner from the model bench of the same sign-off run (model parameters from
-the extracted core).
+None of them comes from a compared cycle. The model and the transistors
+compare two cycles at trim code 40 with the model's noise off: 5 nA for
+100 us at 1 pF, read at hold (error_pct_fs) and as the CDS result of first
+less hold (agreement_cds_pct), and 50 nA for 100 us at 10 pF, read at hold
+(agreement_10p_pct). first rises 32 cycles after reset_on falls and drives
+only the ADC, so the CDS result is read from the 1 pF cycle. The transistor
+cycles are driven by PWL edges through the kit's buffer at the times that
+kerint_seq gives in the model run. The next table gives the parameters and
+the agreement at each corner from the model bench of an earlier sign-off run
+(model parameters from the extracted core), before the 10 pF range.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +344,7 @@ noise row is judged at 70 C.
 Without its lag and pedestal terms the model would miss by about 1 % of full
 scale, so the agreement rests on them. The model leaves out the OTA's gain
 over the swing, which the channel bench measures on transistors, and it
-weights the integrate-state noise for 100 us at any period.
+models the lag, the recovery and the noise as first-order terms.
 
 5.3 Long records
 ~~~~~~~~~~~~~~~~

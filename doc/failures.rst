@@ -191,6 +191,21 @@ simulations with signoff sim at the corner named.
     6.5. The swing deck of benches/model.py straps the gates through
     resistors.
 
+7.3 No sample at hold
+    With the integrate-state noise drawn as a process over time, the
+    model first lost its event at the rise of hold, so aout was brought up
+    only by its 100 ns tick. The logic bench, whose hold rises between two
+    ticks, read aout 50 ns stale and failed 27 checks at the shortest
+    periods. The model advances its state at the rise of hold again, where
+    the ADC samples.
+
+7.4 Records in a relative folder
+    model/records.py stopped at its first model run with vvp unable to
+    open its image, because the Icarus runner named the image relative to
+    the current folder and then ran vvp in the run folder, which
+    records.py gives as build/records/runs. The runner now names the image
+    by its absolute path.
+
 8 Logic bench
 -------------
 

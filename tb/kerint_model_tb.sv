@@ -2,14 +2,19 @@
 // kerint_model_tb.sv  sequencer and channel model over listed cycles
 // ============================================================================
 // Runs kerint_seq at 10 MHz into kerint_model, one cycle for each current
-// in the file CURRENTS (one current in A a line). Each current starts 1 us
-// into its cycle's reset. For every cycle one line is printed:
+// in the file CURRENTS (one current in A a line), in the range RANGE10.
+// Each current starts 1 us into its cycle's reset. For every cycle one
+// line is printed:
 //
-//   cycle N current I t_int_ns T aout_reset V aout_hold V
+//   cycle N current I t_int_ns T t_first_ns T aout_reset V aout_first V aout_hold V
 //
 // aout_reset is the model's output at the last clock edge of the reset
-// phase, aout_hold its output 1 ns after the rise of hold. The model bench
-// and the long records read these lines.
+// phase, aout_first its output at the first sample of correlated double
+// sampling, FIRST clock cycles after the fall of reset_on, and aout_hold
+// its output at the rise of hold. The times count from the fall of
+// reset_on. A cycle whose hold rises before the first sample
+// prints nan for both first-sample values. The model bench and the long
+// records read these lines.
 
 `timescale 1ns / 1ps
 
@@ -22,10 +27,12 @@ module kerint_model_tb #(
     parameter      PERIOD      = 1000,
     parameter      GAP         = 2,
     parameter      TRIM        = 32,
+    parameter      RANGE10     = 0,
     parameter real STEP_NS     = 100.0
 );
 
     localparam int MOST_CYCLES = 100000;
+    localparam int FIRST       = 32;
 
     // ------------------------------------------------------------------------
     // Sequencer and model
@@ -61,6 +68,7 @@ module kerint_model_tb #(
         .shunt_on (shunt_on),
         .hold     (hold),
         .trim     (6'(TRIM)),
+        .range10  (1'(RANGE10)),
         .aout     (aout)
     );
 
@@ -101,7 +109,8 @@ module kerint_model_tb #(
     // Cycles
     // ------------------------------------------------------------------------
 
-    real   aout_reset, opened_ns;
+    real   aout_reset, aout_first, opened_ns, first_ns;
+    bit    sampled_first;
     int    cycle = 0;
 
     initial begin
@@ -124,12 +133,28 @@ module kerint_model_tb #(
             aout_reset = aout;
         end
 
-    always @(negedge reset_on) opened_ns = $realtime;
+    // the first sample, at the clock edge on which kerint_seq raises first
+    always @(negedge reset_on) begin
+        opened_ns     = $realtime;
+        sampled_first = 1'b0;
+        repeat (FIRST) @(posedge clk);
+        if (hold !== 1'b1) begin
+            channel.advance();
+            aout_first    = aout;
+            first_ns      = $realtime - opened_ns;
+            sampled_first = 1'b1;
+        end
+    end
 
     always @(posedge hold) begin
-        #1;
-        $display("cycle %0d current %.6e t_int_ns %.3f aout_reset %.9f aout_hold %.9f",
-                 cycle + 1, currents[cycle], $realtime - 1.0 - opened_ns, aout_reset, aout);
+        channel.advance();
+        if (!sampled_first) begin
+            aout_first = 0.0 / 0.0;
+            first_ns   = 0.0 / 0.0;
+        end
+        $display({"cycle %0d current %.6e t_int_ns %.3f t_first_ns %.3f ",
+                  "aout_reset %.9f aout_first %.9f aout_hold %.9f"},
+                 cycle + 1, currents[cycle], $realtime - opened_ns, first_ns, aout_reset, aout_first, aout);
         cycle++;
         if (cycle == cycles)
             $finish;

@@ -98,6 +98,7 @@ module kerint_seq_tb #(
         .shunt_on (shunt_on),
         .hold     (hold),
         .trim     (6'd32),
+        .range10  (1'b0),
         .aout     (aout)
     );
 

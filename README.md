@@ -164,10 +164,12 @@ The channel model (model/kerint_model.sv) takes every parameter from short
 block simulations of the model bench at the same corner: the follower's
 curve, the swing limit and the leakage from DC sweeps, the offset against
 trim code and temperature from operating points, the pedestal from a 0 nA
-cycle, Cf, the lag and the recovery from an 8 nA ramp of 50 us, and the two
-noise terms from the noise bench's deck. It then runs a 5 nA, 100 us cycle
-at trim code 40 in Icarus, and the transistors run the same cycle. In the
-sign-off run they agree within 0.0016 to 0.0067 % of full scale. The logic
+cycle, Cf, the lag and the recovery from a ramp of 50 us, and the noise
+terms from the noise bench's deck, each in both ranges. It then runs, at
+trim code 40 in Icarus, a 5 nA, 100 us cycle at 1 pF, read at hold and as
+the CDS result, and a 50 nA, 100 us cycle at 10 pF, and the transistors run
+the same cycles. In the sign-off run before the 10 pF range the 1 pF cycle
+agreed within 0.0016 to 0.0067 % of full scale at hold. The logic
 bench made 477,690 checks of kerint_seq around the model with no failure,
 the reset test found no unknown output, and the stock OpenROAD flow routed
 the sequencer with no violation and a worst slack of 75.5 ns (setup) and
