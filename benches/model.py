@@ -124,7 +124,10 @@ wrdata model_follower.txt v(aout)
 """
 
 # S1 open and S2 closed, the gates strapped through resistors: the
-# shifters' latches give the swept circuit no unique operating point
+# shifters' latches give the swept circuit no unique operating point. The
+# core sits in the 10 pF range, where plate is sum and driven, because in
+# the 1 pF range the park switch opens low in the swing and leaves plate
+# with no DC path. One off switch lies between sum and out in either range.
 SWING = """\
 * core open loop in the integrate state, sum swept about vref
 {includes}{bias}
@@ -132,14 +135,17 @@ vref     refsrc    0         1.6
 rref     refsrc    ref       1k
 rswitch  vdd       sw_b      10k
 rshunt   0         sh_b      10k
-rrange   vdd       range_b   10k
-rpark    0         park_b    10k
+rrange   0         range_b   10k
+rpark    vdd       park_b    10k
 vsum     sum       0         1.6
 xcore    vdd 0 sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc  kerint_core
 xtrim    vdd 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                   kerint_trimdac
 xfollow  vdd 0 out aout vbp                                             kerint_follower
 {code_pins}
-.options abstol=1e-15
+* On the extracted core the points with out near ground need more Newton
+* iterations than the defaults of 100 and 50, and without them ngspice falls
+* back to a transient operating point.
+.options abstol=1e-15 itl1=1000 itl2=1000
 .control
 set num_threads=1
 set wr_singlescale

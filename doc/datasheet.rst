@@ -16,13 +16,16 @@ to the 1.6 V reset level, and after each reset the output falls by I·T/Cf,
 1 V for 10 nA over 100 us. A PMOS source follower with its body on its
 source drives the result into a 5 pF ADC load, which samples at the rising
 edge of hold. A 6-bit current DAC in the folded branch trims the offset from
-static pins. The synthesisable sequencer kerint_seq makes the reset,
-integrate and hold phases from a 10 MHz clock.
+static pins. The static pin range10 adds Crange of 9 pF in parallel with Cf
+for a 10 pF range of 100 nA full scale. The synthesisable sequencer
+kerint_seq makes the reset, integrate and hold phases from a 10 MHz clock,
+and with its input cds high it also marks a first sample for correlated
+double sampling.
 
-Every analog device is an sg13_hv device of the kit. The OTA, the T-switch
-and the capacitors form kerint_core, which is drawn by a Magic script and
+Every analog device is an sg13_hv device of the kit. The OTA, the T-switch,
+the range switch and the capacitors form kerint_core, which is drawn by a Magic script and
 simulated from its extracted netlist. The bias block, the trim DAC, the
-follower and the two level shifters are simulated from their schematics,
+follower and the three level shifters are simulated from their schematics,
 with junction areas and estimated wire loads.
 
 2 Pins
@@ -65,6 +68,11 @@ The channel top, kerint, has the pins below.
      - in
      - vss or vdd
      - static trim code, t5 the most significant bit, code 32 untrimmed
+   * - range10
+     - in
+     - vss or vddd
+     - static range pin, high for the 10 pF range (100 nA full scale), low
+       for the 1 pF range (10 nA full scale)
    * - reset_on
      - in
      - vss or vddd
@@ -195,10 +203,64 @@ integrate-state spectrum is that of aout before the weighting for 100 us.
 
 .. image:: datasheet_noise.png
 
-5 Channel model
+5 Ranges and sampling modes
+---------------------------
+
+5.1 Figures of each mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel integrates onto Cf alone with range10 low (the 1 pF range, 10 nA
+full scale) and onto Cf and Crange with range10 high (the 10 pF range, 100 nA
+full scale). In either range the ADC may take one sample at the rising edge
+of hold, or, with cds high at the sequencer, a second one at the rising edge
+of first, 32 cycles after the fall of reset_on, and use the difference. The
+table gives the main figures of the 1 pF range with one sample, of the 1 pF
+range with CDS, and of the 10 pF range with one sample, at each corner. It is
+written by doc/results.py from the run folders of the same sign-off run as
+the table of section 4, with kerint_core extracted. The 1 pF figures come
+from the channel bench with the sequencer under d_cosim and cds high, and
+the 10 pF figures from the channel_10p bench, whose phases come from pulse
+sources through sg13g2_buf_1. The noise figures are estimates from .noise at
+70 C.
+
+.. include:: datasheet_modes.rst
+
+5.2 The 10 pF range
+~~~~~~~~~~~~~~~~~~~
+
+The range switch joins the plate of Crange to the summing node, and the park
+switch holds that plate at out in the 1 pF range. Both are PMOS devices in
+one n-well tied to vref, so that every junction on the summing node sits at
+the OTA offset in both ranges, and their gates swing from vss to the rail
+of a third level shifter, which rests in the 1 pF range while vddd is absent.
+The reset T-switch resets Cf and Crange together. The feedback factor in the
+integrate state rises from about 1/12 to about 1/2, so the integrate-state
+loop crosses over higher and is judged by its own row. The noise gain falls
+from about 12 to about 2, and the pedestal and the lag shrink with it. The
+figure shows the steps of the channel_10p bench at its seven currents from
+5 to 100 nA and their distance from the end-point line, at each corner.
+
+.. image:: datasheet_transfer_10p.png
+
+5.3 Correlated double sampling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CDS result aout(first) - aout(hold) is integrated over the period less
+32 cycles, 96.8 us at period 1000. Both samples hold the reset pedestal, the
+OTA noise frozen on the summing node when S1a opens, the offset and the
+settled integrate-state lag, so the difference loses them, and its end-point
+line passes within the cds_zero figure of zero. What remains is the
+integrate-state noise between the two samples, weighted by
+\|1 - exp(-j2πfT')\|² with T' = 96.8 us, and the part of the lag that has
+not settled by first. The figure gives the noise at hold of each mode at each
+corner at 70 C, from the noise bench of the same run.
+
+.. image:: datasheet_noise_modes.png
+
+6 Channel model
 ---------------
 
-5.1 Equations
+6.1 Equations
 ~~~~~~~~~~~~~
 
 model/kerint_model.sv is a real-number SystemVerilog model of the channel with
@@ -223,7 +285,7 @@ processes, which matches the noise bench's integrate-state spectrum weighted
 for that interval: the integration time for a single sample, and the
 integration time less 32 cycles between first and hold.
 
-5.2 Parameters
+6.2 Parameters
 ~~~~~~~~~~~~~~
 
 The model bench (benches/model.py) derives every parameter at the corner from
@@ -353,7 +415,7 @@ scale, so the agreement rests on them. The model leaves out the OTA's gain
 over the swing, which the channel bench measures on transistors, and it
 models the lag, the recovery and the noise as first-order terms.
 
-5.3 Long records
+6.3 Long records
 ~~~~~~~~~~~~~~~~
 
 Records too long for CI use the model, run by ``make records`` outside CI.
@@ -369,10 +431,10 @@ them.
 
 .. image:: records_linearity.png
 
-6 Sequencer
+7 Sequencer
 -----------
 
-6.1 Timing
+7.1 Timing
 ~~~~~~~~~~
 
 One cycle has the phases below, counted in clock cycles from the rising clock
@@ -428,7 +490,7 @@ A change of cds acts from the next cycle, so neither first nor the
 integration length follows it within a cycle. In a cycle that takes cds low,
 first stays low.
 
-6.2 Verification
+7.2 Verification
 ~~~~~~~~~~~~~~~~
 
 The logic bench (benches/logic.py) runs two Icarus benches. tb/kerint_seq_tb.sv
@@ -449,7 +511,7 @@ and counts unknown outputs, first among them, while rst_n is low and after
 its release. It found 0 unknown samples. The channel bench
 runs the same RTL under d_cosim on every corner.
 
-6.3 Implementation
+7.3 Implementation
 ~~~~~~~~~~~~~~~~~~
 
 flow/run_flow.py takes kerint_seq through the kit's stock OpenROAD flow in
@@ -475,7 +537,7 @@ die of 110 by 110 um, and the table gives its figures.
 The hold slack is the flow's hold margin of 0.1 ns, which its repair keeps.
 The flow's own LVS target fails as installed and is not used.
 
-7 Layout
+8 Layout
 --------
 
 kerint_core is drawn by layout/kerint_core.tcl with the kit's device
@@ -491,7 +553,7 @@ GDS by doc/layout_png.py.
 
 .. image:: kerint_core_layout.png
 
-8 Planted faults
+9 Planted faults
 ----------------
 
 Each planted fault is a patch in tests/faults that signoff applies to a copy
@@ -533,7 +595,7 @@ cell and the layout script together, and the core is drawn again. With it,
 the model bench at typical reads a pedestal of -0.70 mV instead of -5.32 mV
 and a recovery of 0.59 us instead of 0.19 us.
 
-9 Not yet met
+10 Not yet met
 -------------
 
 Every row of the specification is met at every corner in the sign-off run,

@@ -236,6 +236,17 @@ simulations with signoff sim at the corner named.
     records.py gives as build/records/runs. The runner now names the image
     by its absolute path.
 
+7.5 Swing sweep on the extracted core with Crange
+    With Crange in the core, the model bench's open-loop sweep of the
+    extracted core fell back to a transient operating point, at typical with
+    the core in the 1 pF range and at every corner in the 10 pF range. In the
+    1 pF range the park switch opens in the lower half of the swing and
+    leaves plate with no DC path, so the sweep now holds the core in the
+    10 pF range, where plate is sum. There the points with out near ground
+    still failed, in both directions of the sweep, and a nodeset did not
+    help. Newton iteration limits of 1000 (itl1 and itl2) let every point
+    converge at every corner.
+
 8 Logic bench
 -------------
 
