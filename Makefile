@@ -8,7 +8,7 @@ CORNER           ?= typical
 MAGICRC          := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
-CROSSING_BENCHES := ota_dc reset_loop leak noise startup stress channel
+CROSSING_BENCHES := ota_dc reset_loop integrate_loop leak noise startup stress channel channel_10p
 
 .PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff datasheet crossings records clean
 

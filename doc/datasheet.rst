@@ -543,13 +543,18 @@ The flow's own LVS target fails as installed and is not used.
 kerint_core is drawn by layout/kerint_core.tcl with the kit's device
 generators. Its own configuration, signoff/kerint_core.toml, ended with SIGNOFF
 PASS in the same tree, with zero errors in the kit's KLayout DRC deck, an LVS
-match, an area of 15034 um2 (172.9 by 87.0 um) and 347 fF of extracted wiring
+match, an area of 22859 um2 (262.9 by 87.0 um) and 459 fF of extracted wiring
 capacitance. The project's own measurement of LU.b and of the wide-line
-spaces (``make rules``) finds no violation on the same GDS. The input pair is common-centroid, with its 14 and 14
-fingers crossed in two rows and dummies at the row ends. The T-switch sits in
-its own n-well on its middle node, and a 3 by 3 array of 25.7 um MIM units
-holds Cf as one unit and Cc as the other eight. The picture is drawn from the
-GDS by doc/layout_png.py.
+spaces (``make rules``) finds no violation on the same GDS. The input pair is
+common-centroid, with its 14 and 14 fingers crossed in two rows and dummies
+at the row ends. The T-switch sits in its own n-well on its middle node, and
+the range switch above it in an n-well of its own on vref, about 17 um from
+the nearest OTA well. A 6 by 3 array of 25.7 um MIM units on a 30 um pitch
+holds Cf at the left end of the middle row, next to the switches, the nine
+units of Crange in the rest of the two upper rows, and the eight units of Cc
+in the bottom row and at the right end of the upper rows. Cf and Crange have
+their top plates on sum and on the plate of Crange. The picture is drawn
+from the GDS by doc/layout_png.py.
 
 .. image:: kerint_core_layout.png
 
@@ -581,6 +586,10 @@ which the header of each patch names.
      - kerint_seq reads the cds pin where it should read the value taken at
        the first edge of the reset
      - logic_bench, 64,704 failed checks
+   * - rangeswitch_well_on_out
+     - the n-well of the range switch strapped to out instead of vref, in the
+       schematic and in the layout script
+     - full_scale_step_10p, 0.555 to 0.708 V
    * - layout_cf_strap_missing
      - the strap from Cf's bottom plate to out left out of the layout script
      - LVS of kerint_core

@@ -24,14 +24,25 @@ def test_figures_of_one_bench(tmp_path):
 def test_settings_and_a_cut_line(tmp_path):
     log = tmp_path / "slow_cold.leak.log"
     log.write_text("leak slow_cold temp=70: leak_pa=0.013258, readback_pa=0.50014 and 6 more\n")
-    assert summary.read_log(log, "leak", "slow_cold") == {"leak_pa": 0.013258, "readback_pa": 0.50014}
+    assert summary.read_log(log, "leak", "slow_cold", "temp=70") == {"leak_pa": 0.013258, "readback_pa": 0.50014}
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_the_line_of_the_settings_is_taken_in_either_order(tmp_path, first, second):
+    lines = ["noise slow_cold temp=70: out_noise_mv=0.378\n", "noise slow_cold range10=1.0 temp=70: out_noise_mv=0.131\n"]
+    log = tmp_path / "slow_cold.noise.log"
+    log.write_text(lines[first] + lines[second])
+    assert summary.read_log(log, "noise", "slow_cold", "temp=70") == {"out_noise_mv": 0.378}
+    assert summary.read_log(log, "noise", "slow_cold", "range10=1.0 temp=70") == {"out_noise_mv": 0.131}
+    with pytest.raises(summary.SummaryError, match="no figures"):
+        summary.read_log(log, "noise", "slow_cold")
 
 
 def test_other_corner_is_not_taken(tmp_path):
     log = tmp_path / "slow_cold.leak.log"
-    log.write_text("leak fast: leak_pa=0.5\n")
+    log.write_text("leak fast temp=70: leak_pa=0.5\n")
     with pytest.raises(summary.SummaryError, match="no figures"):
-        summary.read_log(log, "leak", "slow_cold")
+        summary.read_log(log, "leak", "slow_cold", "temp=70")
 
 
 @pytest.mark.parametrize("text, words", [("noise slow_cold: out_noise_mv=abc\n", "not a number"),
@@ -44,8 +55,8 @@ def test_garbled_figure_fails(tmp_path, text, words):
 
 
 def test_missing_logs_are_counted(tmp_path):
-    (tmp_path / "slow_cold.leak.log").write_text("leak slow_cold: leak_pa=0.0021\n")
+    (tmp_path / "slow_cold.leak.log").write_text("leak slow_cold temp=70: leak_pa=0.0021\n")
     text, missing = summary.table(tmp_path)
     assert "0.0021" in text
-    assert missing == sum(len(names) for names in summary.SHOWN.values()) * 4 - 1
+    assert missing == sum(len(names) for _, _, names in summary.SHOWN) * 4 - 1
     assert summary.main(["summary.py", str(tmp_path)]) == 1
