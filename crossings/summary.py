@@ -9,7 +9,7 @@ from pathlib import Path
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_hot_bcs", "fast_cold_wcs")
 
 # what `signoff sim` prints for one bench at one corner and its settings, such as
-#   leak slow_cold range10=1.0 temp=70: leak_pa=0.013, ... and 6 more
+#   leak slow_cold range10=1 temp=70: leak_pa=0.013, ... and 6 more
 RESULT = re.compile(r"^(\w+) (\w+)((?: [^:]*)?): (.*)$")
 PAIR   = re.compile(r"^(\w+)=(\S+)$")
 MORE   = re.compile(r" and \d+ more$")
@@ -18,18 +18,17 @@ MORE   = re.compile(r" and \d+ more$")
 SHOWN = (
     ("ota_dc",         "",                   ("gain_min_db", "gain_wide_db", "out_low_v")),
     ("reset_loop",     "",                   ("pm_deg",)),
-    ("reset_loop",     "range10=1.0",        ("pm_deg",)),
-    ("integrate_loop", "range10=1.0",        ("pm_deg",)),
+    ("reset_loop",     "range10=1",          ("pm_deg",)),
+    ("integrate_loop", "range10=1",          ("pm_deg",)),
     ("leak",           "temp=70",            ("leak_pa",)),
-    ("leak",           "range10=1.0 temp=70", ("leak_pa",)),
+    ("leak",           "range10=1 temp=70",  ("leak_pa",)),
     ("noise",          "temp=70",            ("out_noise_mv", "cds_noise_mv")),
-    ("noise",          "range10=1.0 temp=70", ("out_noise_mv",)),
+    ("noise",          "range10=1 temp=70",  ("out_noise_mv",)),
     ("startup",        "",                   ("settle_us", "settle_late_us", "late_rest_state")),
     ("stress",         "",                   ("stress_v", "stress_short_v")),
     ("channel",        "",                   ("inl_mv", "fs_step_v", "pedestal_mv", "gain_error_pct", "cds_zero_mv")),
     ("channel_10p",    "",                   ("inl_mv", "fs_step_v", "pedestal_mv", "gain_error_pct")),
 )
-BENCHES = tuple(dict.fromkeys(bench for bench, _, _ in SHOWN))
 
 
 class SummaryError(Exception):
@@ -70,7 +69,7 @@ def table(folder):
                 except SummaryError as error:
                     print(f"summary.py: {error}", file=sys.stderr)
                     cells.append("no run")
-            label = f"{bench}.{name}" + (" at range10=1" if "range10=1.0" in settings else "")
+            label = f"{bench}.{name}" + (" at range10=1" if "range10=1" in settings.split() else "")
             rows.append([label] + cells)
     widths = [max(len(row[k]) for row in rows + [["figure", *CROSSINGS]]) for k in range(len(CROSSINGS) + 1)]
     rule = "  ".join("=" * width for width in widths)

@@ -171,10 +171,11 @@ with the opposite passives) are reported in doc/crossings.rst.
 4 Electrical characteristics
 ----------------------------
 
-The table gives every row of the specification and the project's own stress
-row, with the worst figure at each corner. It is written by doc/results.py from
-the values of one run of ``signoff run signoff/kerint.toml`` on this tree,
-which ended with SIGNOFF PASS. In that run kerint_core is simulated from the netlist that signoff
+The table gives every row of the specification and every row of the
+project's own (stress, the 10 pF range and CDS), with the worst figure at
+each corner. It is written by doc/results.py from the values of one run of
+``signoff run signoff/kerint.toml`` on this tree, which ended with SIGNOFF
+PASS. In that run kerint_core is simulated from the netlist that signoff
 extracts from its drawn layout, wiring capacitance included, and every other
 block from its schematic. signoff's own table labels every row of this
 configuration "schematic", while the cells.spice of each run holds the
@@ -184,7 +185,8 @@ hold. Rows with samples give the worst of 30 mismatch samples at typical.
 .. include:: datasheet_results.rst
 
 The figure below shows the steps of the channel bench at its seven currents
-and their distance from the end-point line, at each corner of the same run.
+in the 1 pF range and their distance from the end-point line, at each corner
+of the same run.
 The sequencer runs under d_cosim in this bench.
 
 .. image:: datasheet_transfer.png
@@ -329,8 +331,8 @@ less hold (agreement_cds_pct), and 50 nA for 100 us at 10 pF, read at hold
 only the ADC, so the CDS result is read from the 1 pF cycle. The transistor
 cycles are driven by PWL edges through the kit's buffer at the times that
 kerint_seq gives in the model run. The next table gives the parameters and
-the agreement at each corner from the model bench of an earlier sign-off run
-(model parameters from the extracted core), before the 10 pF range.
+the agreements at each corner from the model bench of the sign-off run behind
+the tables of sections 4 and 5 (model parameters from the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -340,41 +342,71 @@ the agreement at each corner from the model bench of an earlier sign-off run
      - slow
      - slow_cold
      - fast
-   * - error_pct_fs, model against transistors (% of 1 V)
-     - 0.0053
-     - 0.0054
-     - 0.0016
-     - 0.0067
-   * - aout at hold, model (V)
-     - 1.86432
-     - 1.93416
-     - 1.99555
-     - 1.76672
-   * - aout at hold, transistors (V)
-     - 1.86427
-     - 1.93411
-     - 1.99553
-     - 1.76665
-   * - pedestal at the OTA output (mV)
-     - -5.32
-     - -4.70
-     - -4.43
-     - -6.23
-   * - Cf seen by the ramp (pF)
-     - 1.0006
-     - 1.0998
-     - 1.0995
-     - 0.9014
-   * - lag (us)
-     - 0.869
-     - 1.007
-     - 0.836
-     - 0.782
-   * - recovery time constant (us)
-     - 0.193
-     - 0.207
-     - 0.203
-     - 0.186
+   * - error_pct_fs, 5 nA at 1 pF read at hold (% of 1 V)
+     - 0.0049
+     - 0.0061
+     - 0.0018
+     - 0.0074
+   * - agreement_cds_pct, 5 nA at 1 pF as the CDS result (% of 1 V)
+     - 0.0379
+     - 0.0457
+     - 0.0313
+     - 0.0354
+   * - agreement_10p_pct, 50 nA at 10 pF read at hold (% of 1 V)
+     - 0.0215
+     - 0.0203
+     - 0.0149
+     - 0.0225
+   * - aout at hold at 1 pF, model (V)
+     - 1.86516
+     - 1.93486
+     - 1.99624
+     - 1.76774
+   * - aout at hold at 1 pF, transistors (V)
+     - 1.86511
+     - 1.93480
+     - 1.99622
+     - 1.76767
+   * - CDS result at 1 pF, model (V)
+     - 0.48069
+     - 0.43707
+     - 0.43737
+     - 0.53363
+   * - CDS result at 1 pF, transistors (V)
+     - 0.48107
+     - 0.43753
+     - 0.43768
+     - 0.53398
+   * - aout at hold at 10 pF, model (V)
+     - 1.86428
+     - 1.93363
+     - 1.99542
+     - 1.76719
+   * - aout at hold at 10 pF, transistors (V)
+     - 1.86450
+     - 1.93383
+     - 1.99557
+     - 1.76741
+   * - pedestal at the OTA output, 1 pF and 10 pF (mV)
+     - -5.34, -0.539
+     - -4.71, -0.476
+     - -4.44, -0.447
+     - -6.25, -0.631
+   * - capacitance seen by the ramp, 1 pF and 10 pF (pF)
+     - 1.0022, 9.981
+     - 1.1015, 10.973
+     - 1.1011, 10.970
+     - 0.9030, 8.989
+   * - lag, 1 pF and 10 pF (us)
+     - 0.877, 0.152
+     - 1.017, 0.188
+     - 0.844, 0.159
+     - 0.791, 0.131
+   * - recovery time constant, 1 pF and 10 pF (us)
+     - 0.196, 0.218
+     - 0.207, 0.239
+     - 0.204, 0.229
+     - 0.187, 0.201
    * - offset at code 32, 27 C (uV)
      - 17
      - 9
@@ -390,25 +422,32 @@ the agreement at each corner from the model bench of an earlier sign-off run
      - 0.099
      - 0.075
      - 0.070
-   * - leakage into the summing node (fA)
-     - 8.4
-     - 7.8
-     - 6.5
-     - 5.5
-   * - reset-state noise q0/Cf (mV rms)
-     - 0.320
-     - 0.312
-     - 0.274
-     - 0.340
-   * - integrate-state noise at aout (mV rms)
-     - 0.211
-     - 0.213
-     - 0.186
-     - 0.216
+   * - leakage term of the model, leak_a (fA)
+     - -34.9
+     - -45.3
+     - -33.5
+     - -41.2
+   * - reset-state noise q0/C, 1 pF and 10 pF (mV rms)
+     - 0.319, 0.0473
+     - 0.312, 0.0477
+     - 0.273, 0.0422
+     - 0.339, 0.0484
+   * - integrate-state noise over 100 us, 1 pF and 10 pF (mV rms)
+     - 0.210, 0.116
+     - 0.212, 0.120
+     - 0.185, 0.106
+     - 0.215, 0.115
+   * - integrate-state noise over 96.8 us, 1 pF (mV rms)
+     - 0.210
+     - 0.212
+     - 0.185
+     - 0.215
 
 The offsets are those of the corner without mismatch. The noise terms come
 from the noise bench's deck run at the corner's own temperature, while the
-noise row is judged at 70 C.
+noise rows are judged at 70 C. The swing sweep holds the core in the 10 pF
+range, so its leakage term also holds the off current of the open park
+switch between sum and out.
 
 Without its lag and pedestal terms the model would miss by about 1 % of full
 scale, so the agreement rests on them. The model leaves out the OTA's gain
@@ -594,29 +633,44 @@ which the header of each patch names.
      - the strap from Cf's bottom plate to out left out of the layout script
      - LVS of kerint_core
 
-The first four are faults of signoff/kerint.toml. The sign-off run caught
-bias_cascode_diode_wide, tswitch_s1_narrow and the form of seq_gap_zero_kept
-written for the sequencer without cds, in 11 s together. The present
-seq_gap_zero_kept and seq_cds_unlatched have not been through a sign-off run. The layout fault belongs to
-signoff/kerint_core.toml and was caught there. Each circuit fault patches the
-cell that the sign-off simulates: tswitch_s1_narrow changes the T-switch
-cell and the layout script together, and the core is drawn again. With it,
-the model bench at typical reads a pedestal of -0.70 mV instead of -5.32 mV
-and a recovery of 0.59 us instead of 0.19 us.
+The first five are faults of signoff/kerint.toml, and the sign-off run
+behind the tables caught all five. bias_cascode_diode_wide read 58.3 to
+58.6 dB of ota_gain, tswitch_s1_narrow 48.1 to 49.7 deg of reset margin,
+and rangeswitch_well_on_out a full-scale step of 0.555 to 0.708 V in the
+10 pF range. The faults took 538 s of wall time in that run, most of it in
+rangeswitch_well_on_out, whose forward-biased junctions slow the
+channel_10p runs to about 130 s of CPU a corner. The layout fault belongs to
+signoff/kerint_core.toml and was caught there by LVS. Each circuit fault
+patches the cell that the sign-off simulates: tswitch_s1_narrow and
+rangeswitch_well_on_out change their cell and the layout script together,
+and the core is drawn again. With tswitch_s1_narrow, the model bench at
+typical read a pedestal of -0.70 mV instead of -5.32 mV and a recovery of
+0.59 us instead of 0.19 us, in a run before the 10 pF range.
 
 10 Not yet met
--------------
+--------------
 
-Every row of the specification is met at every corner in the sign-off run,
-the two stretch rows included, and signoff/pending lists nothing. The
-following points remain as stated limits of the evidence rather than unmet
-rows.
+Every row of the specification and every row of the project's own is met at
+every corner in the sign-off run, the two stretch rows included.
+signoff/pending lists only parts not built yet: the drawn bias block, trim
+DAC, follower and the two shifter cells, each with its own configuration,
+and the planted layout fault of a leaf. The following points remain as
+stated limits of the evidence rather than unmet rows.
 
 - The noise at hold is an estimate from two .noise runs, not a simulation of
-  the sampled circuit, because ngspice has no periodic noise analysis.
-- The model leaves out the OTA's gain over the swing, and weights its
-  integrate-state noise for 100 us at any period.
+  the sampled circuit, because ngspice has no periodic noise analysis. The
+  CDS noise is the integrate-state part weighted for 96.8 us.
+- In the 1 pF range the park switch turns off in the lower half of the
+  swing, and the plate of Crange then follows out through Crange, whose
+  charge each reset sets to zero. No row bounds that plate, and the channel
+  figures above include its effect.
+- The 10 pF figures come from phases driven by pulse sources through the
+  kit's buffer, not by the sequencer under d_cosim. The 1 pF run and the
+  logic bench judge the sequencer.
+- The model leaves out the OTA's gain over the swing, and the model bench
+  takes the first sample 32 cycles after the fall of reset_on, where
+  kerint_seq raises first.
 - signoff labels every row of the channel configuration "schematic", while
   its run folders hold the extracted kerint_core.
-- The sequencer's hold slack of 0.099 ns is the margin that the flow's hold
+- The sequencer's hold slack of 0.095 ns is the margin that the flow's hold
   repair was given, 0.1 ns.

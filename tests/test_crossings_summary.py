@@ -29,11 +29,11 @@ def test_settings_and_a_cut_line(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
 def test_the_line_of_the_settings_is_taken_in_either_order(tmp_path, first, second):
-    lines = ["noise slow_cold temp=70: out_noise_mv=0.378\n", "noise slow_cold range10=1.0 temp=70: out_noise_mv=0.131\n"]
+    lines = ["noise slow_cold temp=70: out_noise_mv=0.378\n", "noise slow_cold range10=1 temp=70: out_noise_mv=0.131\n"]
     log = tmp_path / "slow_cold.noise.log"
     log.write_text(lines[first] + lines[second])
     assert summary.read_log(log, "noise", "slow_cold", "temp=70") == {"out_noise_mv": 0.378}
-    assert summary.read_log(log, "noise", "slow_cold", "range10=1.0 temp=70") == {"out_noise_mv": 0.131}
+    assert summary.read_log(log, "noise", "slow_cold", "range10=1 temp=70") == {"out_noise_mv": 0.131}
     with pytest.raises(summary.SummaryError, match="no figures"):
         summary.read_log(log, "noise", "slow_cold")
 

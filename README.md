@@ -90,19 +90,19 @@ The channel is judged at the four corners below.
 | slow_cold | ss | 3.0 | 1.08 | 0 | wcs |
 | fast | ff | 3.6 | 1.32 | 0 | bcs |
 
-The next table gives each row of the specification, and the stress row of
-the project's own, with its worst figure at each corner. doc/results.py
-writes it (`make datasheet`) from spec/values.csv of one run of `signoff run
-signoff/kerint.toml` on this tree, which ended with SIGNOFF PASS. In that run
-kerint_core is simulated from the netlist that signoff extracts from its
-drawn layout (wiring capacitance included), and every other block from its
-schematic with junction areas and estimated wire loads. The trim rows run on
-the extracted core as well. signoff's spec/table.md and values.csv label
-every row of this configuration "schematic", while its notes name only
-kerint_bias, kerint_trimdac, kerint_follower and kerint_lvlshift as
-simulated from their SPICE netlists, and the cells.spice of each run holds
-the extracted kerint_core. The column "simulated" gives what the run
-folders hold.
+The next table gives each row of the specification and each row of the
+project's own (stress, the 10 pF range and CDS), with its worst figure at
+each corner. doc/results.py writes it (`make datasheet`) from
+spec/values.csv of one run of `signoff run signoff/kerint.toml` on this
+tree, which ended with SIGNOFF PASS. In that run kerint_core is simulated
+from the netlist that signoff extracts from its drawn layout (wiring
+capacitance included), and every other block from its schematic with
+junction areas and estimated wire loads. The trim rows run on the extracted
+core as well. signoff's spec/table.md and values.csv label every row of
+this configuration "schematic", while its notes name only kerint_bias,
+kerint_trimdac, kerint_follower and kerint_lvlshift as simulated from their
+SPICE netlists, and the cells.spice of each run holds the extracted
+kerint_core. The column "simulated" gives what the run folders hold.
 
 <!-- results table: written by doc/results.py from one signoff run; edit the script, not the table -->
 
@@ -110,44 +110,126 @@ folders hold.
 |---|---|---|---|---|---|---|---|
 | ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | extracted core | met |
 | reset_phase_margin (deg) | at least 60 | 75 | 74.6 | 73.5 | 75.5 | extracted core | met |
-| inl (mV) | at most 2.5 | 0.0399 | 0.0325 | 0.0341 | 0.0929 | extracted core | met |
-| full_scale_step_typical (V) | 0.95 to 1.05 | 0.991 |  |  |  | extracted core | met |
-| full_scale_step (V) | 0.85 to 1.15 | 0.991 | 0.9 | 0.902 | 1.1 | extracted core | met |
+| inl (mV) | at most 2.5 | 0.0382 | 0.0375 | 0.0363 | 0.0918 | extracted core | met |
+| full_scale_step_typical (V) | 0.95 to 1.05 | 0.99 |  |  |  | extracted core | met |
+| full_scale_step (V) | 0.85 to 1.15 | 0.99 | 0.899 | 0.9 | 1.1 | extracted core | met |
 | power (mW) | at most 1.5 | 0.213 |  |  |  | extracted core | met |
 | startup (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted core | met |
-| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.13 |  |  |  | extracted core | met |
-| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.205 |  |  |  | extracted core | met |
-| offset_trimmed_temp_stretch (mV), worst of 30 samples | at most 0.6 | 0.205 |  |  |  | extracted core | met (stretch) |
-| trim_range_margin (codes), worst of 30 samples | at least 4 | 27 |  |  |  | extracted core | met |
-| leakage (pA) | at most 1 | 0.00839 | 0.0133 | 0.0133 | 0.00482 | extracted core | met |
-| leakage_stretch (pA) | at most 0.3 | 0.00839 | 0.0133 | 0.0133 | 0.00482 | extracted core | met (stretch) |
-| noise (mV) | at most 0.6 | 0.414 | 0.378 | 0.378 | 0.459 | extracted core | met |
-| model_agreement (%FS) | at most 1 | 0.00527 | 0.00538 | 0.00162 | 0.00672 | model and extracted core | met |
+| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.135 |  |  |  | extracted core | met |
+| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.206 |  |  |  | extracted core | met |
+| offset_trimmed_temp_stretch (mV), worst of 30 samples | at most 0.6 | 0.206 |  |  |  | extracted core | met (stretch) |
+| trim_range_margin (codes), worst of 30 samples | at least 4 | 24 |  |  |  | extracted core | met |
+| leakage (pA) | at most 1 | 0.00677 | 0.012 | 0.012 | 0.000622 | extracted core | met |
+| leakage_stretch (pA) | at most 0.3 | 0.00677 | 0.012 | 0.012 | 0.000622 | extracted core | met (stretch) |
+| noise (mV) | at most 0.6 | 0.413 | 0.377 | 0.377 | 0.458 | extracted core | met |
+| model_agreement (%FS) | at most 1 | 0.00487 | 0.00607 | 0.00175 | 0.00735 | model and extracted core | met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
 | flow_violations | at most 0 | 0 |  |  |  | routed sequencer | met |
-| flow_setup_slack (ns) | at least 0 | 75.5 |  |  |  | routed sequencer | met |
-| flow_hold_slack (ns) | at least 0 | 0.099 |  |  |  | routed sequencer | met |
+| flow_setup_slack (ns) | at least 0 | 76.8 |  |  |  | routed sequencer | met |
+| flow_hold_slack (ns) | at least 0 | 0.0953 |  |  |  | routed sequencer | met |
 | stress_v (V) | at most 3.3 | 2.78 | 2.52 | 2.48 | 3.07 | extracted core | met |
+| full_scale_step_10p_typical (V) | 0.95 to 1.05 | 0.996 |  |  |  | extracted core | met |
+| full_scale_step_10p (V) | 0.85 to 1.15 | 0.996 | 0.905 | 0.906 | 1.11 | extracted core | met |
+| inl_10p (mV) | at most 2.5 | 0.0158 | 0.0496 | 0.0521 | 0.0424 | extracted core | met |
+| reset_phase_margin_10p (deg) | at least 60 | 77.6 | 77.9 | 77.3 | 77.6 | extracted core | met |
+| integrate_phase_margin_10p (deg) | at least 60 | 86.8 | 87 | 86.6 | 86.7 | extracted core | met |
+| leakage_10p (pA) | at most 1 | 0.0822 | 0.0292 | 0.0292 | 0.0169 | extracted core | met |
+| noise_10p (mV) | at most 0.6 | 0.135 | 0.129 | 0.129 | 0.141 | extracted core | met |
+| cds_noise (mV) | at most 0.3 | 0.227 | 0.212 | 0.212 | 0.246 | extracted core | met |
+| cds_zero (mV) | at most 1 | 0.224 | 0.294 | 0.146 | 0.186 | extracted core | met |
+| startup_vddd_late (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted core | met |
+| startup_vddd_late_rest | at least 1 | 1 | 1 | 1 | 1 | extracted core | met |
+| model_agreement_10p (%FS) | at most 1 | 0.0215 | 0.0203 | 0.0149 | 0.0225 | model and extracted core | met |
+| model_agreement_cds (%FS) | at most 1 | 0.0379 | 0.0457 | 0.0313 | 0.0354 | model and extracted core | met |
 
 <!-- end of results table -->
 
+The next table gives the main figures of each mode at each corner from the
+run folders of the same run, with kerint_core extracted. The 1 pF figures
+come from the channel bench, with the sequencer under d_cosim and cds high,
+which reads the single sample at hold and the CDS result from the same
+cycles. The 10 pF figures come from the channel_10p bench, whose phases
+come from pulse sources through sg13g2_buf_1 at the same timing. The noise
+figures are estimates from .noise at 70 C. The pedestal and the zero are
+the intercepts of the end-point lines, and the gain errors are taken against
+I·T/C with C read from a replica cap_cmim at the corner.
+
+<!-- mode table: written by doc/results.py from one signoff run; edit the script, not the table -->
+
+| mode | figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| 1 pF, single sample | full-scale step (V) | 0.9897 | 0.8987 | 0.9004 | 1.1 |
+| 1 pF, single sample | INL (mV) | 0.03821 | 0.03753 | 0.03626 | 0.09179 |
+| 1 pF, single sample | pedestal (mV) | 5.307 | 4.654 | 4.36 | 6.211 |
+| 1 pF, single sample | gain error (%) | -2.073 | -2.183 | -1.991 | -2.052 |
+| 1 pF, single sample | noise at 70 C (mV) | 0.4131 | 0.3769 | 0.3769 | 0.4576 |
+| 1 pF, CDS | CDS step at 10 nA (V) | 0.9615 | 0.8744 | 0.8749 | 1.067 |
+| 1 pF, CDS | INL (mV) | 0.03363 | 0.03584 | 0.04221 | 0.08247 |
+| 1 pF, CDS | zero (cds_zero) (mV) | 0.2244 | 0.2937 | 0.1457 | 0.1863 |
+| 1 pF, CDS | gain error (%) | -1.211 | -1.202 | -1.152 | -1.27 |
+| 1 pF, CDS | noise at 70 C (mV) | 0.2274 | 0.2119 | 0.2119 | 0.2461 |
+| 10 pF, single sample | full-scale step (V) | 0.9962 | 0.9054 | 0.9061 | 1.107 |
+| 10 pF, single sample | INL (mV) | 0.01584 | 0.04958 | 0.05205 | 0.04237 |
+| 10 pF, single sample | pedestal (mV) | 0.5328 | 0.4426 | 0.4154 | 0.6316 |
+| 10 pF, single sample | gain error (%) | -0.9427 | -0.9862 | -0.938 | -0.9415 |
+| 10 pF, single sample | noise at 70 C (mV) | 0.1348 | 0.1295 | 0.1295 | 0.1411 |
+
+<!-- end of mode table -->
+
+CDS removes the pedestal and the noise frozen when S1a opens, so its zero is
+about 0.2 mV against a pedestal of 4.4 to 6.2 mV, and its noise is the
+integrate-state part alone. Its gain error is about -1.2 % against -2.0 to
+-2.2 % for the single sample, because the lag of the output behind the ramp
+has not fully settled 3.2 us after the reset. In the 10 pF range the noise
+gain falls from about 12 to about 2, so the pedestal and the noise fall as
+well.
+
+Crange costs the 1 pF range little. The next table compares the 1 pF
+figures of the same run with those of the sign-off run before the range
+switch (commit 5aaa6b2, the same benches on the extracted core drawn
+without Crange). Parked with both plates on out, Crange adds only the
+wiring of its plates and of the park switch to the output, 112.5 fF from out
+to vss in the extracted core against 50.5 fF before, and 16.4 fF from its
+plate to vss, beside the 8 pF of Cc. The plate also couples 3.0 fF to the
+summing node, and the effective capacitance from sum to out rises from about
+5.4 to 7.0 fF, which accounts for most of the 0.17 % added to the gain
+error.
+
+| figure, 1 pF range | run | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| reset_phase_margin (deg) | before | 75.0 | 74.6 | 73.5 | 75.5 |
+| | with Crange | 75.0 | 74.6 | 73.5 | 75.5 |
+| noise at 70 C (mV) | before | 0.414 | 0.378 | 0.378 | 0.459 |
+| | with Crange | 0.413 | 0.377 | 0.377 | 0.458 |
+| pedestal_mv (mV) | before | 5.29 | 4.64 | 4.35 | 6.20 |
+| | with Crange | 5.31 | 4.65 | 4.36 | 6.21 |
+| gain_error_pct (%) | before | -1.90 | -2.03 | -1.84 | -1.87 |
+| | with Crange | -2.07 | -2.18 | -1.99 | -2.05 |
+| inl (mV) | before | 0.0399 | 0.0325 | 0.0341 | 0.0929 |
+| | with Crange | 0.0382 | 0.0375 | 0.0363 | 0.0918 |
+
 The trim rows run 30 mismatch samples at the typical corner, each searched at
-27 C and held at 0 and 70 C. On the extracted core the untrimmed offset of
-the 30 samples has a standard deviation of 0.61 mV (0.9 mV on the schematic
-of the first cut), every input-pair finger is its own device with no m=,
-and one trim code moves the offset by about 0.26 mV. The leak and noise
-benches run at 70 C at the process and supply of each corner, so slow and
-slow_cold give the same figure. The stress bench reads every device of the
-channel from ngspice's expanded netlist and prints the largest |VGS| or
-|VGD| over a power-up with vddd 10 us late, a 10 nA cycle and a 20 nA cycle
-that rails the OTA output. No device is shorter than its rated length.
+27 C and held at 0 and 70 C. Every input-pair finger of the extracted core
+is its own device with no m=, and one trim code moves the offset by about
+0.26 mV. The leak and noise benches run at 70 C at the process and supply of
+each corner, so slow and slow_cold give the same figure. The leak bench
+reads back an injected 0.5 pA within 20 % in either range, so it resolves
+0.1 pA at 10 pF as well. The stress bench reads every device of the channel
+from ngspice's expanded netlist and prints the largest |VGS| or |VGD| over a
+power-up with vddd 10 us late, a full-scale cycle and a cycle at twice full
+scale that rails the OTA output, once in each range (10 and 20 nA at 1 pF,
+100 and 200 nA at 10 pF). No device is shorter than its rated length. The
+startup bench ramps vdd with vddd 50 us late as well, and the row
+startup_vddd_late_rest checks that S1 stays closed, S2 open, the range
+switch open and Crange parked while vddd is absent.
 
 The drawn core has its own configuration, signoff/kerint_core.toml. Its run
 of `signoff run signoff/kerint_core.toml` on this tree gives zero errors in
-the kit's KLayout DRC deck, an LVS match, an area of 15034 um2 (172.9 by
-87.0 um), and the OTA gain from the extracted netlist below. The project's
-own measurement of LU.b and of the wide-line spaces (`make rules`) finds no
+the kit's KLayout DRC deck, an LVS match, an area of 22859 um2 (262.9 by
+87.0 um, 15034 um2 before Crange), 459 fF of extracted wiring capacitance,
+and the OTA gain from the extracted netlist below. The project's own
+measurement of LU.b and of the wide-line spaces (`make rules`) finds no
 violation on the same GDS.
 
 | corner | typical | slow | slow_cold | fast |
@@ -155,11 +237,13 @@ violation on the same GDS.
 | ota_gain (dB), extracted | 87.3 | 86.4 | 87.6 | 87.5 |
 
 The layout picture below is drawn from the GDS by doc/layout_png.py. The
-input pair sits in the middle of the left half in two rows, with the NMOS
+input pair sits in the middle of the left part in two rows, with the NMOS
 sinks and cascodes below it and the tail, the PMOS cascodes and the mirror
 tops above it. The T-switch sits in its own n-well to the right of the pair,
-and the 3 by 3 MIM array on the right holds Cf as the middle unit of its left
-column and the eight units of Cc.
+and the range switch above it in an n-well of its own on vref. The 6 by 3
+MIM array on the right holds Cf at the left end of its middle row, the nine
+units of Crange in the rest of the two upper rows, and the eight units of Cc
+in the bottom row and at the right end of the upper rows.
 
 ![kerint_core layout](doc/kerint_core_layout.png)
 
@@ -170,47 +254,40 @@ its steps at the typical corner from the same run.
 | current (nA) | 0.5 | 1 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|
 | I·T/Cf (V) | 0.050 | 0.100 | 0.200 | 0.400 | 0.600 | 0.800 | 1.000 |
-| step at aout (V) | 0.0546 | 0.1039 | 0.2025 | 0.3997 | 0.5970 | 0.7942 | 0.9913 |
+| step at aout (V) | 0.0545 | 0.1037 | 0.2022 | 0.3991 | 0.5960 | 0.7928 | 0.9897 |
+| CDS result (V) | 0.0483 | 0.0963 | 0.1925 | 0.3847 | 0.5770 | 0.7692 | 0.9615 |
 
-The steps are monotonic and the INL is 0.040 mV. Two effects that no row
-bounds show in the end-point line. Its intercept is the reset pedestal,
-mostly the charge that S1a injects onto the summing node when it opens, and
-its slope falls short of T/Cf by the gain error. The gain error holds the
-lag of the output in the integrate state, where the loop bandwidth is about
-β·GBW, and the follower's gain below 1. The channel bench prints both at
-every corner, with Cf read from a replica cap_cmim drawn like Cf at the same
-corner. The next table gives them from the same run.
+The channel_10p bench runs the same cycles at ten times the currents in the
+10 pF range. Its steps at the typical corner in the same run are given
+below.
 
-| figure | typical | slow | slow_cold | fast |
-|---|---|---|---|---|
-| pedestal_mv (mV) | 5.29 | 4.64 | 4.35 | 6.20 |
-| gain_error_pct (%) | -1.90 | -2.03 | -1.84 | -1.87 |
+| current (nA) | 5 | 10 | 20 | 40 | 60 | 80 | 100 |
+|---|---|---|---|---|---|---|---|
+| I·T/(Cf + Crange) (V) | 0.050 | 0.100 | 0.200 | 0.400 | 0.600 | 0.800 | 1.000 |
+| step at aout (V) | 0.0503 | 0.1001 | 0.1997 | 0.3988 | 0.5980 | 0.7971 | 0.9962 |
 
 The channel model (model/kerint_model.sv) takes every parameter from short
 block simulations of the model bench at the same corner: the follower's
 curve, the swing limit and the leakage from DC sweeps, the offset against
 trim code and temperature from operating points, the pedestal from a 0 nA
 cycle, Cf, the lag and the recovery from a ramp of 50 us, and the noise
-terms from the noise bench's deck, each in both ranges. It then runs, at
-trim code 40 in Icarus, a 5 nA, 100 us cycle at 1 pF, read at hold and as
-the CDS result, and a 50 nA, 100 us cycle at 10 pF, and the transistors run
-the same cycles. In the sign-off run before the 10 pF range the 1 pF cycle
-agreed within 0.0016 to 0.0067 % of full scale at hold. The logic
-bench made 477,690 checks of kerint_seq around the model with no failure,
-the reset test found no unknown output, and the stock OpenROAD flow routed
-the sequencer with no violation and a worst slack of 75.5 ns (setup) and
-0.099 ns (hold) over its slow and fast corners with a 5 % derate. All three
-planted faults of the channel configuration were caught. doc/datasheet.rst
-gives these figures with the model's parameters at each corner, and
-doc/records_linearity.rst and doc/records_noise.rst give the long records
-through the model.
+terms from the noise bench's deck, each in both ranges. Its integrate-state
+noise is weighted for the interval over which a result is read, the period
+for one sample and the period less 32 cycles between first and hold. It then
+runs, at trim code 40 in Icarus, a 5 nA, 100 us cycle at 1 pF, read at hold
+and as the CDS result, and a 50 nA, 100 us cycle at 10 pF, and the
+transistors run the same cycles. In the same run they agree within 0.0018 to 0.0074 %
+of full scale at hold, 0.031 to 0.046 % as the CDS result and 0.015 to 0.022 % at
+10 pF. The logic bench made 2,023,257 checks of kerint_seq around the model
+with no failure, with cds changed in every phase, the reset test found no
+unknown output, and the stock OpenROAD flow routed the grown sequencer with
+no violation and a worst slack of 76.8 ns (setup) and 0.095 ns (hold)
+over its slow and fast corners with a 5 % derate. All five planted faults of
+the channel configuration were caught. doc/datasheet.rst gives these figures
+with the model's parameters at each corner, and doc/records_linearity.rst and
+doc/records_noise.rst give the long records through the model.
 
-Before the corners were counted as closed, each block's shortest bench and
-the channel ran once at four crossings of the specification's ranges (slow
-and cold, fast and hot at 3.0 V, ss devices with bcs passives, and ff
-devices with wcs passives). Every row holds there, the deepest swing (ss,
-3.0 V, 70 C, bcs) gives an INL of 0.068 mV, and no block needed a repair.
-doc/crossings.rst gives the figures and the command that made them.
+CROSSINGS
 
 ## 3 Set-up
 
@@ -224,28 +301,42 @@ is listed in signoff/pending. The Python packages (numpy, pytest,
 matplotlib and klayout) are installed into build/venv from PyPI.
 
 Two commands do all the set-up on a fresh machine. The first draws the core
-and runs the channel at the typical corner, printing its seven steps and
-its INL, and the second builds the gm/ID tables and the sequencer and
-passes the tests.
+and runs the channel at the typical corner, and the second builds the gm/ID
+tables and the sequencer and passes the tests.
 
     make channel
     make test
 
-`make signoff` runs the whole sign-off of the channel, and `make bench
-BENCH=noise CORNER=fast` runs one bench at one corner. `make layout` draws
+On a fresh clone `make channel` ran for MAKECHANNEL. It creates the Python
+environment, compiles the sequencer, draws the core, and then runs
+`signoff sim` of the channel bench, which extracts the core and simulates
+seven cycles with the sequencer under d_cosim. Nothing is printed during
+the simulation. At the end signoff prints the bench's measures and its
+verdict on each row that the bench serves, and the target prints the
+figures of the measurement script: the INL, pedestal, gain error,
+full-scale step and power of the single sample, the CDS step, INL, zero and
+gain error, the seven steps and the CPU time. `make test` then ran for
+MAKETEST, most of it building the gm/ID tables, and prints pytest's dots and
+its closing count.
+
+`make signoff` runs the whole sign-off of the channel in about 27 minutes on
+8 cores, and `make bench BENCH=noise CORNER=fast` runs one bench at one
+corner, from about 10 s (reset_loop, integrate_loop, noise) to about 2
+minutes (channel_10p) and 16 minutes (channel). `make layout` draws
 kerint_core into build/gds/kerint_core.gds with Magic and the kit's device
 generators in about a second, `make rules` measures LU.b and the wide-line
 spaces on it with layout/rules.py, and `make layout_png` draws
 doc/kerint_core_layout.png from it with KLayout. `make -k -j4 crossings`
-runs the benches at the crossings of doc/crossings.rst, outside CI.
-`make flow` takes the sequencer through the stock OpenROAD flow in
-$FLOW_HOME into build/flow in a little over a minute, and prints its routing
-violations and its worst setup and hold slack over the slow and fast corners.
-`make -j4 records` runs the model bench at each corner for its parameter
-file and then the long records through the model, outside CI, into
-doc/records_linearity.rst and doc/records_noise.rst. After `make signoff`,
-`make datasheet` draws the datasheet's plots from the run folders and writes
-the results tables of doc/datasheet.rst and of this README.
+runs the benches at the crossings of doc/crossings.rst, outside CI, in
+about CROSSTIME. `make flow` takes the sequencer through the stock OpenROAD
+flow in $FLOW_HOME into build/flow in about 2.5 minutes, and prints its
+routing violations and its worst setup and hold slack over the slow and fast
+corners. `make -j4 records` runs the model bench at each corner for its
+parameter file and then the long records through the model, outside CI,
+into doc/records_linearity.rst and doc/records_noise.rst, in about
+RECORDSTIME. After `make signoff`, `make datasheet` draws the datasheet's
+plots from the run folders and writes the results tables of
+doc/datasheet.rst and of this README.
 
 .ci/run is the CI job. It installs what it uses, builds from source, runs
 `make test` and `make rules`, runs `signoff run` on each configuration in
@@ -253,18 +344,7 @@ signoff/ at the same time and prints signoff/pending.
 
 ## 4 Run time
 
-The channel bench is the longest run. Its CPU time, printed as the figure
-cpu_s, was 916 s at typical, 913 s at slow, 970 s at slow_cold and 913 s at
-fast in the CI run of `signoff run signoff/kerint.toml` on a clean clone of
-commit 5aaa6b2, with the extracted core and eight jobs, so the bench keeps
-its 10 MHz clock. The drawn core's own configuration runs at the same time
-with two jobs and is over within a minute. In the same run the flow took 72
-s of wall time and 85 s of CPU, and the three planted faults of the channel
-6 s. The whole CI job (.ci/run) took 1045 s of wall time on that clone with
-an empty HOME, from the creation of the Python environment to the printed
-pending list. 339 tests passed, both configurations ended with SIGNOFF PASS,
-and its values.csv is identical to that of the run behind the results table.
-The commit after 5aaa6b2 changes only this paragraph.
+CITIME
 
 ## 5 Folders
 
