@@ -101,7 +101,9 @@ TRANSIENT = """\
 * a failed operating point must stop the run rather than fall back to a transient
 optran 1 1 1 0 10u 0
 {saves}
-tran 20n 275u
+* The step is held to 10 ns. When S1 closes on 10 pF after the railed cycle,
+* 20 ns steps stalled the solver at the fast_hot_low crossing.
+tran 20n 275u 0 10n
 write stress_{range_name}.raw
 """
 

@@ -57,6 +57,28 @@ def read_log(path, bench, crossing, settings=""):
     raise SummaryError(f"{path} holds no figures of {bench} at {' '.join((crossing, settings)).strip()}")
 
 
+def post_figures(folder, bench, crossing, settings=""):
+    """Figures of the bench's script from its run folder, where it wrote any.
+
+    signoff sim cuts its printed line after a number of values, so the
+    channel benches' own figures are read from their post.log.
+    """
+    run = "_".join([crossing] + [word.replace("=", "_") for word in settings.split()])
+    path = Path(folder) / f"{crossing}.{bench}" / "spec" / bench / run / "post.log"
+    if not path.is_file():
+        return {}
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise SummaryError(f"{path}: '{line}' is no figure")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise SummaryError(f"{path}: '{line}' is not a number") from None
+    return figures
+
+
 def table(folder):
     rows = []
     for bench, settings, names in SHOWN:
@@ -65,6 +87,7 @@ def table(folder):
             for crossing in CROSSINGS:
                 try:
                     figures = read_log(Path(folder) / f"{crossing}.{bench}.log", bench, crossing, settings)
+                    figures |= post_figures(folder, bench, crossing, settings)
                     cells.append(f"{figures[name]:.4g}" if name in figures else "not printed")
                 except SummaryError as error:
                     print(f"summary.py: {error}", file=sys.stderr)

@@ -129,6 +129,18 @@ simulations with signoff sim at the corner named.
     maximum step of 10 ns on the transient, as in the startup bench, lets
     every cycle run, for 97 s of CPU at typical on the schematic.
 
+4.8 Time step of the stress bench at fast_hot_low
+    The stress bench in the 10 pF range stopped with 'timestep too small' at
+    the fast_hot_low crossing (ff, 3.0 V, 70 C), 300 ns into the reset after
+    its 100 nA cycle, for the same reason as in 4.7. Its transient now holds
+    the step to 10 ns as well.
+
+4.9 Crossing figures cut from the printed line
+    With the first samples of CDS among its measures, the channel bench's
+    line from signoff sim was cut before the figures of its script, and the
+    crossing table showed them as not printed. crossings/summary.py now
+    reads the script's figures from the run folder's post.log as well.
+
 5 Layout rule script
 --------------------
 

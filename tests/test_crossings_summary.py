@@ -60,3 +60,31 @@ def test_missing_logs_are_counted(tmp_path):
     assert "0.0021" in text
     assert missing == sum(len(names) for _, _, names in summary.SHOWN) * 4 - 1
     assert summary.main(["summary.py", str(tmp_path)]) == 1
+
+
+def test_figures_cut_from_the_line_come_from_post_log(tmp_path):
+    (tmp_path / "slow_cold.channel.log").write_text("channel slow_cold: open1=2.45, close1=2.40 and 40 more\n")
+    run = tmp_path / "slow_cold.channel/spec/channel/slow_cold"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("inl_mv = 0.0363\nfs_step_v = 0.9004\n")
+    text, _ = summary.table(tmp_path)
+    assert "0.0363" in text and "0.9004" in text
+
+
+def test_post_log_of_the_settings_is_taken(tmp_path):
+    for run, value in (("slow_cold_temp_70", "0.378"), ("slow_cold_range10_1_temp_70", "0.131")):
+        folder = tmp_path / "slow_cold.noise/spec/noise" / run
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"out_noise_mv = {value}\n")
+    assert summary.post_figures(tmp_path, "noise", "slow_cold", "temp=70") == {"out_noise_mv": 0.378}
+    assert summary.post_figures(tmp_path, "noise", "slow_cold", "range10=1 temp=70") == {"out_noise_mv": 0.131}
+    assert summary.post_figures(tmp_path, "noise", "fast", "temp=70") == {}
+
+
+@pytest.mark.parametrize("text, words", [("inl_mv = abc\n", "not a number"), ("inl_mv 0.1\n", "no figure")])
+def test_garbled_post_log_fails(tmp_path, text, words):
+    run = tmp_path / "slow_cold.channel/spec/channel/slow_cold"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text(text)
+    with pytest.raises(summary.SummaryError, match=words):
+        summary.post_figures(tmp_path, "channel", "slow_cold")

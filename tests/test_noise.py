@@ -66,6 +66,16 @@ def test_integrate_term_is_s_t_over_2(tmp_path):
     assert figures["out_noise_mv"] == pytest.approx(expected, rel=0.01)
 
 
+def test_cds_noise_is_the_integrate_term_over_the_shorter_interval(tmp_path):
+    current_psd, feedback = 1e-28, 1e-12
+    write(tmp_path, rc_density(10e3, 1e-12), integrator_density(current_psd, feedback))
+    done, figures = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    expected = np.sqrt(current_psd * (HOLD - 32 * 100e-9) / 2) / feedback * 1e3
+    assert figures["cds_noise_mv"] == pytest.approx(expected, rel=0.005)
+    assert figures["cds_noise_mv"] < figures["integrate_noise_mv"] < figures["out_noise_mv"]
+
+
 def test_terms_add_in_power_and_keep_their_places(tmp_path):
     reset, integrate = rc_density(10e3, 2e-12), integrator_density(4e-28, 1e-12)
     frozen   = np.sqrt(BOLTZMANN * KELVIN / 2e-12)

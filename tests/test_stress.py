@@ -167,3 +167,21 @@ def test_script_without_signoff_environment_fails(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, cwd=tmp_path,
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode == 1 and "is not set" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Deck in each range
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("range_name, full_scale, over_range, level", [
+    ("1p", "1e-08", "2e-08", "0"), ("10p", "1e-07", "2e-07", "1.2"),
+])
+def test_deck_of_each_range(range_name, full_scale, over_range, level):
+    text = stress.deck("header", "netlist", "root", "pdk", 3.3, 1.2, "", range_name)
+    assert f"36u {full_scale} 150u {full_scale} 151u {over_range})" in text
+    assert f"31u {level})" in text
+
+
+def test_unknown_range_fails():
+    with pytest.raises(KeyError):
+        stress.deck("header", "netlist", "root", "pdk", 3.3, 1.2, "", "5p")

@@ -287,7 +287,14 @@ the channel configuration were caught. doc/datasheet.rst gives these figures
 with the model's parameters at each corner, and doc/records_linearity.rst and
 doc/records_noise.rst give the long records through the model.
 
-CROSSINGS
+Before the corners were counted as closed, each block's shortest bench and
+both channel benches ran once at four crossings of the specification's
+ranges (slow and cold, fast and hot at 3.0 V, ss devices with bcs passives,
+and ff devices with wcs passives), in both ranges. Every row holds there,
+the deepest swing (ss, 3.0 V, 70 C, bcs) gives an INL of 0.055 mV at 1 pF,
+and no block needed a repair. The stress bench at 10 pF needed a smaller
+time step at fast and hot (doc/failures.rst 4.8). doc/crossings.rst gives
+the figures and the command that made them.
 
 ## 3 Set-up
 
@@ -328,13 +335,13 @@ generators in about a second, `make rules` measures LU.b and the wide-line
 spaces on it with layout/rules.py, and `make layout_png` draws
 doc/kerint_core_layout.png from it with KLayout. `make -k -j4 crossings`
 runs the benches at the crossings of doc/crossings.rst, outside CI, in
-about CROSSTIME. `make flow` takes the sequencer through the stock OpenROAD
+about 25 minutes. `make flow` takes the sequencer through the stock OpenROAD
 flow in $FLOW_HOME into build/flow in about 2.5 minutes, and prints its
 routing violations and its worst setup and hold slack over the slow and fast
 corners. `make -j4 records` runs the model bench at each corner for its
 parameter file and then the long records through the model, outside CI,
 into doc/records_linearity.rst and doc/records_noise.rst, in about
-RECORDSTIME. After `make signoff`, `make datasheet` draws the datasheet's
+6 minutes. After `make signoff`, `make datasheet` draws the datasheet's
 plots from the run folders and writes the results tables of
 doc/datasheet.rst and of this README.
 
