@@ -628,7 +628,8 @@ which the header of each patch names.
    * - rangeswitch_well_on_out
      - the n-well of the range switch strapped to out instead of vref, in the
        schematic and in the layout script
-     - full_scale_step_10p, 0.555 to 0.708 V
+     - full_scale_step_10p_typical, 0.655 V at typical (0.555 to 0.708 V
+       at the four corners)
    * - layout_cf_strap_missing
      - the strap from Cf's bottom plate to out left out of the layout script
      - LVS of kerint_core
@@ -637,9 +638,10 @@ The first five are faults of signoff/kerint.toml, and the sign-off run
 behind the tables caught all five. bias_cascode_diode_wide read 58.3 to
 58.6 dB of ota_gain, tswitch_s1_narrow 48.1 to 49.7 deg of reset margin,
 and rangeswitch_well_on_out a full-scale step of 0.555 to 0.708 V in the
-10 pF range. The faults took 538 s of wall time in that run, most of it in
-rangeswitch_well_on_out, whose forward-biased junctions slow the
-channel_10p runs to about 130 s of CPU a corner. The layout fault belongs to
+10 pF range, judged then on full_scale_step_10p at every corner. The faults
+took 538 s of wall time in that run, most of it in rangeswitch_well_on_out,
+so that fault is now judged on full_scale_step_10p_typical, which reruns
+one channel_10p cycle set at typical. The layout fault belongs to
 signoff/kerint_core.toml and was caught there by LVS. Each circuit fault
 patches the cell that the sign-off simulates: tswitch_s1_narrow and
 rangeswitch_well_on_out change their cell and the layout script together,

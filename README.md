@@ -314,17 +314,17 @@ tables and the sequencer and passes the tests.
     make channel
     make test
 
-On a fresh clone `make channel` ran for MAKECHANNEL. It creates the Python
-environment, compiles the sequencer, draws the core, and then runs
-`signoff sim` of the channel bench, which extracts the core and simulates
+On a fresh clone of commit 9af8dbf with an empty HOME, `make channel` ran
+for 15 min 7 s. It creates the Python environment, compiles the sequencer,
+draws the core, and then runs `signoff sim` of the channel bench, which extracts the core and simulates
 seven cycles with the sequencer under d_cosim. Nothing is printed during
 the simulation. At the end signoff prints the bench's measures and its
 verdict on each row that the bench serves, and the target prints the
 figures of the measurement script: the INL, pedestal, gain error,
 full-scale step and power of the single sample, the CDS step, INL, zero and
 gain error, the seven steps and the CPU time. `make test` then ran for
-MAKETEST, most of it building the gm/ID tables, and prints pytest's dots and
-its closing count.
+51 s, building the gm/ID tables and then the tests, and prints pytest's dots
+and its closing count.
 
 `make signoff` runs the whole sign-off of the channel in about 27 minutes on
 8 cores, and `make bench BENCH=noise CORNER=fast` runs one bench at one
