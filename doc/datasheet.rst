@@ -173,9 +173,9 @@ with the opposite passives) are reported in doc/crossings.rst.
 
 The table gives every row of the specification and every row of the
 project's own (stress, the 10 pF range and CDS), with the worst figure at
-each corner. It is written by doc/results.py from the values of one run of
-``signoff run signoff/kerint.toml`` on this tree, which ended with SIGNOFF
-PASS. In that run kerint_core is simulated from the netlist that signoff
+each corner. It is written by doc/results.py from the values of the run of
+``signoff run signoff/kerint.toml`` in the CI job on a clean clone of commit
+2bc5c54, which ended with SIGNOFF PASS. In that run kerint_core is simulated from the netlist that signoff
 extracts from its drawn layout, wiring capacitance included, and every other
 block from its schematic. signoff's own table labels every row of this
 configuration "schematic", while the cells.spice of each run holds the
@@ -635,13 +635,14 @@ which the header of each patch names.
      - LVS of kerint_core
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
-behind the tables caught all five. bias_cascode_diode_wide read 58.3 to
-58.6 dB of ota_gain, tswitch_s1_narrow 48.1 to 49.7 deg of reset margin,
-and rangeswitch_well_on_out a full-scale step of 0.555 to 0.708 V in the
-10 pF range, judged then on full_scale_step_10p at every corner. The faults
-took 538 s of wall time in that run, most of it in rangeswitch_well_on_out,
-so that fault is now judged on full_scale_step_10p_typical, which reruns
-one channel_10p cycle set at typical. The layout fault belongs to
+behind the tables caught all five in 148 s. bias_cascode_diode_wide read
+58.3 to 58.6 dB of ota_gain, tswitch_s1_narrow 48.1 to 49.7 deg of reset
+margin, and rangeswitch_well_on_out a full-scale step of 0.655 V in the
+10 pF range at typical. rangeswitch_well_on_out is judged on
+full_scale_step_10p_typical, because its forward-biased junctions double
+the CPU time of the channel_10p bench. In an earlier sign-off run, where it
+was judged on full_scale_step_10p, it read 0.555 to 0.708 V at the four
+corners and took 538 s. The layout fault belongs to
 signoff/kerint_core.toml and was caught there by LVS. Each circuit fault
 patches the cell that the sign-off simulates: tswitch_s1_narrow and
 rangeswitch_well_on_out change their cell and the layout script together,

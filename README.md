@@ -93,8 +93,9 @@ The channel is judged at the four corners below.
 The next table gives each row of the specification and each row of the
 project's own (stress, the 10 pF range and CDS), with its worst figure at
 each corner. doc/results.py writes it (`make datasheet`) from
-spec/values.csv of one run of `signoff run signoff/kerint.toml` on this
-tree, which ended with SIGNOFF PASS. In that run kerint_core is simulated
+spec/values.csv of the run of `signoff run signoff/kerint.toml` in the CI
+job on a clean clone of commit 2bc5c54, which ended with SIGNOFF PASS. Every
+later commit changes documents only. In that run kerint_core is simulated
 from the netlist that signoff extracts from its drawn layout (wiring
 capacitance included), and every other block from its schematic with
 junction areas and estimated wire loads. The trim rows run on the extracted
@@ -326,7 +327,7 @@ gain error, the seven steps and the CPU time. `make test` then ran for
 51 s, building the gm/ID tables and then the tests, and prints pytest's dots
 and its closing count.
 
-`make signoff` runs the whole sign-off of the channel in about 27 minutes on
+`make signoff` runs the whole sign-off of the channel in about 20 minutes on
 8 cores, and `make bench BENCH=noise CORNER=fast` runs one bench at one
 corner, from about 10 s (reset_loop, integrate_loop, noise) to about 2
 minutes (channel_10p) and 16 minutes (channel). `make layout` draws
@@ -351,7 +352,18 @@ signoff/ at the same time and prints signoff/pending.
 
 ## 4 Run time
 
-CITIME
+The channel bench is the longest run. In the CI job (.ci/run) on a clean
+clone of commit 2bc5c54 with an empty HOME, its CPU time, printed as the
+figure cpu_s, was 917 s at typical, 919 s at slow, 1016 s at slow_cold and
+917 s at fast, with the extracted core and eight jobs, so the bench keeps its
+10 MHz clock. The channel_10p bench took 148, 144, 152 and 141 s of CPU at
+the same corners. `signoff run signoff/kerint.toml` judged its rows in
+1019 s and its five planted faults in 148 s, and the drawn core's own
+configuration ran at the same time with two jobs and was over within a
+minute. The whole CI job took 1236 s of wall time, from the creation of the
+Python environment to the printed pending list. 409 tests passed, both
+configurations ended with SIGNOFF PASS, and its values.csv is identical to
+that of the sign-off run made while the documents were written.
 
 ## 5 Folders
 
