@@ -196,6 +196,23 @@ def read_values(path, required):
     return values
 
 
+def read_figures(path):
+    """Lines 'name = number' that a bench's script printed, such as its post.log."""
+    figures = {}
+    for number, line in enumerate(_text(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        where = f"{Path(path).name} line {number}"
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or not name:
+            raise BenchError(f"{where}: '{line.strip()}' is no figure")
+        if name in figures:
+            raise BenchError(f"{where}: {name} is given twice")
+        figures[name] = _number(value.strip(), where)
+    return figures
+
+
 def read_table(path, columns, least_rows):
     """Rows of numbers under an optional header line of names."""
     rows = []

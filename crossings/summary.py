@@ -6,6 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from readout import BenchError, read_figures  # noqa: E402
+
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_hot_bcs", "fast_cold_wcs")
 
 # what `signoff sim` prints for one bench at one corner and its settings, such as
@@ -67,16 +71,10 @@ def post_figures(folder, bench, crossing, settings=""):
     path = Path(folder) / f"{crossing}.{bench}" / "spec" / bench / run / "post.log"
     if not path.is_file():
         return {}
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise SummaryError(f"{path}: '{line}' is no figure")
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise SummaryError(f"{path}: '{line}' is not a number") from None
-    return figures
+    try:
+        return read_figures(path)
+    except BenchError as error:
+        raise SummaryError(str(error)) from None
 
 
 def table(folder):

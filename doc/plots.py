@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
 from channel import end_point_line  # noqa: E402
-from readout import BenchError, main_guard, read_table, read_values  # noqa: E402
+from readout import BenchError, main_guard, read_figures, read_table, read_values  # noqa: E402
 
 CORNERS    = ("typical", "slow", "slow_cold", "fast")
 SAMPLES    = 30
@@ -113,18 +113,10 @@ def offset_plot(run, path):
 
 def post_figure(folder, name):
     """One figure that a bench's script printed into the run folder's post.log."""
-    figures = {}
-    try:
-        text = (folder / "post.log").read_text()
-    except OSError as error:
-        raise BenchError(f"{folder / 'post.log'} cannot be read: {error}") from None
-    for line in text.splitlines():
-        key, _, value = line.partition(" = ")
-        figures[key.strip()] = value.strip()
-    try:
-        return float(figures[name])
-    except (KeyError, ValueError):
-        raise BenchError(f"{folder / 'post.log'} lacks a number for {name}") from None
+    figures = read_figures(folder / "post.log")
+    if name not in figures:
+        raise BenchError(f"{folder / 'post.log'} lacks a number for {name}")
+    return figures[name]
 
 
 def noise_plot(run, path):

@@ -18,6 +18,10 @@ import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from readout import BenchError, read_figures  # noqa: E402
+
 CONFIG  = ROOT / "signoff/kerint.toml"
 PENDING = ROOT / "signoff/pending"
 CORNERS = ("typical", "slow", "slow_cold", "fast")
@@ -192,16 +196,12 @@ def printed(folder, name):
     """One figure of a run folder's post.log."""
     path = folder / "post.log"
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ResultsError(f"{path} cannot be read: {error}") from None
-    found = [line.partition(" = ")[2] for line in text.splitlines() if line.partition(" = ")[0].strip() == name]
-    if len(found) != 1:
-        raise ResultsError(f"{path} prints {name} {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise ResultsError(f"{path}: {name} = {found[0]!r} is not a number") from None
+        figures = read_figures(path)
+    except BenchError as error:
+        raise ResultsError(str(error)) from None
+    if name not in figures:
+        raise ResultsError(f"{path} prints {name} 0 times, not once")
+    return figures[name]
 
 
 def mode_folder(run, bench, corner, tokens):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import plots  # noqa: E402
 import results  # noqa: E402
-from readout import BenchError  # noqa: E402
+from readout import BenchError, read_figures  # noqa: E402
 
 ROWS = [
     {"name": "ota_gain", "figure": "ota_dc.gain_min_db", "min": 70, "unit": "dB"},
@@ -156,3 +156,29 @@ def test_mode_rows_fail_on_a_garbled_figure(tmp_path):
     log.write_text(log.read_text().replace("fs_step_v = 0.0", "fs_step_v = 0.O"))
     with pytest.raises(results.ResultsError, match="not a number"):
         results.mode_rows(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Figures printed by a bench's script
+# ----------------------------------------------------------------------------
+
+def test_read_figures_known_answer(tmp_path):
+    (tmp_path / "post.log").write_text("inl_mv = 0.0382\n\nfs_step_v = -0.9897\n")
+    assert read_figures(tmp_path / "post.log") == {"inl_mv": 0.0382, "fs_step_v": -0.9897}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("inl_mv = 0.1\ninl_mv = 0.2\n", "given twice"),
+    ("inl_mv = 0.O\n", "not a number"),
+    ("inl_mv 0.1\n", "no figure"),
+    (" = 0.1\n", "no figure"),
+])
+def test_read_figures_bad_input_fails(tmp_path, text, words):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(BenchError, match=words):
+        read_figures(tmp_path / "post.log")
+
+
+def test_read_figures_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        read_figures(tmp_path / "post.log")
