@@ -436,6 +436,8 @@ proc draw_core {out_file} {
         {cf cr cr cr cr cc}
         {cr cr cr cr cr cc}
     }
+    # Neighbours of one group are joined plate to plate, bottom plates on
+    # Metal5 and top plates on TopMetal1. Cf is joined to no other unit.
     array set count {cc 0 cr 0}
     for {set row 0} {$row < 3} {incr row} {
         for {set column 0} {$column < 6} {incr column} {
@@ -444,21 +446,9 @@ proc draw_core {out_file} {
             set y [expr {$cap_y0 + $row * $cap_pitch}]
             if {$group eq "cf"} {
                 place xcf $unit $x $y
-            } else {
-                place x$group[incr count($group)] $unit $x $y
-            }
-        }
-    }
-    # Neighbours of one group are joined plate to plate, bottom plates on
-    # Metal5 and top plates on TopMetal1. Cf is joined to no other unit.
-    for {set row 0} {$row < 3} {incr row} {
-        for {set column 0} {$column < 6} {incr column} {
-            set group [lindex $groups $row $column]
-            set x [expr {$cap_x0 + $column * $cap_pitch}]
-            set y [expr {$cap_y0 + $row * $cap_pitch}]
-            if {$group eq "cf"} {
                 continue
             }
+            place x$group[incr count($group)] $unit $x $y
             if {$column < 5 && [lindex $groups $row [expr {$column + 1}]] eq $group} {
                 hstrap metal5 [expr {$x + 13.0}] [expr {$x + $cap_pitch - 13.0}] $y 2.0
                 hstrap metal6 [expr {$x + 12.0}] [expr {$x + $cap_pitch - 12.0}] $y 2.0
