@@ -175,9 +175,9 @@ The table gives every row of the specification and every row of the
 project's own (stress, the 10 pF range and CDS), with the worst figure at
 each corner. It is written by doc/results.py from the values of the run of
 ``signoff run signoff/kerint.toml`` in the CI job on a clean clone of commit
-2bc5c54, which ended with SIGNOFF PASS. In that run kerint_core is simulated from the netlist that signoff
-extracts from its drawn layout, wiring capacitance included, and every other
-block from its schematic. signoff's own table labels every row of this
+ebe8a72, which ended with SIGNOFF PASS. In that run kerint_core is
+simulated from the netlist that signoff extracts from its drawn layout,
+wiring capacitance included, and every other block from its schematic. signoff's own table labels every row of this
 configuration "schematic", while the cells.spice of each run holds the
 extracted kerint_core, and the column "Simulated" gives what the run folders
 hold. Rows with samples give the worst of 30 mismatch samples at typical.
@@ -635,7 +635,7 @@ which the header of each patch names.
      - LVS of kerint_core
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
-behind the tables caught all five in 148 s. bias_cascode_diode_wide read
+behind the tables caught all five in 150 s. bias_cascode_diode_wide read
 58.3 to 58.6 dB of ota_gain, tswitch_s1_narrow 48.1 to 49.7 deg of reset
 margin, and rangeswitch_well_on_out a full-scale step of 0.655 V in the
 10 pF range at typical. rangeswitch_well_on_out is judged on

@@ -94,7 +94,7 @@ The next table gives each row of the specification and each row of the
 project's own (stress, the 10 pF range and CDS), with its worst figure at
 each corner. doc/results.py writes it (`make datasheet`) from
 spec/values.csv of the run of `signoff run signoff/kerint.toml` in the CI
-job on a clean clone of commit 2bc5c54, which ended with SIGNOFF PASS. Every
+job on a clean clone of commit ebe8a72, which ended with SIGNOFF PASS. Every
 later commit changes documents only. In that run kerint_core is simulated
 from the netlist that signoff extracts from its drawn layout (wiring
 capacitance included), and every other block from its schematic with
@@ -353,17 +353,18 @@ signoff/ at the same time and prints signoff/pending.
 ## 4 Run time
 
 The channel bench is the longest run. In the CI job (.ci/run) on a clean
-clone of commit 2bc5c54 with an empty HOME, its CPU time, printed as the
-figure cpu_s, was 917 s at typical, 919 s at slow, 1016 s at slow_cold and
-917 s at fast, with the extracted core and eight jobs, so the bench keeps its
-10 MHz clock. The channel_10p bench took 148, 144, 152 and 141 s of CPU at
+clone of commit ebe8a72 with an empty HOME, its CPU time, printed as the
+figure cpu_s, was 956 s at typical, 958 s at slow, 1033 s at slow_cold and
+940 s at fast, with the extracted core and eight jobs, so the bench keeps its
+10 MHz clock. The channel_10p bench took 139, 140, 158 and 142 s of CPU at
 the same corners. `signoff run signoff/kerint.toml` judged its rows in
-1019 s and its five planted faults in 148 s, and the drawn core's own
+1036 s and its five planted faults in 150 s, and the drawn core's own
 configuration ran at the same time with two jobs and was over within a
-minute. The whole CI job took 1236 s of wall time, from the creation of the
-Python environment to the printed pending list. 409 tests passed, both
+minute. The whole CI job took 1257 s of wall time, from the creation of the
+Python environment to the printed pending list. 415 tests passed, both
 configurations ended with SIGNOFF PASS, and its values.csv is identical to
-that of the sign-off run made while the documents were written.
+those of the CI run of 2bc5c54 and of the sign-off run made while the
+documents were written.
 
 ## 5 Folders
 
