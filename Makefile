@@ -48,10 +48,15 @@ record: build/gmid/.done
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: build/gds/kerint_core.gds
+# Every drawn cell has its own script, which sources layout/procs.tcl.
+DRAWN  := kerint_core kerint_bias kerint_trimdac kerint_follower \
+          kerint_lvlshift_rest_high kerint_lvlshift_rest_low
+GDS    := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
-build/gds/kerint_core.gds: layout/kerint_core.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kerint_core.tcl </dev/null
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/procs.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 # the committed picture of the layout, drawn from the GDS by KLayout
 layout_png: doc/kerint_core_layout.png
@@ -76,18 +81,20 @@ flow: build/venv/.done
 test: build/venv/.done build/gmid/.done build/tb/kerint_seq_cosim.vvp
 	$(PYTHON) -m pytest -q tests
 
-channel: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
+channel: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 	@cat build/signoff/kerint.sim.channel/spec/channel/$(CORNER)/post.log
 
-bench: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
+bench: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# LU.b and the wide-line spaces, measured on the drawn core
-rules: build/venv/.done build/gds/kerint_core.gds
-	$(PYTHON) layout/rules.py build/gds/kerint_core.gds kerint_core
+# LU.b and the wide-line spaces, measured on every drawn cell
+rules: build/venv/.done $(GDS)
+	status=0; for cell in $(DRAWN); do \
+	    $(PYTHON) layout/rules.py build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
-signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
+signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	signoff run $(CONFIG)
 
 # the datasheet's plots and results tables, and the README's table, from
@@ -111,7 +118,7 @@ datasheet: build/venv/.done
 crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing).$(bench).log))
 	$(PYTHON) crossings/summary.py build/crossings > doc/crossings_table.rst
 
-build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp build/gds/kerint_core.gds
+build/crossings/%.log: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	mkdir -p build/crossings
 	signoff sim crossings/kerint_crossings.toml $(lastword $(subst ., ,$*)) \
 	    --corner $(firstword $(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1; \
@@ -131,7 +138,7 @@ RECORD_PARAMS  := $(foreach corner,$(RECORD_CORNERS),build/records/$(corner)/mod
 
 records: doc/records_linearity.rst doc/records_noise.rst
 
-build/records/%/model_params.txt: build/venv/.done build/gds/kerint_core.gds
+build/records/%/model_params.txt: build/venv/.done $(GDS)
 	mkdir -p build/records/$*
 	signoff sim $(CONFIG) model --corner $* --out build/records/$*/sim > build/records/$*/sim.log 2>&1; \
 	    echo "signoff sim exit status $$?" >> build/records/$*/sim.log
