@@ -67,15 +67,4 @@ xnec  vbn    vbnc   ne     vss  sg13_hv_nmos  w=63u   l=4u  ng=7
 xne   ne     vbn    vss    vss  sg13_hv_nmos  w=11.4u l=6u  ng=2
 +     as=3.88p  ad=2.17p  ps=24.2u  pd=12.2u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwnref  nref  vss  cparasitic  c=15f
-xwnb    nb    vss  cparasitic  c=5f
-xwnd    nd    vss  cparasitic  c=5f
-xwpb    pb    vss  cparasitic  c=5f
-xwpc    pc    vss  cparasitic  c=5f
-xwpe    pe    vss  cparasitic  c=5f
-xwne    ne    vss  cparasitic  c=5f
-
 .ends kerint_bias

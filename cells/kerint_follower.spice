@@ -20,10 +20,4 @@ xsrc   out  vbp  vdd  vdd  sg13_hv_pmos  w=16u  l=2u    ng=4
 xfol   vss  in   out  out  sg13_hv_pmos  w=20u  l=0.5u  ng=4
 +      as=5.30p  ad=3.80p  ps=32.12u  pd=21.52u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwin    in   vss  cparasitic  c=20f
-xwout   out  vss  cparasitic  c=40f
-
 .ends kerint_follower
