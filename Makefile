@@ -58,6 +58,9 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.tcl layout/procs.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
+# both shifter cells draw through one shared procedure
+build/gds/kerint_lvlshift_rest_high.gds build/gds/kerint_lvlshift_rest_low.gds: layout/lvlshift.tcl
+
 # the committed picture of the layout, drawn from the GDS by KLayout
 layout_png: doc/kerint_core_layout.png
 
