@@ -13,7 +13,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include $ROOT/cells/kerint_lvlshift.spice
+.include $ROOT/cells/kerint_lvlshift_rest_high.spice
+.include $ROOT/cells/kerint_lvlshift_rest_low.spice
 .include $ROOT/benches/sequencer_drive.inc
 
 .param vdd         = 3.3
@@ -40,8 +41,8 @@ Vref  ref  0 1.6
 Xwire_reset reset_on 0 cparasitic c=10f
 Xwire_shunt shunt_on 0 cparasitic c=10f
 
-Xshift_reset vdd vddd 0 reset_on reset_gate sw_b kerint_lvlshift rest=1
-Xshift_shunt vdd vddd 0 shunt_on shunt_gate sh_b kerint_lvlshift rest=0
+Xshift_reset vdd vddd 0 reset_on reset_gate sw_b kerint_lvlshift_rest_high
+Xshift_shunt vdd vddd 0 shunt_on shunt_gate sh_b kerint_lvlshift_rest_low
 
 XS1a ref sw_b ref ref sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XS1b ref sw_b ref ref sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -130,8 +131,11 @@ Xwire_sh sh_b 0 cparasitic c=20f
 
 .save v(reset_on) v(shunt_on) v(hold) v(first) v(sw_b) v(sh_b) v(xshift_reset.rail) v(xshift_shunt.rail) i(Vvdd) i(Vvddd)
 
+* ngspice drops trtol to 1 for the whole circuit when an XSPICE device is
+* present; xtrtol puts its default back for this run.
 .control
 set num_threads=1
+set xtrtol=7
 .endc
 
 .end

@@ -12,8 +12,9 @@
 *
 * reset_on, shunt_on, hold and first each come out on vddd from one
 * sg13g2_buf_1.
-* The clock runs at 10 MHz (seq_tclk) with its first rising edge at 51 ns.
-* Build the sequencer first with
+* The 10 MHz clock is made inside the d_cosim wrapper with its first rising
+* edge at 51.1 ns; seq_tclk gives its period to the including deck's
+* measures. Build the sequencer first with
 *   iverilog -g2012 -s kerint_seq_cosim -o build/tb/kerint_seq_cosim.vvp
 *            tb/kerint_seq_cosim.sv rtl/kerint_seq.sv
 
@@ -22,12 +23,8 @@
 .param seq_tclk = 100n
 
 * ----------------------------------------------------------------------------
-* Clock and reset
+* Reset
 * ----------------------------------------------------------------------------
-
-Vseq_clk    seq_clk_source 0 pulse(0 {vddd} 50n 2n 2n {seq_tclk/2-2n} {seq_tclk})
-Xseq_rclk   seq_clk_source seq_clk 0 rsil w=1u l=7u          ; generator of about 50 ohm
-Xseq_wclk   seq_clk 0 cparasitic c=20f
 
 Vseq_rst    seq_rst_source 0 pwl(0 0 {seq_release} 0 {seq_release+2n} {vddd})
 Xseq_rrst   seq_rst_source seq_rst_n 0 rppd w=0.5u l=2u    ; about 1 kohm
@@ -75,21 +72,21 @@ Xseq_rcds seq_cds_source seq_cds 0 rppd w=0.5u l=2u
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
-* The input threshold is one level with no unknown band, because a clock that
-* passes through x gives Verilog two rising edges. The bridges' edges and the
+* The input threshold is one level with no unknown band, because an input
+* that passes through x gives Verilog two edges. The bridges' edges and the
 * cosimulation delay stand for the flip-flops' clock-to-output time. reset_on
 * comes out of the wrapper inverted and its bridge swaps the levels, because
 * d_cosim holds its outputs at 0 through the operating point and the channel
 * must start in reset.
 
-Aseq_in  [seq_clk seq_rst_n seq_p11 seq_p10 seq_p9 seq_p8 seq_p7 seq_p6 seq_p5
+Aseq_in  [seq_rst_n seq_p11 seq_p10 seq_p9 seq_p8 seq_p7 seq_p6 seq_p5
 +         seq_p4 seq_p3 seq_p2 seq_p1 seq_p0 seq_g2 seq_g1 seq_g0 seq_cds]
-+        [seq_clk_d seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
++        [seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
 +         seq_p6_d seq_p5_d seq_p4_d seq_p3_d seq_p2_d seq_p1_d seq_p0_d
 +         seq_g2_d seq_g1_d seq_g0_d seq_cds_d] seq_input
 .model seq_input adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 
-Aseq     [seq_clk_d seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
+Aseq     [seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
 +         seq_p6_d seq_p5_d seq_p4_d seq_p3_d seq_p2_d seq_p1_d seq_p0_d
 +         seq_g2_d seq_g1_d seq_g0_d seq_cds_d]
 +        [seq_reset_off_d seq_shunt_on_d seq_hold_d seq_first_d] seq_logic
