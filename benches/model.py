@@ -35,17 +35,15 @@ from pathlib import Path
 import numpy as np
 
 import trim
-from noise import band_power, hold_noise, operating_point
+from noise import CDS_INTERVAL, CLOCK, FIRST, INTEGRATION, PERIOD, band_power, hold_noise, operating_point
 from readout import (BenchError, check_icarus_run, command_inputs, figure, kit_root, main_guard, read_table,
                      read_values, rising, run_icarus, run_ngspice)
 
 ROOT = Path(__file__).resolve().parent.parent
 
 FULL_SCALE   = 1.0
-CLOCK        = 100e-9
-FIRST        = 32
-COMPARED     = {"current": 5e-9, "period": 1000, "gap": 2, "trim": 40, "range10": 0}
-COMPARED_10P = {"current": 50e-9, "period": 1000, "gap": 2, "trim": 40, "range10": 1}
+COMPARED     = {"current": 5e-9, "period": PERIOD, "gap": 2, "trim": 40, "range10": 0}
+COMPARED_10P = {"current": 50e-9, "period": PERIOD, "gap": 2, "trim": 40, "range10": 1}
 RANGES       = (0, 1)
 STEP_CURRENT = {0: 8e-9, 1: 80e-9}
 CODES        = (0, 32, 63)
@@ -57,7 +55,7 @@ TIME_LIMIT   = 10e-9
 # integrate-state noise: the intervals over which the fitted poles must
 # match the weighted spectrum, the candidate time constants (six a decade
 # from 10 ns to 10 s), and the largest error of the fitted variance
-NOISE_INTERVALS = np.union1d(np.geomspace(1e-6, 1e-3, 25), [(1000 - FIRST) * CLOCK, 1000 * CLOCK])
+NOISE_INTERVALS = np.union1d(np.geomspace(1e-6, 1e-3, 25), [CDS_INTERVAL, INTEGRATION])
 NOISE_TAUS      = np.geomspace(1e-8, 10.0, 55)
 FIT_LIMIT       = 0.01
 
@@ -534,13 +532,14 @@ def read_cycles(text, count):
 
 
 def run_model(folder, parameters, currents, temperature, noise=0, seed=1, period=1000, gap=2, trim=32, range10=0,
-              step_ns=100.0):
+              cds=1, step_ns=100.0):
     """Run the sequencer and the model over the currents; the cycle rows."""
     currents_file = folder / "model_currents.txt"
     currents_file.write_text("".join(f"{current:.9g}\n" for current in currents))
     settings = {"PARAM_FILE": Path(parameters).resolve(), "CURRENTS": currents_file.resolve(),
                 "TEMPERATURE": float(temperature), "NOISE": int(noise), "SEED": int(seed), "PERIOD": int(period),
-                "GAP": int(gap), "TRIM": int(trim), "RANGE10": int(range10), "STEP_NS": float(step_ns)}
+                "GAP": int(gap), "TRIM": int(trim), "RANGE10": int(range10), "CDS": int(cds),
+                "STEP_NS": float(step_ns)}
     text = run_icarus(folder, "kerint_model_tb", [ROOT / "tb/kerint_model_tb.sv", ROOT / "model/kerint_model.sv",
                                                   ROOT / "rtl/kerint_seq.sv"], settings)
     check_icarus_run(text)
@@ -671,8 +670,7 @@ def main(argv):
     figure("aout_hold_10p_transistor_v", measured_10p["aout_hold"])
     for range10 in RANGES:
         suffix = "_10p" if range10 else ""
-        single, cds = np.sqrt(pole_variance(poles[range10], [COMPARED["period"] * CLOCK,
-                                                            (COMPARED["period"] - FIRST) * CLOCK]))
+        single, cds = np.sqrt(pole_variance(poles[range10], [INTEGRATION, CDS_INTERVAL]))
         figure(f"pedestal{suffix}_mv", values[range_name("pedestal_v", range10)] * 1e3)
         figure(f"lag{suffix}_us", values[range_name("lag_s", range10)] * 1e6)
         figure(f"cf{suffix}_pf", values[range_name("cf_f", range10)] * 1e12)

@@ -6,10 +6,15 @@ import numpy as np
 
 from readout import BenchError, figure, main_guard, read_table, read_values, rising, run_folder
 
-INTEGRATION = 100e-6
-# the CDS result is read between first, 32 cycles of 100 ns after the
-# reset, and hold
-CDS_INTERVAL = INTEGRATION - 32 * 100e-9
+# Sequencer timing of every bench: a 100 ns clock, an integration of 1000
+# cycles, and the CDS result read between first, 32 cycles after the fall
+# of reset_on, and hold. The model bench and its records take it from here.
+CLOCK        = 100e-9
+PERIOD       = 1000
+FIRST        = 32
+INTEGRATION  = PERIOD * CLOCK
+CDS_INTERVAL = (PERIOD - FIRST) * CLOCK
+
 LOWEST      = 1.0
 OP_LIMIT    = 1e-3
 SUBSTEPS    = 16

@@ -23,13 +23,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import FIRST, pole_variance, run_model  # noqa: E402
+from model import pole_variance, run_model  # noqa: E402
+from noise import CLOCK, FIRST  # noqa: E402
 from readout import BenchError, main_guard  # noqa: E402
 
 CORNERS         = ("typical", "slow", "slow_cold", "fast")
 CURRENTS        = np.geomspace(0.1e-9, 10e-9, 100)
 PERIODS         = (100, 250, 500, 1000, 2000, 4000)
-CLOCK           = 100e-9
 FULL_SCALE      = 1.0
 NOMINAL_CF      = 1e-12
 INL_LIMIT_MV    = 2.5

@@ -2,18 +2,19 @@
 // kerint_model_tb.sv  sequencer and channel model over listed cycles
 // ============================================================================
 // Runs kerint_seq at 10 MHz into kerint_model, one cycle for each current
-// in the file CURRENTS (one current in A a line), in the range RANGE10.
+// in the file CURRENTS (one current in A a line), in the range RANGE10,
+// with the sequencer's cds pin at CDS.
 // Each current starts 1 us into its cycle's reset. For every cycle one
 // line is printed:
 //
 //   cycle N current I t_int_ns T t_first_ns T aout_reset V aout_first V aout_hold V
 //
 // aout_reset is the model's output at the last clock edge of the reset
-// phase, aout_first its output at the first sample of correlated double
-// sampling, FIRST clock cycles after the fall of reset_on, and aout_hold
-// its output at the rise of hold. The times count from the fall of
-// reset_on. A cycle whose hold rises before the first sample
-// prints nan for both first-sample values. The model bench and the long
+// phase, aout_first its output at the rise of the sequencer's first, the
+// first sample of correlated double sampling, and aout_hold its output at
+// the rise of hold. The times count from the fall of reset_on. A cycle in
+// which first does not rise (cds low) prints nan for both first-sample
+// values. The model bench and the long
 // records read these lines.
 
 `timescale 1ns / 1ps
@@ -28,11 +29,11 @@ module kerint_model_tb #(
     parameter      GAP         = 2,
     parameter      TRIM        = 32,
     parameter      RANGE10     = 0,
+    parameter      CDS         = 1,
     parameter real STEP_NS     = 100.0
 );
 
     localparam int MOST_CYCLES = 100000;
-    localparam int FIRST       = 32;
 
     // ------------------------------------------------------------------------
     // Sequencer and model
@@ -40,7 +41,7 @@ module kerint_model_tb #(
 
     logic clk   = 1'b0;
     logic rst_n = 1'b0;
-    logic reset_on, shunt_on, hold;
+    logic reset_on, shunt_on, hold, first;
     real  iin   = 0.0;
     real  aout;
 
@@ -51,11 +52,11 @@ module kerint_model_tb #(
         .rst_n    (rst_n),
         .period   (12'(PERIOD)),
         .gap      (3'(GAP)),
-        .cds      (1'b0),
+        .cds      (1'(CDS)),
         .reset_on (reset_on),
         .shunt_on (shunt_on),
         .hold     (hold),
-        .first    ()
+        .first    (first)
     );
 
     kerint_model #(
@@ -135,17 +136,17 @@ module kerint_model_tb #(
             aout_reset = aout;
         end
 
-    // the first sample, at the clock edge on which kerint_seq raises first
     always @(negedge reset_on) begin
         opened_ns     = $realtime;
         sampled_first = 1'b0;
-        repeat (FIRST) @(posedge clk);
-        if (hold !== 1'b1) begin
-            channel.advance();
-            aout_first    = aout;
-            first_ns      = $realtime - opened_ns;
-            sampled_first = 1'b1;
-        end
+    end
+
+    // the first sample, at the rise of first as the ADC takes it
+    always @(posedge first) begin
+        channel.advance();
+        aout_first    = aout;
+        first_ns      = $realtime - opened_ns;
+        sampled_first = 1'b1;
     end
 
     always @(posedge hold) begin

@@ -178,10 +178,18 @@ def test_cds_cancels_the_pedestal_and_keeps_the_unsettled_lag(tmp_path):
     assert row.aout_first - row.aout_hold == pytest.approx(0.484 - 5e-3 * math.exp(-3.2), abs=5e-6)
 
 
-def test_first_sample_of_a_short_cycle_is_nan(tmp_path):
-    row, = cycles(tmp_path, IDEAL, period=20)
+def test_first_sample_is_nan_with_cds_low(tmp_path):
+    row, = cycles(tmp_path, IDEAL, period=20, cds=0)
     assert math.isnan(row.aout_first) and math.isnan(row.t_first)
     assert row.aout_hold == pytest.approx(1.6 - 5e-9 * 2e-6 / 1e-12, abs=1e-9)
+
+
+def test_first_sample_of_a_short_cycle_with_cds(tmp_path):
+    # the sequencer stretches the integration to 33 cycles, so first comes before hold
+    row, = cycles(tmp_path, IDEAL, period=20)
+    assert row.t_first == pytest.approx(3.2e-6, abs=1e-12)
+    assert row.t_int == pytest.approx(3.3e-6, abs=1e-12)
+    assert row.aout_first - row.aout_hold == pytest.approx(5e-9 * 0.1e-6 / 1e-12, abs=1e-9)
 
 
 def pole_variance(rms, tau, interval):
