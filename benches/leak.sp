@@ -43,9 +43,9 @@ vshunt  shunt_src 0         pwl(0 0 20.2u 0 20.25u {vddd})
 rshunt  shunt_src shunt_on  10k
 vrange  range_src 0         {range10*vddd}
 rrange  range_src range10   10k
-xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift rest=1
-xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift rest=0
-xshrange vdd vddd 0 range10 park_b range_b                             kerint_lvlshift rest=0
+xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift_rest_high
+xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift_rest_low
+xshrange vdd vddd 0 range10 park_b range_b                             kerint_lvlshift_rest_low
 xwsw    sw_b      0         cparasitic  c=30f
 xwsh    sh_b      0         cparasitic  c=30f
 xwrange range_b   0         cparasitic  c=30f

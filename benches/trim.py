@@ -48,10 +48,10 @@ vreset  resetsrc 0        {vddd}
 rreset  resetsrc reset_on 10k
 vshunt  shuntsrc 0        0
 rshunt  shuntsrc shunt_on 10k
-xshreset vdd vddd vss reset_on reset_hv sw_b kerint_lvlshift rest=1
-xshshunt vdd vddd vss shunt_on shunt_hv sh_b kerint_lvlshift rest=0
+xshreset vdd vddd vss reset_on reset_hv sw_b kerint_lvlshift_rest_high
+xshshunt vdd vddd vss shunt_on shunt_hv sh_b kerint_lvlshift_rest_low
 rrange  range10  vss      10k
-xshrange vdd vddd vss range10 park_b range_b kerint_lvlshift rest=0
+xshrange vdd vddd vss range10 park_b range_b kerint_lvlshift_rest_low
 
 * the follower gate draws no DC current, so out is left without it
 xcore   vdd vss sum ref out sw_b sh_b range_b park_b foldp foldn vbp vbpc vbn vbnc kerint_core

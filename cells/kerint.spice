@@ -18,9 +18,9 @@ xfollow  vdd vss out aout vbp                                                 ke
 * Every shifter rests while vddd is absent: the reset_on shifter powers up
 * with out high (S1 closed), the shunt_on one with out low (S2 open) and the
 * range10 one with out low (Crange parked, the 1 pF range).
-xshreset vdd vddd vss reset_on reset_hv sw_b                                 kerint_lvlshift rest=1
-xshshunt vdd vddd vss shunt_on shunt_hv sh_b                                 kerint_lvlshift rest=0
-xshrange vdd vddd vss range10  park_b   range_b                              kerint_lvlshift rest=0
+xshreset vdd vddd vss reset_on reset_hv sw_b                                 kerint_lvlshift_rest_high
+xshshunt vdd vddd vss shunt_on shunt_hv sh_b                                 kerint_lvlshift_rest_low
+xshrange vdd vddd vss range10  park_b   range_b                              kerint_lvlshift_rest_low
 
 * ----------------------------------------------------------------------------
 * Wire loads
