@@ -31,7 +31,8 @@
 .tran 20n {start + 7*cycle + 1u}
 
 * ngspice drops trtol to 1 for the whole circuit when an XSPICE device is
-* present; xtrtol puts its default back for this run.
+* present; xtrtol puts its default back for this run. Fewer rejected steps
+* also spare d_cosim, which cannot step back.
 .control
 set num_threads=1
 set numdgt=10

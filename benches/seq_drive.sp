@@ -103,7 +103,7 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .meas tran reset_cycles       param='(t_reset_fall2 - t_reset_rise)/seq_tclk'
 .meas tran first_cycles       param='(t_first_rise - t_reset_fall)/seq_tclk'
 .meas tran first_hold_ns      param='(t_first_fall - t_hold_fall)/1n'
-.meas tran clock_to_reset_ns  param='(t_reset_fall - 51n - seq_tclk*floor((t_reset_fall - 51n)/seq_tclk))/1n'
+.meas tran clock_to_reset_ns  param='(t_reset_fall - 51.1n - seq_tclk*floor((t_reset_fall - 51.1n)/seq_tclk))/1n'
 
 * Largest distance of a phase length from the one the pins ask for
 .meas tran phase_error_cycles param='max(max(max(abs(shunt_cycles - max(seq_gap, 1)), abs(integrate_cycles - max(seq_period, max(max(seq_gap, 1) + 1, 33*seq_cds)))), max(abs(hold_cycles - 32), abs(gap_cycles - max(seq_gap, 1)))), max(abs(reset_cycles - 128), abs(first_cycles - 32)))'
@@ -132,7 +132,8 @@ Xwire_sh sh_b 0 cparasitic c=20f
 .save v(reset_on) v(shunt_on) v(hold) v(first) v(sw_b) v(sh_b) v(xshift_reset.rail) v(xshift_shunt.rail) i(Vvdd) i(Vvddd)
 
 * ngspice drops trtol to 1 for the whole circuit when an XSPICE device is
-* present; xtrtol puts its default back for this run.
+* present; xtrtol puts its default back for this run. Fewer rejected steps
+* also spare d_cosim, which cannot step back.
 .control
 set num_threads=1
 set xtrtol=7

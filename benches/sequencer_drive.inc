@@ -74,7 +74,11 @@ Xseq_rcds seq_cds_source seq_cds 0 rppd w=0.5u l=2u
 * ----------------------------------------------------------------------------
 * The input threshold is one level with no unknown band, because an input
 * that passes through x gives Verilog two edges. The bridges' edges and the
-* cosimulation delay stand for the flip-flops' clock-to-output time. reset_on
+* cosimulation delay of 1 ns stand for the flip-flops' clock-to-output time.
+* d_cosim cannot step back, and it breaks the analog step a third of its
+* delay after the clock edge; at 300 ps that break lay 0.2 ns before the
+* output edge, and ngspice stalled there at the first fall of reset_on with
+* the drawn shifters. reset_on
 * comes out of the wrapper inverted and its bridge swaps the levels, because
 * d_cosim holds its outputs at 0 through the operating point and the channel
 * must start in reset.
@@ -90,7 +94,7 @@ Aseq     [seq_rst_n_d seq_p11_d seq_p10_d seq_p9_d seq_p8_d seq_p7_d
 +         seq_p6_d seq_p5_d seq_p4_d seq_p3_d seq_p2_d seq_p1_d seq_p0_d
 +         seq_g2_d seq_g1_d seq_g0_d seq_cds_d]
 +        [seq_reset_off_d seq_shunt_on_d seq_hold_d seq_first_d] seq_logic
-.model seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tb/kerint_seq_cosim.vvp"] delay=300p)
+.model seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tb/kerint_seq_cosim.vvp"] delay=1n)
 
 Aseq_reset [seq_reset_off_d] [seq_reset_on_a] seq_output_inverted
 Aseq_out   [seq_shunt_on_d seq_hold_d seq_first_d] [seq_shunt_on_a seq_hold_a seq_first_a] seq_output
