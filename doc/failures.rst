@@ -141,6 +141,26 @@ simulations with signoff sim at the corner named.
     crossing table showed them as not printed. crossings/summary.py now
     reads the script's figures from the run folder's post.log as well.
 
+4.10 Sequencer output edge at the first fall of reset_on
+    With the clock made inside the d_cosim wrapper and an output delay of
+    300 ps, the channel bench stopped with 'timestep too small' in several
+    runs. On the schematic leaves it stopped at slow_cold with xtrtol 7, and
+    at typical and fast with xtrtol 3. With the drawn leaves at typical it
+    stopped at the first fall of reset_on (14.7514 us) with xtrtol 3, with
+    xtrtol 3 and a 10 ns step limit, and without xtrtol. xtrtol 7 with a
+    10 ns step limit ran, but cost 187 s of CPU at slow_cold on the
+    schematic leaves against 104 s for the fix below. d_cosim
+    cannot step back in time. When the sequencer's output changes inside an
+    analog step, it breaks the step a third of its output delay after the
+    clock edge and sends the output at the full delay, so at 300 ps the two
+    time points lay 0.2 ns apart, and ngspice then accepted point after
+    point at the output edge without advancing. A deck holding only the
+    sequencer, one buffer and one shifter stalled the same way, and ran with
+    any delay from 400 ps up. The delay is now 1 ns, still a flip-flop's
+    clock-to-output time, with xtrtol 7. All four corners then ran with
+    every leaf extracted, and on the schematic leaves every step stayed
+    within 0.034 mV of the bench with the analog clock.
+
 5 Layout rule script
 --------------------
 
