@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "kerint.limits.toml"
 BENCH     = ROOT / "benches" / "ota_dc.sp"
-CELLS     = ("kerint_bias", "kerint_ota", "kerint_tswitch", "kerint_core",
+CELLS     = ("kerint_bias", "kerint_ota", "kerint_tswitch", "kerint_rangeswitch", "kerint_core",
              "kerint_trimdac", "kerint_follower")
 RECORD    = ROOT / "doc" / "design_record.rst"
 TARGET_V  = 1.1
@@ -22,6 +22,17 @@ QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "vgs", "vth")
 
 # Instance paths of the recorded cells in the ota_dc bench
 HIERARCHY = {"kerint_ota": "xcore.xota", "kerint_bias": "xbias"}
+
+# Replicas of the stages that the bias block feeds, judged by the row
+# bias_copy_error_pct of signoff/kerint_bias.toml (benches/bias_copy.sp):
+# stage, replica device, bias line, design current, drain voltage
+BIAS_REPLICAS = (
+    ("OTA tail",          "PMOS 9.6u/2u",        "vbp",  "12 uA",  "pair common source, and vdd - 0.45 V"),
+    ("OTA sinks",         "NMOS 19u/6u, ng 2",   "vbn",  "8.5 uA", "folding nodes"),
+    ("OTA NMOS cascodes", "NMOS 27u/4u, ng 3",   "vbnc", "2.1 uA", "OTA output 0.44 to 1.6 V"),
+    ("follower source",   "PMOS 16u/2u, ng 4",   "vbp",  "20 uA",  "aout 1.1 to 2.6 V"),
+)
+BIAS_COPY_LIMIT_PCT = 10
 
 # Roles of the OTA devices for the summary
 PAIR   = "xinp"
@@ -218,6 +229,11 @@ def table(rows):
              row["w"].rstrip("u"), row["l"].rstrip("u"), row["ng"],
              f"{row['ids'] * 1e6:.2f}", f"{row['gm_id']:.1f}",
              f"{abs(row['vds']):.2f}", f"{abs(row['vdss']):.2f}") for row in rows]
+    return simple_table(header, body)
+
+
+def simple_table(header, body):
+    """A reStructuredText simple table of the header and body rows."""
     widths = [max(len(line[i]) for line in (header, *body)) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     def line(cells):
@@ -291,6 +307,19 @@ def write_record(corner, rows, figures):
         "The bias devices and their operating points are listed below.",
         "",
         *table(bias),
+        "",
+        "4 Budgets of the bias replicas",
+        "------------------------------",
+        "",
+        "The drawn bias block has its own configuration, signoff/kerint_bias.toml,",
+        "whose row bias_copy_error_pct loads the block with replicas of the stages",
+        "that it feeds, at the voltages that they see in the channel, and takes the",
+        "worst distance of a replica's current from its design value. Its limit is",
+        f"{BIAS_COPY_LIMIT_PCT} %, the budget of architecture section 10, for every replica at every",
+        "corner. The replicas and their budgets are listed below, and the README",
+        "gives the measured figures.",
+        "",
+        *simple_table(("Stage", "Replica", "Bias line", "Design current", "Drain voltage"), BIAS_REPLICAS),
         "",
     ]
     RECORD.write_text("\n".join(text))

@@ -92,3 +92,23 @@ xpec    vbn branch cascode     PMOS  10      1       1   5.02     9.5          2
 xnec    vbn diode cascode      NMOS  63      4       7   5.02     16.1         0.55     0.13
 xne     vbn diode              NMOS  11.4    6       2   5.02     7.4          0.27     0.23
 ======  =====================  ====  ======  ======  ==  =======  ===========  =======  =========
+
+4 Budgets of the bias replicas
+------------------------------
+
+The drawn bias block has its own configuration, signoff/kerint_bias.toml,
+whose row bias_copy_error_pct loads the block with replicas of the stages
+that it feeds, at the voltages that they see in the channel, and takes the
+worst distance of a replica's current from its design value. Its limit is
+10 %, the budget of architecture section 10, for every replica at every
+corner. The replicas and their budgets are listed below, and the README
+gives the measured figures.
+
+=================  =================  =========  ==============  ====================================
+Stage              Replica            Bias line  Design current  Drain voltage
+=================  =================  =========  ==============  ====================================
+OTA tail           PMOS 9.6u/2u       vbp        12 uA           pair common source, and vdd - 0.45 V
+OTA sinks          NMOS 19u/6u, ng 2  vbn        8.5 uA          folding nodes
+OTA NMOS cascodes  NMOS 27u/4u, ng 3  vbnc       2.1 uA          OTA output 0.44 to 1.6 V
+follower source    PMOS 16u/2u, ng 4  vbp        20 uA           aout 1.1 to 2.6 V
+=================  =================  =========  ==============  ====================================
