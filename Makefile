@@ -49,8 +49,8 @@ record: build/gmid/.done
 # ----------------------------------------------------------------------------
 
 # Every drawn cell has its own script, which sources layout/procs.tcl.
-DRAWN  := kerint_core kerint_bias kerint_trimdac kerint_follower \
-          kerint_lvlshift_rest_high kerint_lvlshift_rest_low
+LEAVES := kerint_bias kerint_trimdac kerint_follower kerint_lvlshift_rest_high kerint_lvlshift_rest_low
+DRAWN  := kerint_core $(LEAVES)
 GDS    := $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
 layout: $(GDS)
@@ -61,11 +61,16 @@ build/gds/%.gds: layout/%.tcl layout/procs.tcl
 # both shifter cells draw through one shared procedure
 build/gds/kerint_lvlshift_rest_high.gds build/gds/kerint_lvlshift_rest_low.gds: layout/lvlshift.tcl
 
-# the committed picture of the layout, drawn from the GDS by KLayout
-layout_png: doc/kerint_core_layout.png
+# the committed pictures of the layout, drawn from the GDS by KLayout: the
+# core, and the leaves side by side
+
+layout_png: doc/kerint_core_layout.png doc/kerint_leaves_layout.png
 
 doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
+
+doc/kerint_leaves_layout.png: $(foreach cell,$(LEAVES),build/gds/$(cell).gds) doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $(foreach cell,$(LEAVES),build/gds/$(cell).gds) $@
 
 # ----------------------------------------------------------------------------
 # Logic flow
