@@ -81,24 +81,4 @@ xg3  foldn  ref_n  c3  vdd  sg13_hv_pmos  w=0.5u  l=0.5u  as=0.17p  ad=0.17p  ps
 xg4  foldn  ref_n  c4  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xg5  foldn  ref_n  c5  vdd  sg13_hv_pmos  w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwgate   gate   vss  cparasitic  c=30f
-xwfoldp  foldp  vss  cparasitic  c=15f
-xwfoldn  foldn  vss  cparasitic  c=15f
-xwrefn   ref_n  vss  cparasitic  c=20f
-xws0     s0     vss  cparasitic  c=2f
-xws1     s1     vss  cparasitic  c=2f
-xws2     s2     vss  cparasitic  c=2f
-xws3     s3     vss  cparasitic  c=2f
-xws4     s4     vss  cparasitic  c=3f
-xws5     s5     vss  cparasitic  c=3f
-xwc0     c0     vss  cparasitic  c=1f
-xwc1     c1     vss  cparasitic  c=1f
-xwc2     c2     vss  cparasitic  c=1f
-xwc3     c3     vss  cparasitic  c=1f
-xwc4     c4     vss  cparasitic  c=1f
-xwc5     c5     vss  cparasitic  c=1f
-
 .ends kerint_trimdac
