@@ -13,6 +13,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -55,7 +56,10 @@ MODE_FIGURES = (
 )
 
 # what each bench simulates, where it is not the channel's cells
-SOURCES = {"logic": "RTL and model in Icarus", "flow": "routed sequencer", "model": "model and extracted core"}
+SOURCES = {"logic": "RTL and model in Icarus", "flow": "routed sequencer", "model": "model and extracted blocks"}
+# the drawn blocks of the channel
+DRAWN   = ("kerint_bias", "kerint_core", "kerint_trimdac", "kerint_follower",
+           "kerint_lvlshift_rest_high", "kerint_lvlshift_rest_low")
 
 
 class ResultsError(Exception):
@@ -119,14 +123,29 @@ def pending_keys(path=PENDING):
     return keys
 
 
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
+SUBCIRCUIT = re.compile(r"^\.subckt (\w+)", re.M | re.I)
+
+
 def netlist_of(run, bench):
-    """'extracted core' if the bench's runs hold kerint_core extracted, else 'schematic'."""
+    """What the bench's runs simulate: 'extracted' where every run's drawn
+    blocks are all Magic's extraction, 'extracted core' where every run holds
+    the core extracted, else 'schematic'."""
     if bench in SOURCES:
         return SOURCES[bench]
     netlists = sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))
     if not netlists:
         return ""
-    if any("kerint_core, extracted" in path.read_text(errors="replace") for path in netlists):
+    every_block, core = True, True
+    for path in netlists:
+        text = path.read_text(errors="replace")
+        extracted = set(EXTRACTED.findall(text))
+        blocks = {name for name in SUBCIRCUIT.findall(text) if name in DRAWN}
+        every_block = every_block and bool(extracted) and blocks <= extracted
+        core = core and "kerint_core" in extracted
+    if every_block:
+        return "extracted"
+    if core:
         return "extracted core"
     return "schematic"
 

@@ -182,3 +182,42 @@ def test_read_figures_bad_input_fails(tmp_path, text, words):
 def test_read_figures_missing_file_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         read_figures(tmp_path / "post.log")
+
+
+# ----------------------------------------------------------------------------
+# Simulated view of each bench
+# ----------------------------------------------------------------------------
+
+def cells(folder, bench, corner, text):
+    path = folder / "spec" / bench / corner / "cells.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+EXTRACTED_CORE = "* kerint_core, extracted by Magic\n.subckt kerint_core vdd vss\n.ends\n"
+SCHEMATIC_BIAS = "* kerint_bias\n.subckt kerint_bias vdd vss\n.ends\n"
+EXTRACTED_BIAS = "* kerint_bias, extracted by Magic\n.subckt kerint_bias vdd vss\n.ends\n"
+
+
+def test_view_extracted_when_every_drawn_block_is(tmp_path):
+    cells(tmp_path, "ota_dc", "typical", EXTRACTED_BIAS + EXTRACTED_CORE)
+    assert results.netlist_of(tmp_path, "ota_dc") == "extracted"
+
+
+def test_view_core_alone_in_either_order(tmp_path):
+    cells(tmp_path, "ota_dc", "typical", SCHEMATIC_BIAS + EXTRACTED_CORE)
+    cells(tmp_path, "noise", "typical", EXTRACTED_CORE + SCHEMATIC_BIAS)
+    assert results.netlist_of(tmp_path, "ota_dc") == "extracted core"
+    assert results.netlist_of(tmp_path, "noise") == "extracted core"
+
+
+def test_view_schematic_and_one_schematic_run_among_extracted(tmp_path):
+    cells(tmp_path, "ota_dc", "typical", SCHEMATIC_BIAS)
+    cells(tmp_path, "noise", "typical", EXTRACTED_BIAS + EXTRACTED_CORE)
+    cells(tmp_path, "noise", "slow", SCHEMATIC_BIAS + EXTRACTED_CORE)
+    assert results.netlist_of(tmp_path, "ota_dc") == "schematic"
+    assert results.netlist_of(tmp_path, "noise") == "extracted core"
+
+
+def test_view_of_a_bench_without_runs_is_empty(tmp_path):
+    assert results.netlist_of(tmp_path, "ota_dc") == ""
