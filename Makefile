@@ -62,7 +62,7 @@ build/gds/%.gds: layout/%.tcl layout/procs.tcl
 build/gds/kerint_lvlshift_rest_high.gds build/gds/kerint_lvlshift_rest_low.gds: layout/lvlshift.tcl
 
 # the committed pictures of the layout, drawn from the GDS by KLayout: the
-# core, and the leaves side by side
+# core, and the leaves in two rows, the trim DAC and bias above the rest
 
 layout_png: doc/kerint_core_layout.png doc/kerint_leaves_layout.png
 
@@ -70,7 +70,10 @@ doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
 
 doc/kerint_leaves_layout.png: $(foreach cell,$(LEAVES),build/gds/$(cell).gds) doc/layout_png.py
-	$(KLAYOUT_PYTHON) doc/layout_png.py $(foreach cell,$(LEAVES),build/gds/$(cell).gds) $@
+	$(KLAYOUT_PYTHON) doc/layout_png.py \
+	    build/gds/kerint_trimdac.gds build/gds/kerint_bias.gds / \
+	    build/gds/kerint_follower.gds build/gds/kerint_lvlshift_rest_high.gds \
+	    build/gds/kerint_lvlshift_rest_low.gds $@
 
 # ----------------------------------------------------------------------------
 # Logic flow

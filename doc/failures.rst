@@ -334,3 +334,57 @@ simulations with signoff sim at the corner named.
     and assignments. It was written again against the new lines. With the
     bench that starts each case with cds low and high and changes cds in
     every phase, it gives 58 failed checks instead of 32.
+
+
+10 Drawn leaves
+---------------
+
+10.1 Gate stubs beside their contacts
+    The first drawing of the level shifters joined each gate at the place
+    where the device was asked for, but the kit's generator puts the channel
+    of a device made with botc 0 0.095 um below the origin it is given, so
+    the gate stubs missed the contacts. The shifter and trim DAC scripts now
+    place each device with that offset.
+
+10.2 Well tie beside the rail diode
+    In the first shifter cells a tie beside the rail diode broke TGO.b. The
+    tie moved 0.2 um away, and DRC of both cells then passed.
+
+10.3 Metal1 notch at a shifter via
+    A via in the first shifter cells left a Metal1 notch narrower than
+    M1.b. The via moved 0.25 um.
+
+10.4 Trim DAC unit count
+    LVS of the first trim DAC found a device of 88 um where the schematic
+    has the 80 um reference diode, because the list of rows that places the
+    units held too many diode units. The list was corrected, and LVS then
+    matched.
+
+10.5 Metal1 at the trim DAC's landing pads
+    The first Metal1 bridges from each unit's gate contact to its stripe
+    left 56 notches narrower than M1.b, 0.05 um wide, beside the via landing
+    on the stripe's middle. Each bridge now begins lower and covers the
+    landing.
+
+10.6 Guard devices beside the steering switches
+    The first placement of the guard devices xg0 to xg5 beside the steering
+    switches xt0 to xt5 broke TGO.f of the thick gate oxide. The guard
+    devices moved away from the switches until DRC passed.
+
+10.7 Coupling between the bit lines
+    The tracks of the middle rows of the trim DAC first ran side by side,
+    and the extraction showed 14 to 17 fF between the sources of
+    neighbouring bits, which hold 10 to 70 fF each. Code edges kicked the
+    sources of the other bits by up to 0.15 V. vdd tracks between the drain
+    tracks bring each pair below 1.6 fF for 700 um2 of extra area.
+
+10.8 Transient DNL bench
+    The first DNL deck stepped the 64 codes in one transient and stopped
+    with 'timestep too small'. benches/dac_dnl.sp now takes one operating
+    point for each code with the folding nodes held at their operating
+    voltages, so that the row has no transient at all.
+
+10.9 Bottom gate contacts of the follower
+    The follower and its source were first generated with both gate
+    contacts, and the unused bottom contacts broke M1.d. They are now
+    generated with botc 0, as the switches of the core are.

@@ -5,9 +5,11 @@
 
     $PYTHON_EXE doc/layout_png.py build/gds/kerint_core.gds doc/kerint_core_layout.png
     $PYTHON_EXE doc/layout_png.py build/gds/A.gds build/gds/B.gds doc/leaves.png
+    $PYTHON_EXE doc/layout_png.py A.gds B.gds / C.gds D.gds doc/leaves.png
 
 Several cells stand left to right in the order given, bottoms aligned,
-with a gap of GAP_UM between them. Only the layers that show the floorplan
+with a gap of GAP_UM between them, each with its name below it. A lone /
+starts a new row below the last. Only the layers that show the floorplan
 are drawn, each in a fixed colour, by KLayout's layout view.
 """
 
@@ -39,7 +41,10 @@ LAYERS = [
 ]
 
 
-GAP_UM = 10.0
+GAP_UM   = 10.0      # between cells and rows
+NAME_UM  = 5.0       # height of a cell's name
+NAME_CHAR_UM = 0.6 * NAME_UM   # width of one character, KLayout's own font
+NAME_LAYER = (1000, 0, "cell names", 0x000000)   # picture only, in no GDS
 
 
 def note(gds_files):
@@ -65,32 +70,61 @@ def top_cell(layout, gds):
     return tops[0]
 
 
-def side_by_side(gds_files, folder):
-    """One GDS in folder holding the top cells of gds_files left to right; its path."""
+def side_by_side(rows, folder):
+    """One GDS in folder holding the top cells of each row of GDS files; its path.
+
+    The first row is at the top. Each cell's name stands below it.
+    """
     layout = db.Layout()
-    row = layout.create_cell("layout_png_row")
-    x = 0.0
-    for gds in gds_files:
-        source = db.Layout()
-        source.read(str(gds))
-        layout.dbu = source.dbu
-        cell = layout.create_cell(top_cell(source, gds).name)
-        cell.copy_tree(top_cell(source, gds))
-        box = cell.dbbox()
-        row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP_UM
-    path = Path(folder) / "row.gds"
+    layout.dbu = 0.001
+    picture = layout.create_cell("layout_png_rows")
+    names = layout.layer(NAME_LAYER[0], NAME_LAYER[1])
+    y = 0.0
+    for gds_files in rows:
+        cells = []
+        for gds in gds_files:
+            source = db.Layout()
+            source.read(str(gds))
+            if abs(source.dbu - layout.dbu) > 1e-12:
+                raise ValueError(f"{gds} has a database unit of {source.dbu}, not {layout.dbu}")
+            cell = layout.create_cell(top_cell(source, gds).name)
+            cell.copy_tree(top_cell(source, gds))
+            cells.append(cell)
+        # the cells' own texts (pins, device terminals) would bury the names
+        for layer in layout.layer_indexes():
+            if layer != names:
+                for each in layout.each_cell():
+                    shapes = each.shapes(layer)
+                    for text in list(shapes.each(db.Shapes.STexts)):
+                        shapes.erase(text)
+        height = max(cell.dbbox().height() for cell in cells)
+        y -= height + NAME_UM + 2 * GAP_UM
+        x = 0.0
+        for cell in cells:
+            box = cell.dbbox()
+            picture.insert(db.DCellInstArray(cell.cell_index(),
+                                             db.DTrans(x - box.left, y + NAME_UM + GAP_UM - box.bottom)))
+            text = db.DText(cell.name, db.DTrans(x, y + GAP_UM / 2))
+            text.size = NAME_UM
+            text.valign = db.VAlign.VAlignBottom
+            picture.shapes(names).insert(text)
+            x += max(box.width(), NAME_CHAR_UM * len(cell.name)) + GAP_UM
+    path = Path(folder) / "rows.gds"
     layout.write(str(path))
     return path
 
 
-def draw(gds_files, png, width):
-    """Write png, width pixels wide, of the top cells of gds_files side by side."""
+def draw(rows, png, width):
+    """Write png, width pixels wide, of the top cells of each row of GDS files."""
+    gds_files = [gds for row in rows for gds in row]
+    if not gds_files:
+        raise ValueError("no GDS file given")
     for gds in gds_files:
         if not Path(gds).is_file():
             raise FileNotFoundError(f"{gds} does not exist; run make layout first")
     with tempfile.TemporaryDirectory() as folder:
-        gds = gds_files[0] if len(gds_files) == 1 else side_by_side(gds_files, folder)
+        single = len(gds_files) == 1
+        gds = gds_files[0] if single else side_by_side(rows, folder)
         layout = db.Layout()
         layout.read(str(gds))
         box = top_cell(layout, gds).dbbox()
@@ -99,10 +133,15 @@ def draw(gds_files, png, width):
         view = lay.LayoutView()
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
-        view.set_config("text-visible", "false")
+        # Texts are shown only on the layer of the cell names: the pin
+        # labels of the cells sit on datatype 25, which no layer here shows.
+        view.set_config("text-visible", "false" if single else "true")
+        view.set_config("text-font", "0")
+        view.set_config("apply-text-trans", "true")
+        view.set_config("text-color", "#000000")
         index = view.load_layout(str(gds), True)
         view.max_hier()
-        for layer, datatype, name, colour in LAYERS:
+        for layer, datatype, name, colour in LAYERS + ([] if single else [NAME_LAYER]):
             node = lay.LayerProperties()
             node.source = f"{layer}/{datatype}@{index + 1}"
             node.name = name
@@ -117,11 +156,20 @@ def draw(gds_files, png, width):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="+", help="one GDS, or several drawn side by side")
+    parser.add_argument("gds", nargs="+",
+                        help="one GDS, or several drawn side by side, a lone / between rows")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900, help="pixels (default 900)")
     args = parser.parse_args(argv)
-    draw(args.gds, args.png, args.width)
+    rows = [[]]
+    for item in args.gds:
+        if item == "/":
+            rows.append([])
+        else:
+            rows[-1].append(item)
+    if any(not row for row in rows):
+        parser.error("a row without a GDS file")
+    draw(rows, args.png, args.width)
     print(f"wrote {args.png}")
     return 0
 
