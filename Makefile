@@ -10,7 +10,7 @@ KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop integrate_loop leak noise startup stress channel channel_10p
 
-.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff datasheet crossings records clean
+.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff signoff_cells datasheet crossings records clean
 
 all: test
 
@@ -108,14 +108,19 @@ rules: build/venv/.done $(GDS)
 signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	signoff run $(CONFIG)
 
-# the datasheet's plots and results tables, and the README's table, from
-# the run folders of the last `make signoff`
-SIGNOFF_RUN ?= build/signoff/kerint
+# each drawn cell's own configuration, one after another
+signoff_cells: build/venv/.done $(GDS)
+	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# the datasheet's plots and results tables, and the README's tables, from
+# the run folders of the last `make signoff` and `make signoff_cells`
+SIGNOFF_RUN   ?= build/signoff/kerint
+SIGNOFF_CELLS ?= $(foreach cell,$(DRAWN),$(dir $(SIGNOFF_RUN))$(cell))
 
 datasheet: build/venv/.done
 	$(PYTHON) doc/plots.py $(SIGNOFF_RUN) doc
 	$(PYTHON) doc/results.py $(SIGNOFF_RUN) --readme README.md --rst doc/datasheet_results.rst \
-	    --mode-rst doc/datasheet_modes.rst
+	    --mode-rst doc/datasheet_modes.rst --drawn $(SIGNOFF_CELLS) --drawn-rst doc/datasheet_drawn.rst
 
 # ----------------------------------------------------------------------------
 # Crossings

@@ -12,9 +12,13 @@ CODES       = 64
 UNTRIMMED   = 32
 SEARCH_TEMP = 27
 HELD_TEMPS  = (0, 70)
+SUBSTEPS    = 40       # sweep points from one code to the next
+POINTS      = (CODES - 1) * SUBSTEPS + 1
+CODE_SLACK  = 1e-6     # largest distance of a read point from its code
 
-ROW    = re.compile(r"^trim_row (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+ROW    = re.compile(r"^trim_row (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 CHOICE = re.compile(r"^trim_choice (\S+)\s*$", re.M)
+SWEPT  = re.compile(r"^trim_points (\S+)\s*$", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -65,15 +69,21 @@ set num_threads=1
 * a failed operating point must stop the run rather than fall back to a transient
 optran 1 1 1 0 10u 0
 option temp={search_temp}
-let best = 1
+* Every code in one DC sweep of vcode: between two codes the bit levels move
+* linearly, so that each point starts from the last solution. Separate
+* operating points took about 1,400 Newton iterations each, from scratch.
+dc vcode 0 {last} {step}
+let offset_uv = (v(out) - v(ref)) * 1e6
+let points = length(offset_uv)
+echo "trim_points $&points"
+let best = 1e9
 let chosen = -1
 let code = 0
 while code < {codes}
-{set_code}
-  op
-  let offset = v(out) - v(ref)
-  let offset_uv = offset * 1e6
-  echo "trim_row {search_temp} $&code $curplot $&offset_uv"
+  let index = code * {substeps}
+  let offset = offset_uv[index]
+  let level = v(codev)[index]
+  echo "trim_row {search_temp} $&code $curplot $&offset $&level"
   if abs(offset) < best
     let best = abs(offset)
     let chosen = code
@@ -81,22 +91,33 @@ while code < {codes}
   let code = code + 1
 end
 echo "trim_choice $&chosen"
-let code = chosen
-{set_code}
+* a variable, since the vectors of the sweep's plot vanish with the next analysis
+set chosen = $&chosen
+alter vcode dc = $chosen
 {held}
 .endc
 .end
 """
 
 
+def bit(k, code):
+    """Level 0 or 1 of bit k of an integer-valued expression code."""
+    return f"(floor(({code}) / {2**k}) - 2 * floor(({code}) / {2**(k + 1)}))"
+
+
 def deck(header, netlist, vdd, vddd):
-    pins = "\n".join(f"vt{k}     tsrc{k}   0       0\nrt{k}     tsrc{k}   t{k}      1k" for k in range(6))
-    bits = "\n".join(f"  let level = (floor(code / {2**k}) - 2 * floor(code / {2**(k + 1)})) * {vdd}\n"
-                     f"  alter vt{k} dc = $&level" for k in range(6))
-    held = "\n".join(f"option temp={temp}\nop\nlet offset_uv = (v(out) - v(ref)) * 1e6\n"
-                     f'echo "trim_row {temp} $&code $curplot $&offset_uv"' for temp in HELD_TEMPS)
-    return DECK.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd, code_pins=pins, set_code=bits,
-                       held=held, search_temp=SEARCH_TEMP, codes=CODES)
+    # the bench's own code source; each bit reaches its pin through 1 kOhm
+    below = "floor(v(codev))"
+    pins = ["vcode   codev   0       0"]
+    for k in range(6):
+        level = f"{bit(k, below)} + ({bit(k, below + ' + 1')} - {bit(k, below)}) * (v(codev) - {below})"
+        pins += [f"bt{k}     tsrc{k}   0       v = {vdd} * ({level})",
+                 f"rt{k}     tsrc{k}   t{k}      1k"]
+    held = "\n".join(f"option temp={temp}\nop\nlet offset_uv = (v(out) - v(ref)) * 1e6\nlet level = v(codev)\n"
+                     f'echo "trim_row {temp} $chosen $curplot $&offset_uv $&level"' for temp in HELD_TEMPS)
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, vddd=vddd, code_pins="\n".join(pins),
+                       held=held, search_temp=SEARCH_TEMP, codes=CODES, last=CODES - 1,
+                       step=1 / SUBSTEPS, substeps=SUBSTEPS)
 
 
 # ----------------------------------------------------------------------------
@@ -108,31 +129,46 @@ def read_log(text):
     errors = [match.group(0).strip() for match in NGSPICE_ERRORS.finditer(text)]
     if errors:
         raise BenchError(f"ngspice reported '{errors[0]}'")
+    swept = SWEPT.findall(text)
+    if len(swept) != 1 or not _number(swept[0]) or float(swept[0]) != POINTS:
+        raise BenchError(f"the code sweep gave {', '.join(swept) or 'no'} points, not {POINTS}")
     rows = []
-    for temp, code, plot, offset in ROW.findall(text):
+    for temp, code, plot, offset, level in ROW.findall(text):
         try:
-            rows.append((float(temp), int(code), plot, float(offset) * 1e-6))
+            rows.append((float(temp), int(code), plot, float(offset) * 1e-6, float(level)))
         except ValueError:
-            raise BenchError(f"garbled result row: {temp} {code} {plot} {offset}") from None
-    plots = [plot for _, _, plot, _ in rows]
-    if len(set(plots)) != len(plots):
-        raise BenchError("two results come from the same analysis, so an operating point failed")
+            raise BenchError(f"garbled result row: {temp} {code} {plot} {offset} {level}") from None
+    for temp, code, _, _, level in rows:
+        if abs(level - code) > CODE_SLACK:
+            raise BenchError(f"the row of code {code} at {temp:g} C was read at code {level:g}")
 
     search, held = rows[:CODES], rows[CODES:]
-    if [(temp, code) for temp, code, _, _ in search] != [(SEARCH_TEMP, code) for code in range(CODES)]:
+    if [(temp, code) for temp, code, _, _, _ in search] != [(SEARCH_TEMP, code) for code in range(CODES)]:
         raise BenchError(f"the search did not give each of the {CODES} codes once at {SEARCH_TEMP} C")
+    # one sweep for the search, then one operating point for each held temperature
+    plots = [search[0][2]] + [plot for _, _, plot, _, _ in held]
+    if any(plot != search[0][2] for _, _, plot, _, _ in search) or len(set(plots)) != len(plots):
+        raise BenchError("two results come from the same analysis, so an operating point failed")
     choices = CHOICE.findall(text)
     if len(choices) != 1 or not choices[0].isdigit():
         raise BenchError("the deck reported no chosen code")
     chosen = int(choices[0])
-    if [(temp, code) for temp, code, _, _ in held] != [(temp, chosen) for temp in HELD_TEMPS]:
+    if [(temp, code) for temp, code, _, _, _ in held] != [(temp, chosen) for temp in HELD_TEMPS]:
         raise BenchError(f"code {chosen} was not held at {' and '.join(map(str, HELD_TEMPS))} C")
 
-    offsets = np.array([offset for _, _, _, offset in search])
+    offsets = np.array([offset for _, _, _, offset, _ in search])
     # the deck compares full-precision offsets, the log holds them to 0.01 uV
     if abs(offsets[chosen]) > np.min(np.abs(offsets)) + 1e-11:
         raise BenchError(f"the deck held code {chosen}, which is not the code of least offset")
-    return offsets, chosen, {temp: offset for temp, _, _, offset in held}
+    return offsets, chosen, {temp: offset for temp, _, _, offset, _ in held}
+
+
+def _number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def choose_code(offsets):

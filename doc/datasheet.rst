@@ -23,10 +23,13 @@ and with its input cds high it also marks a first sample for correlated
 double sampling.
 
 Every analog device is an sg13_hv device of the kit. The OTA, the T-switch,
-the range switch and the capacitors form kerint_core, which is drawn by a Magic script and
-simulated from its extracted netlist. The bias block, the trim DAC, the
-follower and the three level shifters are simulated from their schematics,
-with junction areas and estimated wire loads.
+the range switch and the capacitors form kerint_core. kerint_core, the bias
+block, the trim DAC, the follower and the two level shifter cells are each
+drawn by a Magic script and simulated from their extracted netlists. The
+level shifter is two cells, one for each rest state while vddd is absent.
+The reset shifter rests high, and the shunt and range shifters rest low.
+Only the wiring between the blocks is still estimated, by wire loads in the
+channel top, until the channel is drawn as one macro.
 
 2 Pins
 ------
@@ -579,23 +582,74 @@ The flow's own LVS target fails as installed and is not used.
 8 Layout
 --------
 
-kerint_core is drawn by layout/kerint_core.tcl with the kit's device
-generators. Its own configuration, signoff/kerint_core.toml, ended with SIGNOFF
-PASS in the same tree, with zero errors in the kit's KLayout DRC deck, an LVS
-match, an area of 22859 um2 (262.9 by 87.0 um) and 459 fF of extracted wiring
-capacitance. The project's own measurement of LU.b and of the wide-line
-spaces (``make rules``) finds no violation on the same GDS. The input pair is
-common-centroid, with its 14 and 14 fingers crossed in two rows and dummies
-at the row ends. The T-switch sits in its own n-well on its middle node, and
-the range switch above it in an n-well of its own on vref, about 17 um from
-the nearest OTA well. A 6 by 3 array of 25.7 um MIM units on a 30 um pitch
-holds Cf at the left end of the middle row, next to the switches, the nine
-units of Crange in the rest of the two upper rows, and the eight units of Cc
-in the bottom row and at the right end of the upper rows. Cf and Crange have
-their top plates on sum and on the plate of Crange. The picture is drawn
-from the GDS by doc/layout_png.py.
+8.1 Drawn cells
+~~~~~~~~~~~~~~~
+
+Six cells are drawn, each by its own Magic script in layout/ with the kit's
+device generators, and each has its own configuration in signoff/. The
+scripts share their row, strap, via and tap procedures in layout/procs.tcl,
+and the two shifter cells share their drawing in layout/lvlshift.tcl with
+the latch sizes of their rest state. ``make layout`` writes every GDS into
+build/gds, and no GDS is committed. The table gives each cell's area, its
+extracted wiring capacitance, the devices that LVS matched after netgen
+combined parallel devices, the DRC result of the kit's KLayout deck, and
+the row of the project's own that the cell's configuration judges alone,
+with the cell loaded by what it drives. It is written by doc/results.py
+from the runs of ``signoff run`` on each cell's configuration in the CI job
+on a clean clone of commit 1519e1f, each of which ended with SIGNOFF PASS.
+Every figure in it comes from the extracted layout. The channel uses the
+shifter that rests low twice, for shunt_on and for range10, so its blocks
+cover 1327 um2 more than the total below.
+
+.. include:: datasheet_drawn.rst
+
+The project's own measurement of LU.b and of the wide-line spaces
+(``make rules``) finds no violation on any of the six GDS files.
+
+8.2 Core
+~~~~~~~~
+
+kerint_core is drawn by layout/kerint_core.tcl, 262.9 by 87.0 um. The input
+pair is common-centroid, with its 14 and 14 fingers crossed in two rows and
+dummies at the row ends. The T-switch sits in its own n-well on its middle
+node, and the range switch above it in an n-well of its own on vref, about
+17 um from the nearest OTA well. A 6 by 3 array of 25.7 um MIM units on a
+30 um pitch holds Cf at the left end of the middle row, next to the
+switches, the nine units of Crange in the rest of the two upper rows, and
+the eight units of Cc in the bottom row and at the right end of the upper
+rows. Cf and Crange have their top plates on sum and on the plate of
+Crange. The picture is drawn from the GDS by doc/layout_png.py.
 
 .. image:: kerint_core_layout.png
+
+8.3 Leaves
+~~~~~~~~~~
+
+The bias block (49.0 by 70.0 um) has four NMOS rows between substrate tie
+strips and two PMOS rows in one n-well on vdd above them. In each row the
+reference diode or the vbp diode's unit stands in the middle, with the
+mirror units on either side and a dummy at each end, and the cascode pairs
+stand side by side. The trim DAC (202.6 by 62.0 um) holds its 144 units of
+1 by 16 um, the 80-unit diode, the six binary bits and the fixed unit, as
+single-finger devices in one array of 8 columns by 18 rows inside a ring of
+dummy units. The bits of 32, 16 and 8 units share the array's centre as
+their centroid, and the diode fills the outer rows. The reference devices
+and one column of steering and guard devices for each bit sit below the
+array, and vdd tracks run between the bit tracks, which keeps the coupling
+between two bits below 1.6 fF. The follower (31.5 by 12.9 um) is one row,
+with its current source in an n-well on vdd and the follower in its own
+n-well on out. Each shifter cell (46.0 by 28.8 um) has its latch and input
+pair mirrored about one axis, with the input inverter at the left and the
+decoupling capacitor and the rail diode at the right.
+
+The extracted netlists keep every unit as its own device with no m=, so
+each unit draws its own mismatch. In the CI run the extracted trim DAC holds
+200 devices of 1 by 16 um, 80 in the diode, 32, 16, 8, 4, 2 and 1 in the
+bits, one fixed unit and 56 dummies, and the extracted bias block 30
+devices. The picture below shows the leaves at one scale, drawn from their
+GDS files by doc/layout_png.py.
+
+.. image:: kerint_leaves_layout.png
 
 9 Planted faults
 ----------------
@@ -611,9 +665,10 @@ which the header of each patch names.
    * - Fault
      - Slip
      - Caught by
-   * - bias_cascode_diode_wide
-     - the vbnc diode of the bias block drawn 12u wide instead of 3u
-     - ota_gain, about 58 dB at every corner
+   * - bias_cascode_diode_short
+     - the vbnc diode of the bias block drawn 1u long instead of 4u, in the
+       schematic and in the layout script
+     - ota_gain, 60.3 to 61.1 dB
    * - tswitch_s1_narrow
      - S1a and S1b drawn 0.3u wide instead of 3u, in the schematic and in the
        layout script, which moves the model's pedestal and recovery
@@ -633,6 +688,10 @@ which the header of each patch names.
    * - layout_cf_strap_missing
      - the strap from Cf's bottom plate to out left out of the layout script
      - LVS of kerint_core
+   * - layout_bias_unit_gate_on_drain
+     - the gate of the mirror unit xnd1 of the bias block strapped to its own
+       drain in the layout script, as on the reference diode beside it
+     - LVS of kerint_bias
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
 behind the tables caught all five in 150 s. bias_cascode_diode_wide read

@@ -161,6 +161,21 @@ simulations with signoff sim at the corner named.
     every leaf extracted, and on the schematic leaves every step stayed
     within 0.034 mV of the bench with the analog clock.
 
+4.11 Trim search time with the leaves extracted
+    With every leaf extracted, each of the 30 trim samples ran for about
+    131 s (3930 s in all, from the time stamps of the run folders of the CI
+    run of commit 1519e1f), and that CI run took 34 minutes. In a run of
+    one sample's deck by hand, each of the 64 operating points of the
+    search started from scratch and needed about 1,400 Newton iterations,
+    because direct iteration does not converge from zero in this circuit
+    and gmin stepping takes over. The search is now one DC sweep of a bench source vcode
+    whose bit levels move linearly from one code to the next, in 40 steps,
+    so that each point starts from the last solution. A sample then takes
+    about 20 s, and all 30 samples gave the same codes and figures within
+    4 nV. With 10 steps a code the sweep stopped at a code it could not
+    reach, so the script checks the number of sweep points and the code at
+    which each row was read.
+
 5 Layout rule script
 --------------------
 

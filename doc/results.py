@@ -4,15 +4,20 @@
 # Reads spec/values.csv of one `signoff run signoff/kerint.toml`, the rows and
 # limits of the configuration and signoff/pending, and writes the results
 # table of the README (between its two marker lines) and of the datasheet
-# (doc/datasheet_results.rst). Both say that they are generated.
+# (doc/datasheet_results.rst). Both say that they are generated. With
+# --drawn it also reads report.json and spec/values.csv of the run of each
+# drawn cell's own configuration and writes the table of the drawn cells.
 #
 #   results.py RUN [--readme README.md] [--rst doc/datasheet_results.rst]
 #              [--mode-rst doc/datasheet_modes.rst]
+#              [--drawn CELLRUN ... --drawn-rst doc/datasheet_drawn.rst]
 #
-# RUN is the run's folder, build/signoff/kerint after `make signoff`.
+# RUN is the run's folder, build/signoff/kerint after `make signoff`, and
+# each CELLRUN that of one drawn cell, such as build/signoff/kerint_bias.
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -32,6 +37,11 @@ END   = "<!-- end of results table -->"
 
 MODE_BEGIN = "<!-- mode table: written by doc/results.py from one signoff run; edit the script, not the table -->"
 MODE_END   = "<!-- end of mode table -->"
+
+DRAWN_BEGIN = "<!-- drawn table: written by doc/results.py from the drawn cells' signoff runs; edit the script, not the table -->"
+DRAWN_END   = "<!-- end of drawn table -->"
+
+LVS_MATCH = re.compile(r"^(\d+) devices and (\d+) ports match$")
 
 # The figures of each mode, printed by the benches of the same run: the mode,
 # the figure's label and unit, its bench, the tokens of its run folder beside
@@ -239,6 +249,53 @@ def mode_rows(run):
             for mode, label, unit, bench, tokens, name in MODE_FIGURES]
 
 
+def read_report(folder):
+    path = Path(folder) / "report.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ResultsError(f"{path} cannot be read: {error}") from None
+
+
+def drawn_cell(folder):
+    """One drawn cell's own run: its figures and the rows of its configuration."""
+    report = read_report(folder)
+    name = report.get("name")
+    if name != Path(folder).name:
+        raise ResultsError(f"{folder}/report.json names the configuration {name!r}, not {Path(folder).name!r}")
+    figures, checks = report.get("figures", {}), report.get("checks", {})
+    area, wiring = figures.get(f"{name}.area_um2"), figures.get(f"{name}.wiring_fF")
+    if area is None or wiring is None:
+        raise ResultsError(f"{folder}/report.json lacks the area or the wiring of {name}")
+    lvs = [item for item in checks.get("lvs", {}).get("items", []) if item.get("name") == name]
+    match = LVS_MATCH.match(lvs[0].get("text", "")) if len(lvs) == 1 else None
+    if match is None or lvs[0].get("status") != "pass":
+        raise ResultsError(f"{folder}/report.json has no matching LVS item of {name}")
+    drc = [item for item in checks.get("drc", {}).get("items", []) if item.get("name") == name]
+    if len(drc) != 1:
+        raise ResultsError(f"{folder}/report.json has no DRC item of {name}")
+    values = read_values(Path(folder) / "spec/values.csv")
+    rows = []
+    for row in spec_rows(ROOT / "signoff" / f"{name}.toml"):
+        found = values.get(row["name"], [])
+        by_corner = {corner: worst(row, [value for where, _, value, _ in found if where == corner])
+                     for corner in CORNERS}
+        every = [value for _, _, value, _ in found]
+        status = "met" if every and all(holds(row, value) for value in every) else "missed" if every else "not measured"
+        rows.append({"name": row["name"], "unit": row.get("unit") or (found[0][3] if found else ""),
+                     "limit": limit_text(row), "corners": by_corner, "samples": row.get("samples"),
+                     "source": "extracted" if every and all(netlist == "layout" for netlist in
+                                                            netlists_of(folder, row["name"])) else "schematic",
+                     "status": status})
+    return {"cell": name, "area": area, "wiring": wiring, "devices": int(match.group(1)),
+            "drc": drc[0].get("status"), "verdict": report.get("verdict"), "rows": rows}
+
+
+def netlists_of(folder, name):
+    with open(Path(folder) / "spec/values.csv", newline="") as handle:
+        return [line.get("netlist") for line in csv.DictReader(handle) if line["row"] == name]
+
+
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
@@ -294,6 +351,43 @@ def mode_restructured(modes):
     return "\n".join(lines) + "\n"
 
 
+def drawn_lines(cells):
+    """(header, rows) of the drawn cells' table, the total area last."""
+    header = ["cell", "area (um2)", "wiring (fF)", "LVS devices", "DRC", "row", "limit",
+              "typical", "slow", "slow_cold", "fast", "simulated", "verdict"]
+    lines = []
+    for cell in cells:
+        for k, row in enumerate(cell["rows"] or [None]):
+            first = k == 0
+            lines.append([cell["cell"] if first else "", f"{cell['area']:.0f}" if first else "",
+                          f"{cell['wiring']:.0f}" if first else "", str(cell["devices"]) if first else "",
+                          cell["drc"] if first else "",
+                          label(row) if row else "", row["limit"] if row else "",
+                          *[number(row["corners"][corner]) if row else "" for corner in CORNERS],
+                          row["source"] if row else "", cell["verdict"] if first else ""])
+    lines.append(["all drawn cells", f"{sum(cell['area'] for cell in cells):.0f}",
+                  f"{sum(cell['wiring'] for cell in cells):.0f}", str(sum(cell["devices"] for cell in cells)),
+                  "", "", "", "", "", "", "", "", ""])
+    return header, lines
+
+
+def drawn_markdown(cells):
+    header, rows = drawn_lines(cells)
+    lines = [DRAWN_BEGIN, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines + ["", DRAWN_END])
+
+
+def drawn_restructured(cells):
+    header, rows = drawn_lines(cells)
+    lines = [".. This table is written by doc/results.py from the drawn cells' signoff runs; "
+             "edit the script, not the table.", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def replace_block(text, block, begin=BEGIN, end=END):
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise ResultsError(f"the README needs one {begin!r} and one {end!r} marker, in order")
@@ -306,15 +400,26 @@ def main(argv):
     parser.add_argument("--readme", help="README to update between its markers")
     parser.add_argument("--rst", help="reStructuredText table to write")
     parser.add_argument("--mode-rst", help="reStructuredText table of the figures of each mode to write")
+    parser.add_argument("--drawn", nargs="+", default=[], metavar="CELLRUN",
+                        help="run folders of the drawn cells' own configurations")
+    parser.add_argument("--drawn-rst", help="reStructuredText table of the drawn cells to write")
     arguments = parser.parse_args(argv[1:])
     try:
         table = table_rows(arguments.run, read_values(Path(arguments.run) / "spec/values.csv"), pending_keys(),
                            spec_rows())
         modes = mode_rows(arguments.run)
+        cells = [drawn_cell(folder) for folder in arguments.drawn]
+        if arguments.drawn_rst and not cells:
+            raise ResultsError("--drawn-rst needs the run folders of --drawn")
         if arguments.readme:
             path = Path(arguments.readme)
             text = replace_block(path.read_text(), markdown(table))
-            path.write_text(replace_block(text, mode_markdown(modes), MODE_BEGIN, MODE_END))
+            text = replace_block(text, mode_markdown(modes), MODE_BEGIN, MODE_END)
+            if cells:
+                text = replace_block(text, drawn_markdown(cells), DRAWN_BEGIN, DRAWN_END)
+            path.write_text(text)
+        if arguments.drawn_rst:
+            Path(arguments.drawn_rst).write_text(drawn_restructured(cells))
         if arguments.rst:
             Path(arguments.rst).write_text(restructured(table))
         if arguments.mode_rst:
@@ -322,6 +427,8 @@ def main(argv):
         if not arguments.readme and not arguments.rst and not arguments.mode_rst:
             print(markdown(table))
             print(mode_markdown(modes))
+            if cells:
+                print(drawn_markdown(cells))
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)
         sys.exit(1)

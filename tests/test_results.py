@@ -221,3 +221,69 @@ def test_view_schematic_and_one_schematic_run_among_extracted(tmp_path):
 
 def test_view_of_a_bench_without_runs_is_empty(tmp_path):
     assert results.netlist_of(tmp_path, "ota_dc") == ""
+
+
+# ----------------------------------------------------------------------------
+# Table of the drawn cells
+# ----------------------------------------------------------------------------
+
+def drawn_folder(tmp_path, values, lvs="2 devices and 4 ports match", name="kerint_follower",
+                 netlist="layout"):
+    """A run folder of the follower's own configuration with the given gains."""
+    folder = tmp_path / name
+    (folder / "spec").mkdir(parents=True)
+    report = {"name": name, "verdict": "PASS",
+              "figures": {f"{name}.area_um2": 407.68, f"{name}.wiring_fF": 17.2},
+              "checks": {"lvs": {"items": [{"name": name, "status": "pass", "text": lvs}]},
+                         "drc": {"items": [{"name": name, "status": "pass", "text": "no violation"}]}}}
+    (folder / "report.json").write_text(results.json.dumps(report))
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"follower_gain,{corner},{value},,{netlist}" for corner, value in values]
+    (folder / "spec/values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_drawn_cell_known_answer(tmp_path):
+    cell = results.drawn_cell(drawn_folder(tmp_path, [("typical", 0.995), ("slow", 0.975),
+                                                      ("slow_cold", 0.99), ("fast", 0.996)]))
+    assert (cell["cell"], cell["area"], cell["devices"], cell["drc"]) == ("kerint_follower", 407.68, 2, "pass")
+    row = cell["rows"][0]
+    assert row["corners"]["slow"] == 0.975 and row["corners"]["fast"] == 0.996
+    assert (row["limit"], row["source"], row["status"]) == ("at least 0.97", "extracted", "met")
+    _, lines = results.drawn_lines([cell, cell])
+    assert lines[-1][:4] == ["all drawn cells", "815", "34", "4"]
+
+
+@pytest.mark.parametrize("order", [(0.98, 0.96), (0.96, 0.98)])
+def test_drawn_cell_worst_sample_in_both_orders(tmp_path, order):
+    cell = results.drawn_cell(drawn_folder(tmp_path, [("typical", order[0]), ("typical", order[1])]))
+    assert cell["rows"][0]["corners"]["typical"] == 0.96
+    assert cell["rows"][0]["status"] == "missed"
+
+
+def test_drawn_cell_schematic_netlist_is_named(tmp_path):
+    cell = results.drawn_cell(drawn_folder(tmp_path, [("typical", 0.99)], netlist="schematic"))
+    assert cell["rows"][0]["source"] == "schematic"
+
+
+@pytest.mark.parametrize("lvs", ["2 devices match", "netlists do not match", ""])
+def test_drawn_cell_without_an_lvs_match_fails(tmp_path, lvs):
+    with pytest.raises(results.ResultsError):
+        results.drawn_cell(drawn_folder(tmp_path, [("typical", 0.99)], lvs=lvs))
+
+
+def test_drawn_cell_missing_or_garbled_report_fails(tmp_path):
+    folder = drawn_folder(tmp_path, [("typical", 0.99)])
+    (folder / "report.json").write_text("{ not json")
+    with pytest.raises(results.ResultsError):
+        results.drawn_cell(folder)
+    (folder / "report.json").unlink()
+    with pytest.raises(results.ResultsError):
+        results.drawn_cell(folder)
+
+
+def test_drawn_cell_of_another_name_fails(tmp_path):
+    folder = drawn_folder(tmp_path, [("typical", 0.99)])
+    renamed = folder.rename(tmp_path / "kerint_bias")
+    with pytest.raises(results.ResultsError):
+        results.drawn_cell(renamed)

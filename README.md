@@ -59,9 +59,10 @@ The block diagram shows the channel and its sequencer.
                          |                   Cc from out to vss       |
                          +--------------------------------------------+
   ibias --> kerint_bias --> vbp vbpc vbn vbnc to the OTA, trim DAC and follower
-  clk rst_n period gap cds --> kerint_seq (vddd) --> reset_on shunt_on --> 2 x kerint_lvlshift --> T-switch
+  clk rst_n period gap cds --> kerint_seq (vddd) --> reset_on --> kerint_lvlshift_rest_high --> T-switch S1
+                                                 --> shunt_on --> kerint_lvlshift_rest_low  --> T-switch S2
                                                  --> hold, first to the ADC
-  range10 (vddd) --> kerint_lvlshift --> range and park switch gates
+  range10 (vddd) --> kerint_lvlshift_rest_low --> range and park switch gates
 ```
 
 One cycle is a reset of 128 clock cycles, an integration of max(period,
@@ -331,10 +332,13 @@ and its closing count.
 8 cores, and `make bench BENCH=noise CORNER=fast` runs one bench at one
 corner, from about 10 s (reset_loop, integrate_loop, noise) to about 2
 minutes (channel_10p) and 16 minutes (channel). `make layout` draws
-kerint_core into build/gds/kerint_core.gds with Magic and the kit's device
-generators in about a second, `make rules` measures LU.b and the wide-line
-spaces on it with layout/rules.py, and `make layout_png` draws
-doc/kerint_core_layout.png from it with KLayout. `make -k -j4 crossings`
+kerint_core and the five leaves (kerint_bias, kerint_trimdac,
+kerint_follower, kerint_lvlshift_rest_high and kerint_lvlshift_rest_low),
+each into build/gds/CELL.gds, with Magic and the kit's device generators in
+about 4 seconds. `make rules` measures LU.b and the wide-line spaces on every
+drawn GDS with layout/rules.py, and `make layout_png` draws
+doc/kerint_core_layout.png and doc/kerint_leaves_layout.png from them with
+KLayout. `make -k -j4 crossings`
 runs the benches at the crossings of doc/crossings.rst, outside CI, in
 about 25 minutes. `make flow` takes the sequencer through the stock OpenROAD
 flow in $FLOW_HOME into build/flow in about 2.5 minutes, and prints its
@@ -372,8 +376,8 @@ The table lists the folders of the project.
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit for each block and the channel top |
-| layout | the Magic script that draws kerint_core, and the rule script |
+| cells | one SPICE subcircuit for each block, the two level shifter cells and the channel top |
+| layout | one Magic script for each drawn cell, the procedures that they share (procs.tcl, lvlshift.tcl), and the rule script |
 | crossings | the configuration of the crossings and the generator of their table |
 | design/gmid | sg13_hv gm/ID tables built in ngspice, the lookup and the OTA sizing |
 | design | the generator of doc/design_record.rst |
