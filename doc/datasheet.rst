@@ -164,9 +164,12 @@ corners below.
      - 0
      - bcs
 
-The benches feed vref through 1 kOhm, the clock and the phase signals through
-the kit's sg13g2_buf_1 with real edges, and the sensor through its own 1 GOhm
-and 10 pF returned to 1.6 V. The leak and noise benches run at 70 C at the
+The benches feed vref through 1 kOhm, the phase signals through the kit's
+sg13g2_buf_1 with real edges, and the sensor through its own 1 GOhm and
+10 pF returned to 1.6 V. In the channel bench the sequencer's 10 MHz clock
+is made inside its d_cosim wrapper, since it enters no analog block, and the
+sequencer's outputs reach the channel through bridges and the kit's
+buffers. The leak and noise benches run at 70 C at the
 process and supply of each corner. The crossings of these ranges that no
 corner holds (slow and cold, fast and hot at 3.0 V, and either device corner
 with the opposite passives) are reported in doc/crossings.rst.
@@ -178,12 +181,18 @@ The table gives every row of the specification and every row of the
 project's own (stress, the 10 pF range and CDS), with the worst figure at
 each corner. It is written by doc/results.py from the values of the run of
 ``signoff run signoff/kerint.toml`` in the CI job on a clean clone of commit
-ebe8a72, which ended with SIGNOFF PASS. In that run kerint_core is
-simulated from the netlist that signoff extracts from its drawn layout,
-wiring capacitance included, and every other block from its schematic. signoff's own table labels every row of this
-configuration "schematic", while the cells.spice of each run holds the
-extracted kerint_core, and the column "Simulated" gives what the run folders
-hold. Rows with samples give the worst of 30 mismatch samples at typical.
+4791964, which ended with SIGNOFF PASS. Later commits change only
+documents and comments. In that run every drawn block, kerint_core, kerint_bias,
+kerint_trimdac, kerint_follower and both level shifter cells, is simulated
+from the netlist that signoff extracts from its layout, wiring capacitance
+included. Only the wiring between the blocks is estimated, by the kit's
+cparasitic loads in the channel top. The column "Simulated" gives what the
+cells.spice of each run folder holds. signoff's own table labels the rows of
+the channel and channel_10p benches "met on the schematic", because those
+decks also hold the kit's sg13g2_buf_1, the buffers of the sequencer's
+outputs and of the phases, which signoff simulates from its SPICE netlist
+with no layout. The other rows are labelled "configured". Rows with samples give the worst of
+30 mismatch samples at typical.
 
 .. include:: datasheet_results.rst
 
@@ -222,7 +231,7 @@ of first, 32 cycles after the fall of reset_on, and use the difference. The
 table gives the main figures of the 1 pF range with one sample, of the 1 pF
 range with CDS, and of the 10 pF range with one sample, at each corner. It is
 written by doc/results.py from the run folders of the same sign-off run as
-the table of section 4, with kerint_core extracted. The 1 pF figures come
+the table of section 4, with every block extracted. The 1 pF figures come
 from the channel bench with the sequencer under d_cosim and cds high, and
 the 10 pF figures from the channel_10p bench, whose phases come from pulse
 sources through sg13g2_buf_1. The noise figures are estimates from .noise at
@@ -335,7 +344,7 @@ only the ADC, so the CDS result is read from the 1 pF cycle. The transistor
 cycles are driven by PWL edges through the kit's buffer at the times that
 kerint_seq gives in the model run. The next table gives the parameters and
 the agreements at each corner from the model bench of the sign-off run behind
-the tables of sections 4 and 5 (model parameters from the extracted core).
+the tables of sections 4 and 5 (model parameters from the extracted blocks).
 
 .. list-table::
    :header-rows: 1
@@ -346,30 +355,30 @@ the tables of sections 4 and 5 (model parameters from the extracted core).
      - slow_cold
      - fast
    * - error_pct_fs, 5 nA at 1 pF read at hold (% of 1 V)
-     - 0.0049
-     - 0.0061
-     - 0.0018
-     - 0.0074
+     - 0.0048
+     - 0.0045
+     - 0.0043
+     - 0.0070
    * - agreement_cds_pct, 5 nA at 1 pF as the CDS result (% of 1 V)
-     - 0.0379
-     - 0.0457
-     - 0.0313
+     - 0.0378
+     - 0.0456
+     - 0.0312
      - 0.0354
    * - agreement_10p_pct, 50 nA at 10 pF read at hold (% of 1 V)
-     - 0.0215
-     - 0.0203
-     - 0.0149
-     - 0.0225
+     - 0.0208
+     - 0.0201
+     - 0.0146
+     - 0.0219
    * - aout at hold at 1 pF, model (V)
-     - 1.86516
-     - 1.93486
-     - 1.99624
-     - 1.76774
-   * - aout at hold at 1 pF, transistors (V)
      - 1.86511
-     - 1.93480
-     - 1.99622
-     - 1.76767
+     - 1.93481
+     - 1.99623
+     - 1.76769
+   * - aout at hold at 1 pF, transistors (V)
+     - 1.86506
+     - 1.93477
+     - 1.99619
+     - 1.76762
    * - CDS result at 1 pF, model (V)
      - 0.48069
      - 0.43707
@@ -384,32 +393,32 @@ the tables of sections 4 and 5 (model parameters from the extracted core).
      - 1.86428
      - 1.93363
      - 1.99542
-     - 1.76719
+     - 1.76718
    * - aout at hold at 10 pF, transistors (V)
-     - 1.86450
+     - 1.86449
      - 1.93383
      - 1.99557
-     - 1.76741
+     - 1.76740
    * - pedestal at the OTA output, 1 pF and 10 pF (mV)
-     - -5.34, -0.539
-     - -4.71, -0.476
+     - -5.38, -0.543
+     - -4.75, -0.480
      - -4.44, -0.447
-     - -6.25, -0.631
+     - -6.29, -0.635
    * - capacitance seen by the ramp, 1 pF and 10 pF (pF)
      - 1.0022, 9.981
      - 1.1015, 10.973
      - 1.1011, 10.970
      - 0.9030, 8.989
    * - lag, 1 pF and 10 pF (us)
-     - 0.877, 0.152
-     - 1.017, 0.188
-     - 0.844, 0.159
-     - 0.791, 0.131
+     - 0.876, 0.153
+     - 1.015, 0.190
+     - 0.843, 0.159
+     - 0.789, 0.131
    * - recovery time constant, 1 pF and 10 pF (us)
-     - 0.196, 0.218
-     - 0.207, 0.239
-     - 0.204, 0.229
-     - 0.187, 0.201
+     - 0.209, 0.226
+     - 0.222, 0.247
+     - 0.215, 0.233
+     - 0.200, 0.210
    * - offset at code 32, 27 C (uV)
      - 17
      - 9
@@ -426,25 +435,25 @@ the tables of sections 4 and 5 (model parameters from the extracted core).
      - 0.075
      - 0.070
    * - leakage term of the model, leak_a (fA)
-     - -34.9
-     - -45.3
-     - -33.5
-     - -41.2
+     - -24.3
+     - -24.5
+     - -25.1
+     - -47.5
    * - reset-state noise q0/C, 1 pF and 10 pF (mV rms)
-     - 0.319, 0.0473
+     - 0.320, 0.0474
      - 0.312, 0.0477
-     - 0.273, 0.0422
-     - 0.339, 0.0484
+     - 0.274, 0.0422
+     - 0.340, 0.0485
    * - integrate-state noise over 100 us, 1 pF and 10 pF (mV rms)
-     - 0.210, 0.116
-     - 0.212, 0.120
-     - 0.185, 0.106
-     - 0.215, 0.115
+     - 0.209, 0.115
+     - 0.211, 0.119
+     - 0.185, 0.105
+     - 0.214, 0.113
    * - integrate-state noise over 96.8 us, 1 pF (mV rms)
-     - 0.210
-     - 0.212
-     - 0.185
-     - 0.215
+     - 0.209
+     - 0.211
+     - 0.184
+     - 0.214
 
 The offsets are those of the corner without mismatch. The noise terms come
 from the noise bench's deck run at the corner's own temperature, while the
@@ -596,7 +605,7 @@ combined parallel devices, the DRC result of the kit's KLayout deck, and
 the row of the project's own that the cell's configuration judges alone,
 with the cell loaded by what it drives. It is written by doc/results.py
 from the runs of ``signoff run`` on each cell's configuration in the CI job
-on a clean clone of commit 1519e1f, each of which ended with SIGNOFF PASS.
+on a clean clone of commit 4791964, each of which ended with SIGNOFF PASS.
 Every figure in it comes from the extracted layout. The channel uses the
 shifter that rests low twice, for shunt_on and for range10, so its blocks
 cover 1327 um2 more than the total below.
@@ -626,10 +635,10 @@ Crange. The picture is drawn from the GDS by doc/layout_png.py.
 ~~~~~~~~~~
 
 The bias block (49.0 by 70.0 um) has four NMOS rows between substrate tie
-strips and two PMOS rows in one n-well on vdd above them. In each row the
-reference diode or the vbp diode's unit stands in the middle, with the
-mirror units on either side and a dummy at each end, and the cascode pairs
-stand side by side. The trim DAC (202.6 by 62.0 um) holds its 144 units of
+strips and two PMOS rows in one n-well on vdd above them. In the mirror
+rows the reference diode, or the unit of the vbp diode, stands in the
+middle with the mirror units on either side and a dummy at each end, and
+the cascode pairs stand side by side. The trim DAC (202.6 by 62.0 um) holds its 144 units of
 1 by 16 um, the 80-unit diode, the six binary bits and the fixed unit, as
 single-finger devices in one array of 8 columns by 18 rows inside a ring of
 dummy units. The bits of 32, 16 and 8 units share the array's centre as
@@ -643,10 +652,10 @@ pair mirrored about one axis, with the input inverter at the left and the
 decoupling capacitor and the rail diode at the right.
 
 The extracted netlists keep every unit as its own device with no m=, so
-each unit draws its own mismatch. In the CI run the extracted trim DAC holds
-200 devices of 1 by 16 um, 80 in the diode, 32, 16, 8, 4, 2 and 1 in the
-bits, one fixed unit and 56 dummies, and the extracted bias block 30
-devices. The picture below shows the leaves at one scale, drawn from their
+each unit draws its own mismatch. In the CI run of commit 4791964 the
+extracted trim DAC holds 200 devices of 1 by 16 um, 80 in the diode, 32,
+16, 8, 4, 2 and 1 in the bits, one fixed unit and 56 dummies, and the
+extracted bias block holds 30 devices. The picture below shows the leaves at one scale, drawn from their
 GDS files by doc/layout_png.py.
 
 .. image:: kerint_leaves_layout.png
@@ -694,30 +703,37 @@ which the header of each patch names.
      - LVS of kerint_bias
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
-behind the tables caught all five in 150 s. bias_cascode_diode_wide read
-58.3 to 58.6 dB of ota_gain, tswitch_s1_narrow 48.1 to 49.7 deg of reset
-margin, and rangeswitch_well_on_out a full-scale step of 0.655 V in the
-10 pF range at typical. rangeswitch_well_on_out is judged on
-full_scale_step_10p_typical, because its forward-biased junctions double
-the CPU time of the channel_10p bench. In an earlier sign-off run, where it
-was judged on full_scale_step_10p, it read 0.555 to 0.708 V at the four
-corners and took 538 s. The layout fault belongs to
-signoff/kerint_core.toml and was caught there by LVS. Each circuit fault
-patches the cell that the sign-off simulates: tswitch_s1_narrow and
-rangeswitch_well_on_out change their cell and the layout script together,
-and the core is drawn again. With tswitch_s1_narrow, the model bench at
-typical read a pedestal of -0.70 mV instead of -5.32 mV and a recovery of
-0.59 us instead of 0.19 us, in a run before the 10 pF range.
+behind the tables caught all five in 346 s, with every leaf extracted.
+bias_cascode_diode_short read 60.3 to 61.1 dB of ota_gain, tswitch_s1_narrow
+48.0 to 49.6 deg of reset margin, and rangeswitch_well_on_out a full-scale step
+of 0.655 V in the 10 pF range at typical. rangeswitch_well_on_out is
+judged on full_scale_step_10p_typical, because its forward-biased junctions
+double the CPU time of the channel_10p bench. In an earlier sign-off run,
+where it was judged on full_scale_step_10p, it read 0.555 to 0.708 V at
+the four corners and took 538 s. layout_cf_strap_missing belongs to
+signoff/kerint_core.toml and layout_bias_unit_gate_on_drain to
+signoff/kerint_bias.toml, and each was caught there by LVS. Each circuit
+fault patches the cell that the sign-off simulates.
+bias_cascode_diode_short, tswitch_s1_narrow and rangeswitch_well_on_out
+change their cell and its layout script together, so that LVS still
+matches and the drawn cell is drawn again and extracted. With
+tswitch_s1_narrow, the model bench at typical read a pedestal of -0.70 mV
+instead of -5.32 mV and a recovery of 0.59 us instead of 0.19 us, in a run
+before the 10 pF range.
 
 10 Not yet met
 --------------
 
 Every row of the specification and every row of the project's own is met at
-every corner in the sign-off run, the two stretch rows included.
-signoff/pending lists only parts not built yet: the drawn bias block, trim
-DAC, follower and the two shifter cells, each with its own configuration,
-and the planted layout fault of a leaf. The following points remain as
-stated limits of the evidence rather than unmet rows.
+every corner in the sign-off run, the two stretch rows included, and every
+drawn cell's configuration ends with SIGNOFF PASS. signoff/pending lists
+only the parts of the channel as one macro, which are not built yet: its
+layout drawn from the leaves with its LEF abstract, its configuration with
+its row and goals, the metal-only check of each leaf's vss strap, the test
+of the LEF's cover over the core, and its two planted faults. Until then
+the wiring between the blocks is estimated by wire loads in the channel
+top. The following points remain as stated limits of the evidence rather
+than unmet rows.
 
 - The noise at hold is an estimate from two .noise runs, not a simulation of
   the sampled circuit, because ngspice has no periodic noise analysis. The
@@ -729,10 +745,13 @@ stated limits of the evidence rather than unmet rows.
 - The 10 pF figures come from phases driven by pulse sources through the
   kit's buffer, not by the sequencer under d_cosim. The 1 pF run and the
   logic bench judge the sequencer.
-- The model leaves out the OTA's gain over the swing, and the model bench
-  takes the first sample 32 cycles after the fall of reset_on, where
-  kerint_seq raises first.
-- signoff labels every row of the channel configuration "schematic", while
-  its run folders hold the extracted kerint_core.
+- leakage_10p is bounded by the leak bench's resolution of about 0.1 pA and
+  is not measured below it. The 1 pF figures lie far below that
+  resolution as well.
+- The model leaves out the OTA's gain over the swing.
+- signoff labels the rows of the channel and channel_10p benches "met on the
+  schematic" because of the kit's sg13g2_buf_1 buffers in those decks, and
+  the other rows of the channel configuration "configured", while its run
+  folders hold the extracted blocks.
 - The sequencer's hold slack of 0.095 ns is the margin that the flow's hold
   repair was given, 0.1 ns.

@@ -17,23 +17,23 @@
      - 86.4
      - 87.6
      - 87.5
-     - extracted core
+     - extracted
      - met
    * - reset_phase_margin (deg)
      - at least 60
-     - 75
-     - 74.6
-     - 73.5
-     - 75.5
-     - extracted core
+     - 74.9
+     - 74.5
+     - 73.4
+     - 75.4
+     - extracted
      - met
    * - inl (mV)
      - at most 2.5
-     - 0.0382
-     - 0.0375
-     - 0.0363
-     - 0.0918
-     - extracted core
+     - 0.0388
+     - 0.0412
+     - 0.0387
+     - 0.0865
+     - extracted
      - met
    * - full_scale_step_typical (V)
      - 0.95 to 1.05
@@ -41,7 +41,7 @@
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met
    * - full_scale_step (V)
      - 0.85 to 1.15
@@ -49,7 +49,7 @@
      - 0.899
      - 0.9
      - 1.1
-     - extracted core
+     - extracted
      - met
    * - power (mW)
      - at most 1.5
@@ -57,7 +57,7 @@
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met
    * - startup (us)
      - at most 20
@@ -65,55 +65,55 @@
      - 10.4
      - 10.4
      - 10.4
-     - extracted core
+     - extracted
      - met
    * - offset_trimmed_27c (mV), worst of 30 samples
      - at most 0.3
-     - 0.135
+     - 0.124
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met
    * - offset_trimmed_temp (mV), worst of 30 samples
      - at most 1.2
-     - 0.206
+     - 0.221
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met
    * - offset_trimmed_temp_stretch (mV), worst of 30 samples
      - at most 0.6
-     - 0.206
+     - 0.221
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met (stretch)
    * - trim_range_margin (codes), worst of 30 samples
      - at least 4
-     - 24
+     - 26
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met
    * - leakage (pA)
      - at most 1
-     - 0.00677
-     - 0.012
-     - 0.012
-     - 0.000622
-     - extracted core
+     - 0.00676
+     - 0.0119
+     - 0.0119
+     - 0.000908
+     - extracted
      - met
    * - leakage_stretch (pA)
      - at most 0.3
-     - 0.00677
-     - 0.012
-     - 0.012
-     - 0.000622
-     - extracted core
+     - 0.00676
+     - 0.0119
+     - 0.0119
+     - 0.000908
+     - extracted
      - met (stretch)
    * - noise (mV)
      - at most 0.6
@@ -121,15 +121,15 @@
      - 0.377
      - 0.377
      - 0.458
-     - extracted core
+     - extracted
      - met
    * - model_agreement (%FS)
      - at most 1
-     - 0.00487
-     - 0.00607
-     - 0.00175
-     - 0.00735
-     - model and extracted core
+     - 0.00483
+     - 0.00446
+     - 0.00433
+     - 0.00703
+     - model and extracted blocks
      - met
    * - logic_bench
      - at most 0
@@ -173,11 +173,11 @@
      - met
    * - stress_v (V)
      - at most 3.3
-     - 2.78
-     - 2.52
-     - 2.48
-     - 3.07
-     - extracted core
+     - 2.88
+     - 2.62
+     - 2.59
+     - 3.16
+     - extracted
      - met
    * - full_scale_step_10p_typical (V)
      - 0.95 to 1.05
@@ -185,7 +185,7 @@
      - 
      - 
      - 
-     - extracted core
+     - extracted
      - met
    * - full_scale_step_10p (V)
      - 0.85 to 1.15
@@ -193,63 +193,63 @@
      - 0.905
      - 0.906
      - 1.11
-     - extracted core
+     - extracted
      - met
    * - inl_10p (mV)
      - at most 2.5
-     - 0.0158
-     - 0.0496
-     - 0.0521
-     - 0.0424
-     - extracted core
+     - 0.0154
+     - 0.0503
+     - 0.0526
+     - 0.0457
+     - extracted
      - met
    * - reset_phase_margin_10p (deg)
      - at least 60
      - 77.6
-     - 77.9
-     - 77.3
-     - 77.6
-     - extracted core
+     - 77.8
+     - 77.2
+     - 77.5
+     - extracted
      - met
    * - integrate_phase_margin_10p (deg)
      - at least 60
      - 86.8
-     - 87
+     - 86.9
      - 86.6
-     - 86.7
-     - extracted core
+     - 86.6
+     - extracted
      - met
    * - leakage_10p (pA)
      - at most 1
-     - 0.0822
-     - 0.0292
-     - 0.0292
-     - 0.0169
-     - extracted core
+     - 0.0849
+     - 0.0314
+     - 0.0314
+     - 0.0184
+     - extracted
      - met
    * - noise_10p (mV)
      - at most 0.6
-     - 0.135
-     - 0.129
-     - 0.129
-     - 0.141
-     - extracted core
+     - 0.133
+     - 0.128
+     - 0.128
+     - 0.14
+     - extracted
      - met
    * - cds_noise (mV)
      - at most 0.3
      - 0.227
-     - 0.212
-     - 0.212
-     - 0.246
-     - extracted core
+     - 0.211
+     - 0.211
+     - 0.245
+     - extracted
      - met
    * - cds_zero (mV)
      - at most 1
      - 0.224
-     - 0.294
-     - 0.146
+     - 0.297
+     - 0.147
      - 0.186
-     - extracted core
+     - extracted
      - met
    * - startup_vddd_late (us)
      - at most 20
@@ -257,7 +257,7 @@
      - 10.4
      - 10.4
      - 10.4
-     - extracted core
+     - extracted
      - met
    * - startup_vddd_late_rest
      - at least 1
@@ -265,21 +265,21 @@
      - 1
      - 1
      - 1
-     - extracted core
+     - extracted
      - met
    * - model_agreement_10p (%FS)
      - at most 1
-     - 0.0215
-     - 0.0203
-     - 0.0149
-     - 0.0225
-     - model and extracted core
+     - 0.0208
+     - 0.0201
+     - 0.0146
+     - 0.0219
+     - model and extracted blocks
      - met
    * - model_agreement_cds (%FS)
      - at most 1
-     - 0.0379
-     - 0.0457
-     - 0.0313
+     - 0.0378
+     - 0.0456
+     - 0.0312
      - 0.0354
-     - model and extracted core
+     - model and extracted blocks
      - met

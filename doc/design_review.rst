@@ -188,7 +188,7 @@ form as above.
      - serious
      - The stress bench reads every device from ngspice's expanded netlist
        of the run, so it holds on the extracted core, and prints the
-       largest |VGS| or |VGD| over all devices and over devices below the
+       largest \|VGS\| or \|VGD\| over all devices and over devices below the
        rated length. The T-switch is at the rated 0.5 um.
      - stress bench at every corner and the stress_v row
        (tests/test_stress.py holds known answers)
@@ -240,8 +240,11 @@ form as above.
        its own configuration. The start-up case with vddd 50 us late is a
        row at every corner that checks the gates of all three shifters.
      - the rows startup_vddd_late and startup_vddd_late_rest of
-       signoff/kerint.toml at every corner; the two drawn shifter cells are
-       listed in signoff/pending for the drawn-leaves work
+       signoff/kerint.toml at every corner; the configurations
+       signoff/kerint_lvlshift_rest_high.toml and
+       signoff/kerint_lvlshift_rest_low.toml, each with DRC, LVS and the
+       shifter's delay into the switch gates at every corner, used by the
+       channel, every bench and the range switch by rest state
    * - E2
      - An n-well of the range switch tied to its middle node would put the
        well-to-substrate diode, reverse-biased by about 1.6 V, on the
@@ -270,15 +273,24 @@ form as above.
      - serious
      - Replica loads for the bias, 30 mismatch samples for the DNL and the
        follower over 0.44 to 1.6 V.
-     - the drawn-leaves work, listed in signoff/pending
+     - the rows bias_copy_error_pct (replicas of the OTA tail, the follower
+       source over 1.1 to 2.6 V and the OTA sink and cascode down to
+       0.44 V), dac_dnl_lsb (30 samples, folding nodes held at their
+       operating voltages), follower_gain (0.44 to 1.6 V into 5 pF) and
+       shifter_delay_ns, each in its cell's own configuration on the
+       extracted cell
    * - E5
      - A second channel run under d_cosim at every corner and the extracted
        leaves would take CI past 30 minutes.
      - serious
      - channel_10p drives reset_on, shunt_on, first and hold by pulse edges
        through sg13g2_buf_1, and the 1 pF run under d_cosim with cds high
-       and the logic bench judge the sequencer.
-     - CI wall time and the channel CPU times in README.md
+       and the logic bench judge the sequencer. The channel bench makes its
+       clock inside the d_cosim wrapper and runs with xtrtol 7, and the trim
+       search is one DC sweep.
+     - CI wall time and the channel CPU times in README.md section 4, from
+       the CI run with every leaf extracted (1318 s of wall time, the
+       channel 240 to 253 s and channel_10p 322 to 341 s of CPU a corner)
    * - E6
      - cds read live would raise first at once when set after cycle 32,
        and the CDS interval would be short without a sign.
@@ -298,4 +310,8 @@ form as above.
        copies shares one mismatch draw.
      - lesser
      - The extracted DAC and bias are read for separate unit devices.
-     - the drawn-leaves work, listed in signoff/pending
+     - the extracted trim DAC, which holds its 200 units as separate devices
+       with no m=, and the extracted bias block, which holds 30 separate
+       devices; the code-step spread of the trim run with every block
+       extracted (sigma 0.0088 mV over 30 samples) against 0.0084 mV with the
+       schematic leaves, in README.md section 2

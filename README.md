@@ -95,60 +95,64 @@ The next table gives each row of the specification and each row of the
 project's own (stress, the 10 pF range and CDS), with its worst figure at
 each corner. doc/results.py writes it (`make datasheet`) from
 spec/values.csv of the run of `signoff run signoff/kerint.toml` in the CI
-job on a clean clone of commit ebe8a72, which ended with SIGNOFF PASS. Every
-later commit changes documents only. In that run kerint_core is simulated
-from the netlist that signoff extracts from its drawn layout (wiring
-capacitance included), and every other block from its schematic with
-junction areas and estimated wire loads. The trim rows run on the extracted
-core as well. signoff's spec/table.md and values.csv label every row of
-this configuration "schematic", while its notes name only kerint_bias,
-kerint_trimdac, kerint_follower and kerint_lvlshift as simulated from their
-SPICE netlists, and the cells.spice of each run holds the extracted
-kerint_core. The column "simulated" gives what the run folders hold.
+job on a clean clone of commit 4791964, which ended with SIGNOFF PASS.
+Later commits change only documents and comments. In that run every drawn
+block, kerint_core, kerint_bias, kerint_trimdac, kerint_follower and both
+level shifter cells, is simulated from the netlist that signoff extracts from its
+layout, wiring capacitance included. Only the wiring between the blocks is
+still estimated, by the kit's cparasitic loads in the channel top, until
+the channel is drawn as one macro. The trim rows and the model run on the
+same extracted blocks. The column "simulated" gives what the cells.spice of
+each run folder holds. signoff's values.csv labels the rows of the channel
+and channel_10p benches "schematic", and its spec/table.md "met on the
+schematic", because those decks also hold the kit's sg13g2_buf_1, which
+signoff notes as simulated from its SPICE netlist with no layout extracted.
+These buffers drive the sequencer's outputs into the channel, and in
+channel_10p the phases. The other rows are labelled "configured".
 
 <!-- results table: written by doc/results.py from one signoff run; edit the script, not the table -->
 
 | row | limit | typical | slow | slow_cold | fast | simulated | status |
 |---|---|---|---|---|---|---|---|
-| ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | extracted core | met |
-| reset_phase_margin (deg) | at least 60 | 75 | 74.6 | 73.5 | 75.5 | extracted core | met |
-| inl (mV) | at most 2.5 | 0.0382 | 0.0375 | 0.0363 | 0.0918 | extracted core | met |
-| full_scale_step_typical (V) | 0.95 to 1.05 | 0.99 |  |  |  | extracted core | met |
-| full_scale_step (V) | 0.85 to 1.15 | 0.99 | 0.899 | 0.9 | 1.1 | extracted core | met |
-| power (mW) | at most 1.5 | 0.213 |  |  |  | extracted core | met |
-| startup (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted core | met |
-| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.135 |  |  |  | extracted core | met |
-| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.206 |  |  |  | extracted core | met |
-| offset_trimmed_temp_stretch (mV), worst of 30 samples | at most 0.6 | 0.206 |  |  |  | extracted core | met (stretch) |
-| trim_range_margin (codes), worst of 30 samples | at least 4 | 24 |  |  |  | extracted core | met |
-| leakage (pA) | at most 1 | 0.00677 | 0.012 | 0.012 | 0.000622 | extracted core | met |
-| leakage_stretch (pA) | at most 0.3 | 0.00677 | 0.012 | 0.012 | 0.000622 | extracted core | met (stretch) |
-| noise (mV) | at most 0.6 | 0.413 | 0.377 | 0.377 | 0.458 | extracted core | met |
-| model_agreement (%FS) | at most 1 | 0.00487 | 0.00607 | 0.00175 | 0.00735 | model and extracted core | met |
+| ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | extracted | met |
+| reset_phase_margin (deg) | at least 60 | 74.9 | 74.5 | 73.4 | 75.4 | extracted | met |
+| inl (mV) | at most 2.5 | 0.0388 | 0.0412 | 0.0387 | 0.0865 | extracted | met |
+| full_scale_step_typical (V) | 0.95 to 1.05 | 0.99 |  |  |  | extracted | met |
+| full_scale_step (V) | 0.85 to 1.15 | 0.99 | 0.899 | 0.9 | 1.1 | extracted | met |
+| power (mW) | at most 1.5 | 0.213 |  |  |  | extracted | met |
+| startup (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted | met |
+| offset_trimmed_27c (mV), worst of 30 samples | at most 0.3 | 0.124 |  |  |  | extracted | met |
+| offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.221 |  |  |  | extracted | met |
+| offset_trimmed_temp_stretch (mV), worst of 30 samples | at most 0.6 | 0.221 |  |  |  | extracted | met (stretch) |
+| trim_range_margin (codes), worst of 30 samples | at least 4 | 26 |  |  |  | extracted | met |
+| leakage (pA) | at most 1 | 0.00676 | 0.0119 | 0.0119 | 0.000908 | extracted | met |
+| leakage_stretch (pA) | at most 0.3 | 0.00676 | 0.0119 | 0.0119 | 0.000908 | extracted | met (stretch) |
+| noise (mV) | at most 0.6 | 0.413 | 0.377 | 0.377 | 0.458 | extracted | met |
+| model_agreement (%FS) | at most 1 | 0.00483 | 0.00446 | 0.00433 | 0.00703 | model and extracted blocks | met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
 | flow_violations | at most 0 | 0 |  |  |  | routed sequencer | met |
 | flow_setup_slack (ns) | at least 0 | 76.8 |  |  |  | routed sequencer | met |
 | flow_hold_slack (ns) | at least 0 | 0.0953 |  |  |  | routed sequencer | met |
-| stress_v (V) | at most 3.3 | 2.78 | 2.52 | 2.48 | 3.07 | extracted core | met |
-| full_scale_step_10p_typical (V) | 0.95 to 1.05 | 0.996 |  |  |  | extracted core | met |
-| full_scale_step_10p (V) | 0.85 to 1.15 | 0.996 | 0.905 | 0.906 | 1.11 | extracted core | met |
-| inl_10p (mV) | at most 2.5 | 0.0158 | 0.0496 | 0.0521 | 0.0424 | extracted core | met |
-| reset_phase_margin_10p (deg) | at least 60 | 77.6 | 77.9 | 77.3 | 77.6 | extracted core | met |
-| integrate_phase_margin_10p (deg) | at least 60 | 86.8 | 87 | 86.6 | 86.7 | extracted core | met |
-| leakage_10p (pA) | at most 1 | 0.0822 | 0.0292 | 0.0292 | 0.0169 | extracted core | met |
-| noise_10p (mV) | at most 0.6 | 0.135 | 0.129 | 0.129 | 0.141 | extracted core | met |
-| cds_noise (mV) | at most 0.3 | 0.227 | 0.212 | 0.212 | 0.246 | extracted core | met |
-| cds_zero (mV) | at most 1 | 0.224 | 0.294 | 0.146 | 0.186 | extracted core | met |
-| startup_vddd_late (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted core | met |
-| startup_vddd_late_rest | at least 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| model_agreement_10p (%FS) | at most 1 | 0.0215 | 0.0203 | 0.0149 | 0.0225 | model and extracted core | met |
-| model_agreement_cds (%FS) | at most 1 | 0.0379 | 0.0457 | 0.0313 | 0.0354 | model and extracted core | met |
+| stress_v (V) | at most 3.3 | 2.88 | 2.62 | 2.59 | 3.16 | extracted | met |
+| full_scale_step_10p_typical (V) | 0.95 to 1.05 | 0.996 |  |  |  | extracted | met |
+| full_scale_step_10p (V) | 0.85 to 1.15 | 0.996 | 0.905 | 0.906 | 1.11 | extracted | met |
+| inl_10p (mV) | at most 2.5 | 0.0154 | 0.0503 | 0.0526 | 0.0457 | extracted | met |
+| reset_phase_margin_10p (deg) | at least 60 | 77.6 | 77.8 | 77.2 | 77.5 | extracted | met |
+| integrate_phase_margin_10p (deg) | at least 60 | 86.8 | 86.9 | 86.6 | 86.6 | extracted | met |
+| leakage_10p (pA) | at most 1 | 0.0849 | 0.0314 | 0.0314 | 0.0184 | extracted | met |
+| noise_10p (mV) | at most 0.6 | 0.133 | 0.128 | 0.128 | 0.14 | extracted | met |
+| cds_noise (mV) | at most 0.3 | 0.227 | 0.211 | 0.211 | 0.245 | extracted | met |
+| cds_zero (mV) | at most 1 | 0.224 | 0.297 | 0.147 | 0.186 | extracted | met |
+| startup_vddd_late (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted | met |
+| startup_vddd_late_rest | at least 1 | 1 | 1 | 1 | 1 | extracted | met |
+| model_agreement_10p (%FS) | at most 1 | 0.0208 | 0.0201 | 0.0146 | 0.0219 | model and extracted blocks | met |
+| model_agreement_cds (%FS) | at most 1 | 0.0378 | 0.0456 | 0.0312 | 0.0354 | model and extracted blocks | met |
 
 <!-- end of results table -->
 
 The next table gives the main figures of each mode at each corner from the
-run folders of the same run, with kerint_core extracted. The 1 pF figures
+run folders of the same run, with every block extracted. The 1 pF figures
 come from the channel bench, with the sequencer under d_cosim and cds high,
 which reads the single sample at hold and the CDS result from the same
 cycles. The 10 pF figures come from the channel_10p bench, whose phases
@@ -161,26 +165,26 @@ I·T/C with C read from a replica cap_cmim at the corner.
 
 | mode | figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| 1 pF, single sample | full-scale step (V) | 0.9897 | 0.8987 | 0.9004 | 1.1 |
-| 1 pF, single sample | INL (mV) | 0.03821 | 0.03753 | 0.03626 | 0.09179 |
-| 1 pF, single sample | pedestal (mV) | 5.307 | 4.654 | 4.36 | 6.211 |
-| 1 pF, single sample | gain error (%) | -2.073 | -2.183 | -1.991 | -2.052 |
-| 1 pF, single sample | noise at 70 C (mV) | 0.4131 | 0.3769 | 0.3769 | 0.4576 |
+| 1 pF, single sample | full-scale step (V) | 0.9897 | 0.8988 | 0.9004 | 1.1 |
+| 1 pF, single sample | INL (mV) | 0.03879 | 0.04121 | 0.03874 | 0.08653 |
+| 1 pF, single sample | pedestal (mV) | 5.356 | 4.703 | 4.39 | 6.274 |
+| 1 pF, single sample | gain error (%) | -2.07 | -2.182 | -1.989 | -2.051 |
+| 1 pF, single sample | noise at 70 C (mV) | 0.4134 | 0.3771 | 0.3771 | 0.4582 |
 | 1 pF, CDS | CDS step at 10 nA (V) | 0.9615 | 0.8744 | 0.8749 | 1.067 |
-| 1 pF, CDS | INL (mV) | 0.03363 | 0.03584 | 0.04221 | 0.08247 |
-| 1 pF, CDS | zero (cds_zero) (mV) | 0.2244 | 0.2937 | 0.1457 | 0.1863 |
-| 1 pF, CDS | gain error (%) | -1.211 | -1.202 | -1.152 | -1.27 |
-| 1 pF, CDS | noise at 70 C (mV) | 0.2274 | 0.2119 | 0.2119 | 0.2461 |
+| 1 pF, CDS | INL (mV) | 0.03663 | 0.03658 | 0.03963 | 0.08447 |
+| 1 pF, CDS | zero (cds_zero) (mV) | 0.2244 | 0.2966 | 0.1471 | 0.1863 |
+| 1 pF, CDS | gain error (%) | -1.211 | -1.201 | -1.152 | -1.269 |
+| 1 pF, CDS | noise at 70 C (mV) | 0.2266 | 0.2111 | 0.2111 | 0.2453 |
 | 10 pF, single sample | full-scale step (V) | 0.9962 | 0.9054 | 0.9061 | 1.107 |
-| 10 pF, single sample | INL (mV) | 0.01584 | 0.04958 | 0.05205 | 0.04237 |
-| 10 pF, single sample | pedestal (mV) | 0.5328 | 0.4426 | 0.4154 | 0.6316 |
-| 10 pF, single sample | gain error (%) | -0.9427 | -0.9862 | -0.938 | -0.9415 |
-| 10 pF, single sample | noise at 70 C (mV) | 0.1348 | 0.1295 | 0.1295 | 0.1411 |
+| 10 pF, single sample | INL (mV) | 0.01542 | 0.05026 | 0.05258 | 0.04568 |
+| 10 pF, single sample | pedestal (mV) | 0.5379 | 0.4471 | 0.4156 | 0.6358 |
+| 10 pF, single sample | gain error (%) | -0.9429 | -0.9873 | -0.9385 | -0.9419 |
+| 10 pF, single sample | noise at 70 C (mV) | 0.1334 | 0.1281 | 0.1281 | 0.1396 |
 
 <!-- end of mode table -->
 
 CDS removes the pedestal and the noise frozen when S1a opens, so its zero is
-about 0.2 mV against a pedestal of 4.4 to 6.2 mV, and its noise is the
+about 0.2 mV against a pedestal of 4.4 to 6.3 mV, and its noise is the
 integrate-state part alone. Its gain error is about -1.2 % against -2.0 to
 -2.2 % for the single sample, because the lag of the output behind the ramp
 has not fully settled 3.2 us after the reset. In the 10 pF range the noise
@@ -188,9 +192,10 @@ gain falls from about 12 to about 2, so the pedestal and the noise fall as
 well.
 
 Crange costs the 1 pF range little. The next table compares the 1 pF
-figures of the same run with those of the sign-off run before the range
-switch (commit 5aaa6b2, the same benches on the extracted core drawn
-without Crange). Parked with both plates on out, Crange adds only the
+figures of the CI run of commit ebe8a72, where the core was extracted and
+the other blocks were simulated from their schematics, with those of the
+sign-off run before the range switch (commit 5aaa6b2, the same benches on
+the extracted core drawn without Crange). Parked with both plates on out, Crange adds only the
 wiring of its plates and of the park switch to the output, 112.5 fF from out
 to vss in the extracted core against 50.5 fF before, and 16.4 fF from its
 plate to vss, beside the 8 pF of Cc. The plate also couples 3.0 fF to the
@@ -212,13 +217,37 @@ error.
 | | with Crange | 0.0382 | 0.0375 | 0.0363 | 0.0918 |
 
 The trim rows run 30 mismatch samples at the typical corner, each searched at
-27 C and held at 0 and 70 C. Every input-pair finger of the extracted core
-is its own device with no m=, and one trim code moves the offset by about
-0.26 mV. The leak and noise benches run at 70 C at the process and supply of
-each corner, so slow and slow_cold give the same figure. The leak bench
-reads back an injected 0.5 pA within 20 % in either range, so it resolves
-0.1 pA at 10 pF as well. The stress bench reads every device of the channel
-from ngspice's expanded netlist and prints the largest |VGS| or |VGD| over a
+27 C and held at 0 and 70 C. The search over the 64 codes is one DC sweep,
+so that each code starts from the solution of the last. Every unit of the
+extracted blocks is its own device with no m=: the input-pair fingers of
+the core, the 30 devices of the bias block, and the 200 unit devices of the
+trim DAC (80 in the diode, 32, 16, 8, 4, 2 and 1 in the bits, one fixed unit
+and 56 dummies), so each unit draws its own mismatch. The next table
+compares the trim figures of the 30 samples with every block extracted,
+from the same run, with those of `signoff sim signoff/kerint.toml trim
+--corner typical --samples 30` at commit b6ae034, where only the core was
+extracted. The spread of the code step is the same within 5 %, where a bit
+whose units shared one draw would widen it by up to the square root of 32.
+The untrimmed offset is drawn anew for the new devices of the extracted
+leaves, so its spread changes from one set of samples to the other.
+
+| figure over 30 samples at typical | extracted core, other blocks schematic | every block extracted |
+|---|---|---|
+| untrimmed offset (mV) | -0.94 to 1.87, sigma 0.744 | -1.29 to 1.18, sigma 0.649 |
+| code step (mV) | -0.286 to -0.245, sigma 0.0084 | -0.277 to -0.240, sigma 0.0088 |
+| DNL of the code steps (LSB) | at most 0.272 | at most 0.328 |
+| trimmed offset at 27 C (mV) | at most 0.135 | at most 0.124 |
+| trimmed offset over 0 to 70 C (mV) | at most 0.206 | at most 0.221 |
+| trim range margin (codes) | at least 24 | at least 26 |
+
+The leak and noise benches run at 70 C at the process and supply of each
+corner, so slow and slow_cold give the same figure. The leak bench reads
+back an injected 0.5 pA within 20 % in either range, so it resolves about
+0.1 pA. The 1 pF figures, 0.0009 to 0.012 pA, lie far below that
+resolution. leakage_10p reads 0.018 to 0.085 pA, also below it, so the
+10 pF figure is bounded by the bench's 0.1 pA resolution and is not
+measured below it. The stress bench reads every device of the channel from
+ngspice's expanded netlist and prints the largest |VGS| or |VGD| over a
 power-up with vddd 10 us late, a full-scale cycle and a cycle at twice full
 scale that rails the OTA output, once in each range (10 and 20 nA at 1 pF,
 100 and 200 nA at 10 pF). No device is shorter than its rated length. The
@@ -226,28 +255,58 @@ startup bench ramps vdd with vddd 50 us late as well, and the row
 startup_vddd_late_rest checks that S1 stays closed, S2 open, the range
 switch open and Crange parked while vddd is absent.
 
-The drawn core has its own configuration, signoff/kerint_core.toml. Its run
-of `signoff run signoff/kerint_core.toml` on this tree gives zero errors in
-the kit's KLayout DRC deck, an LVS match, an area of 22859 um2 (262.9 by
-87.0 um, 15034 um2 before Crange), 459 fF of extracted wiring capacitance,
-and the OTA gain from the extracted netlist below. The project's own
-measurement of LU.b and of the wide-line spaces (`make rules`) finds no
-violation on the same GDS.
+Each drawn cell has its own configuration in signoff/, kind analog, with
+DRC by the kit's KLayout deck, LVS by Magic and netgen, extraction, and one
+row that judges the cell alone, loaded by what it drives, at the four
+corners or, for the trim DAC, over 30 mismatch samples at typical. The bias block's row, bias_copy_error_pct, takes the worst current
+of replicas of the stages that it feeds against their design values, the
+trim DAC's row, dac_dnl_lsb, the DNL over the 64 codes in every one of 30
+mismatch samples, the follower's row, follower_gain, the gain from 0.44 to
+1.6 V into the 5 pF ADC load, and each shifter's row, shifter_delay_ns, its
+delay into the switch gates that it drives. The next table is written by
+doc/results.py from the run of `signoff run` on each cell's configuration
+in the same CI job, each of which ended with SIGNOFF PASS. LVS devices are
+counted after netgen has combined parallel devices. The channel uses the
+shifter that rests low twice, for shunt_on and range10, so its blocks cover
+1327 um2 more than the total. The project's own measurement of LU.b and of
+the wide-line spaces (`make rules`) finds no violation on any drawn GDS.
 
-| corner | typical | slow | slow_cold | fast |
-|---|---|---|---|---|
-| ota_gain (dB), extracted | 87.3 | 86.4 | 87.6 | 87.5 |
+<!-- drawn table: written by doc/results.py from the drawn cells' signoff runs; edit the script, not the table -->
 
-The layout picture below is drawn from the GDS by doc/layout_png.py. The
-input pair sits in the middle of the left part in two rows, with the NMOS
-sinks and cascodes below it and the tail, the PMOS cascodes and the mirror
-tops above it. The T-switch sits in its own n-well to the right of the pair,
-and the range switch above it in an n-well of its own on vref. The 6 by 3
-MIM array on the right holds Cf at the left end of its middle row, the nine
-units of Crange in the rest of the two upper rows, and the eight units of Cc
-in the bottom row and at the right end of the upper rows.
+| cell | area (um2) | wiring (fF) | LVS devices | DRC | row | limit | typical | slow | slow_cold | fast | simulated | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| kerint_core | 22859 | 459 | 34 | pass | ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | extracted | PASS |
+| kerint_bias | 3431 | 187 | 16 | pass | bias_copy_error_pct (%) | at most 10 | 1.79 | 1.68 | 1.4 | 1.86 | extracted | PASS |
+| kerint_trimdac | 12567 | 1624 | 30 | pass | dac_dnl_lsb (LSB), worst of 30 samples | at most 0.5 | 0.35 |  |  |  | extracted | PASS |
+| kerint_follower | 408 | 17 | 2 | pass | follower_gain | at least 0.97 | 0.995 | 0.994 | 0.995 | 0.995 | extracted | PASS |
+| kerint_lvlshift_rest_high | 1327 | 46 | 19 | pass | shifter_delay_ns (ns) | at most 50 | 13.1 | 28.8 | 28.9 | 7.4 | extracted | PASS |
+| kerint_lvlshift_rest_low | 1327 | 46 | 19 | pass | shifter_delay_ns (ns) | at most 50 | 13.9 | 30.9 | 30.4 | 7.87 | extracted | PASS |
+| all drawn cells | 41920 | 2378 | 120 |  |  |  |  |  |  |  |  |  |
+
+<!-- end of drawn table -->
+
+The layout pictures below are drawn from the GDS files by doc/layout_png.py.
+In the core, the input pair sits in the middle of the left part in two
+rows, with the NMOS sinks and cascodes below it and the tail, the PMOS
+cascodes and the mirror tops above it. The T-switch sits in its own n-well
+to the right of the pair, and the range switch above it in an n-well of its
+own on vref. The 6 by 3 MIM array on the right holds Cf at the left end of
+its middle row, the nine units of Crange in the rest of the two upper rows,
+and the eight units of Cc in the bottom row and at the right end of the
+upper rows.
 
 ![kerint_core layout](doc/kerint_core_layout.png)
+
+The second picture shows the five leaves at one scale. The trim DAC's 144
+units and their ring of dummies fill an array of 10 by 20 units, with the
+bits of 32, 16 and 8 units about its centre, the reference devices and the
+steering columns below its right end. The bias block holds its NMOS rows
+below a PMOS row pair in one n-well, each reference unit between its mirror
+units with dummies at the row ends. The follower and its current source
+stand in one row, and each shifter has its latch and input pair mirrored
+about one axis, with the decoupling capacitor at its right.
+
+![kerint leaves layout](doc/kerint_leaves_layout.png)
 
 The channel bench (benches/channel.sp) runs one reset-integrate-hold cycle at
 each of seven currents with the sequencer under d_cosim. The next table gives
@@ -256,8 +315,8 @@ its steps at the typical corner from the same run.
 | current (nA) | 0.5 | 1 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|
 | I·T/Cf (V) | 0.050 | 0.100 | 0.200 | 0.400 | 0.600 | 0.800 | 1.000 |
-| step at aout (V) | 0.0545 | 0.1037 | 0.2022 | 0.3991 | 0.5960 | 0.7928 | 0.9897 |
-| CDS result (V) | 0.0483 | 0.0963 | 0.1925 | 0.3847 | 0.5770 | 0.7692 | 0.9615 |
+| step at aout (V) | 0.0546 | 0.1038 | 0.2022 | 0.3991 | 0.5960 | 0.7929 | 0.9897 |
+| CDS result (V) | 0.0483 | 0.0964 | 0.1925 | 0.3847 | 0.5770 | 0.7692 | 0.9615 |
 
 The channel_10p bench runs the same cycles at ten times the currents in the
 10 pF range. Its steps at the typical corner in the same run are given
@@ -278,9 +337,9 @@ noise is weighted for the interval over which a result is read, the period
 for one sample and the period less 32 cycles between first and hold. It then
 runs, at trim code 40 in Icarus, a 5 nA, 100 us cycle at 1 pF, read at hold
 and as the CDS result, and a 50 nA, 100 us cycle at 10 pF, and the
-transistors run the same cycles. In the same run they agree within 0.0018 to 0.0074 %
-of full scale at hold, 0.031 to 0.046 % as the CDS result and 0.015 to 0.022 % at
-10 pF. The logic bench made 2,023,257 checks of kerint_seq around the model
+transistors run the same cycles. In the same run they agree within 0.0043
+to 0.0070 % of full scale at hold, 0.031 to 0.046 % as the CDS result and
+0.015 to 0.022 % at 10 pF. The logic bench made 2,023,257 checks of kerint_seq around the model
 with no failure, with cds changed in every phase, the reset test found no
 unknown output, and the stock OpenROAD flow routed the grown sequencer with
 no violation and a worst slack of 76.8 ns (setup) and 0.095 ns (hold)
@@ -309,44 +368,49 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending. The Python packages (numpy, pytest,
 matplotlib and klayout) are installed into build/venv from PyPI.
 
-Two commands do all the set-up on a fresh machine. The first draws the core
-and runs the channel at the typical corner, and the second builds the gm/ID
-tables and the sequencer and passes the tests.
+Two commands do all the set-up on a fresh machine. The first draws every
+cell and runs the channel at the typical corner, and the second builds the
+gm/ID tables and the sequencer and passes the tests.
 
     make channel
     make test
 
-On a fresh clone of commit 9af8dbf with an empty HOME, `make channel` ran
-for 15 min 7 s. It creates the Python environment, compiles the sequencer,
-draws the core, and then runs `signoff sim` of the channel bench, which extracts the core and simulates
-seven cycles with the sequencer under d_cosim. Nothing is printed during
-the simulation. At the end signoff prints the bench's measures and its
-verdict on each row that the bench serves, and the target prints the
-figures of the measurement script: the INL, pedestal, gain error,
-full-scale step and power of the single sample, the CDS step, INL, zero and
-gain error, the seven steps and the CPU time. `make test` then ran for
-51 s, building the gm/ID tables and then the tests, and prints pytest's dots
-and its closing count.
+On a fresh clone of commit 4791964 with an empty HOME, `make channel` ran
+for 3 min 25 s. It creates the Python environment, compiles the sequencer,
+draws the core and the five leaves, and then runs `signoff sim` of the
+channel bench, which extracts every drawn cell and simulates seven cycles
+with the sequencer under d_cosim. Nothing is printed during the
+simulation. At the end signoff prints the bench's measures and its verdict
+on each row that the bench serves, and the target prints the figures of the
+measurement script: the INL, pedestal, gain error, full-scale step and
+power of the single sample, the CDS step, INL, zero and gain error, the
+seven steps and the CPU time. `make test` then ran for 54 s, building
+the gm/ID tables and then the tests, and prints pytest's dots and its
+closing count.
 
-`make signoff` runs the whole sign-off of the channel in about 20 minutes on
-8 cores, and `make bench BENCH=noise CORNER=fast` runs one bench at one
-corner, from about 10 s (reset_loop, integrate_loop, noise) to about 2
-minutes (channel_10p) and 16 minutes (channel). `make layout` draws
-kerint_core and the five leaves (kerint_bias, kerint_trimdac,
-kerint_follower, kerint_lvlshift_rest_high and kerint_lvlshift_rest_low),
-each into build/gds/CELL.gds, with Magic and the kit's device generators in
-about 4 seconds. `make rules` measures LU.b and the wide-line spaces on every
+`make signoff` runs the whole sign-off of the channel in about 21 minutes
+on 8 cores, and `make signoff_cells` runs the configurations of the
+six drawn cells one after another in about 2 minutes. `make bench
+BENCH=noise CORNER=fast` runs one bench at one corner, from about 10 s
+(reset_loop, integrate_loop, noise) to about 3 minutes (channel, 179 s of
+CPU in the run of `make channel` above) and 6 minutes (channel_10p, 322 to
+341 s of CPU in the CI run). `make layout` draws kerint_core and the five
+leaves (kerint_bias, kerint_trimdac, kerint_follower,
+kerint_lvlshift_rest_high and kerint_lvlshift_rest_low), each into
+build/gds/CELL.gds, with Magic and the kit's device generators in about
+4 seconds. `make rules` measures LU.b and the wide-line spaces on every
 drawn GDS with layout/rules.py, and `make layout_png` draws
 doc/kerint_core_layout.png and doc/kerint_leaves_layout.png from them with
-KLayout. `make -k -j4 crossings`
-runs the benches at the crossings of doc/crossings.rst, outside CI, in
-about 25 minutes. `make flow` takes the sequencer through the stock OpenROAD
-flow in $FLOW_HOME into build/flow in about 2.5 minutes, and prints its
-routing violations and its worst setup and hold slack over the slow and fast
-corners. `make -j4 records` runs the model bench at each corner for its
-parameter file and then the long records through the model, outside CI,
-into doc/records_linearity.rst and doc/records_noise.rst, in about
-6 minutes. After `make signoff`, `make datasheet` draws the datasheet's
+KLayout. `make -k -j4 crossings` runs the benches at the crossings of
+doc/crossings.rst, outside CI, in about 25 minutes (a time measured before
+the leaves were drawn). `make flow` takes the sequencer through the stock
+OpenROAD flow in $FLOW_HOME into build/flow in about 2.5 minutes, and
+prints its routing violations and its worst setup and hold slack over the
+slow and fast corners. `make -j4 records` runs the model bench at each
+corner for its parameter file and then the long records through the model,
+outside CI, into doc/records_linearity.rst and doc/records_noise.rst, in
+about 6 minutes (also measured before the leaves were drawn). After `make
+signoff` and `make signoff_cells`, `make datasheet` draws the datasheet's
 plots from the run folders and writes the results tables of
 doc/datasheet.rst and of this README.
 
@@ -356,19 +420,35 @@ signoff/ at the same time and prints signoff/pending.
 
 ## 4 Run time
 
-The channel bench is the longest run. In the CI job (.ci/run) on a clean
-clone of commit ebe8a72 with an empty HOME, its CPU time, printed as the
-figure cpu_s, was 956 s at typical, 958 s at slow, 1033 s at slow_cold and
-940 s at fast, with the extracted core and eight jobs, so the bench keeps its
-10 MHz clock. The channel_10p bench took 139, 140, 158 and 142 s of CPU at
-the same corners. `signoff run signoff/kerint.toml` judged its rows in
-1036 s and its five planted faults in 150 s, and the drawn core's own
-configuration ran at the same time with two jobs and was over within a
-minute. The whole CI job took 1257 s of wall time, from the creation of the
-Python environment to the printed pending list. 415 tests passed, both
-configurations ended with SIGNOFF PASS, and its values.csv is identical to
-those of the CI run of 2bc5c54 and of the sign-off run made while the
-documents were written.
+The channel bench was the longest run, and three changes cut it. ngspice
+sets trtol to 1 for the whole circuit whenever an XSPICE device is present,
+so every deck with one sets xtrtol to 7 before its analysis. The 10 MHz
+clock of the sequencer is made inside the d_cosim wrapper, so no analog
+clock source and bridge hold the time step short, and the sequencer's
+outputs still reach the channel through the bridges and the kit's buffers.
+The outputs leave the wrapper 1 ns after the clock edge (doc/failures.rst
+4.10). In the CI run of commit ebe8a72, before these changes, the bench took
+940 to 1033 s of CPU a corner on the extracted core and the schematic
+leaves. On the same leaves after them, in `signoff sim` of the channel at
+each corner, it took 86 to 104 s, and every step stayed within 0.034 mV of
+the older bench. The trim search became one DC sweep over the codes
+(doc/failures.rst 4.11), which cut each of its 30 samples from about 131 s
+to about 20 s with the same figures.
+
+In the CI job (.ci/run) on a clean clone of commit 4791964 with an empty
+HOME, with every leaf extracted, the channel bench's CPU time, printed as
+the figure cpu_s, was 241 s at typical, 240 s at slow, 253 s at
+slow_cold and 247 s at fast. The channel_10p bench took 330, 322,
+341 and 325 s of CPU at the same corners, so the channel bench takes
+less CPU than channel_10p at every corner. channel_10p holds its step to
+10 ns (doc/failures.rst 4.7). The channel configuration ran with eight jobs,
+and the core and leaf configurations ran beside it. The trim DAC's
+configuration, whose row runs 30 mismatch samples, was over after 310 s,
+and the others within 40 s. `signoff run signoff/kerint.toml` judged its rows in 903 s
+and its five planted faults in 346 s. The whole CI job took 1318 s of
+wall time, from the creation of the Python environment to the printed
+pending list, with 443 tests passed and every configuration ending with
+SIGNOFF PASS.
 
 ## 5 Folders
 
