@@ -172,7 +172,8 @@ sequencer's outputs reach the channel through bridges and the kit's
 buffers. The leak and noise benches run at 70 C at the
 process and supply of each corner. The crossings of these ranges that no
 corner holds (slow and cold, fast and hot at 3.0 V, and either device corner
-with the opposite passives) are reported in doc/crossings.rst.
+with the opposite passives) are reported in doc/crossings.rst, from runs
+made before the leaves were drawn.
 
 4 Electrical characteristics
 ----------------------------
@@ -473,7 +474,8 @@ Records too long for CI use the model, run by ``make records`` outside CI.
 doc/records_linearity.rst gives the model's linearity over 100 currents from
 0.1 to 10 nA at periods of 100 to 4000 cycles at each corner, and
 doc/records_noise.rst a hold-noise record of 10,000 cycles at each corner,
-both from the parameter files of the model bench at each corner. At 100 us
+both from the parameter files of the model bench at each corner in a run
+made before the leaves were drawn, with only the core extracted. At 100 us
 the model's INL stays below 0.06 mV at every corner, and its hold noise has
 an rms of 0.33 to 0.40 mV, within 1 % of the two noise terms added in power.
 At 200 us the cycles above about 7.6 nA reach the swing limit at typical, and

@@ -344,13 +344,16 @@ with no failure, with cds changed in every phase, the reset test found no
 unknown output, and the stock OpenROAD flow routed the grown sequencer with
 no violation and a worst slack of 76.8 ns (setup) and 0.095 ns (hold)
 over its slow and fast corners with a 5 % derate. All five planted faults of
-the channel configuration were caught. doc/datasheet.rst gives these figures
-with the model's parameters at each corner, and doc/records_linearity.rst and
-doc/records_noise.rst give the long records through the model.
+the channel configuration were caught, and the layout faults of the core and
+of the bias block were caught by LVS in their own configurations.
+doc/datasheet.rst gives these figures with the model's parameters at each
+corner, and doc/records_linearity.rst and doc/records_noise.rst give the
+long records through the model, from a run made before the leaves were
+drawn.
 
-Before the corners were counted as closed, each block's shortest bench and
-both channel benches ran once at four crossings of the specification's
-ranges (slow and cold, fast and hot at 3.0 V, ss devices with bcs passives,
+Before the corners were counted as closed, and before the leaves were
+drawn, each block's shortest bench and both channel benches ran once at
+four crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, ss devices with bcs passives,
 and ff devices with wcs passives), in both ranges. Every row holds there,
 the deepest swing (ss, 3.0 V, 70 C, bcs) gives an INL of 0.055 mV at 1 pF,
 and no block needed a repair. The stress bench at 10 pF needed a smaller
