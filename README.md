@@ -423,7 +423,7 @@ signoff/ at the same time and prints signoff/pending.
 
 ## 4 Run time
 
-The channel bench was the longest run, and three changes cut it. ngspice
+The channel bench was the longest run, and two changes cut it. ngspice
 sets trtol to 1 for the whole circuit whenever an XSPICE device is present,
 so every deck with one sets xtrtol to 7 before its analysis. The 10 MHz
 clock of the sequencer is made inside the d_cosim wrapper, so no analog
@@ -436,7 +436,8 @@ leaves. On the same leaves after them, in `signoff sim` of the channel at
 each corner, it took 86 to 104 s, and every step stayed within 0.034 mV of
 the older bench. The trim search became one DC sweep over the codes
 (doc/failures.rst 4.11), which cut each of its 30 samples from about 131 s
-to about 20 s with the same figures.
+to about 20 s of CPU, in runs of the 30 samples' decks by hand, with the
+same figures.
 
 In the CI job (.ci/run) on a clean clone of commit 4791964 with an empty
 HOME, with every leaf extracted, the channel bench's CPU time, printed as
@@ -447,8 +448,8 @@ less CPU than channel_10p at every corner. channel_10p holds its step to
 10 ns (doc/failures.rst 4.7). The channel configuration ran with eight jobs,
 and the core and leaf configurations ran beside it. The trim DAC's
 configuration, whose row runs 30 mismatch samples, was over after 310 s,
-and the others within 40 s. `signoff run signoff/kerint.toml` judged its rows in 903 s
-and its five planted faults in 346 s. The whole CI job took 1318 s of
+and the others within 40 s. `signoff run signoff/kerint.toml` judged its
+rows in 903 s and its five planted faults in 346 s. The whole CI job took 1318 s of
 wall time, from the creation of the Python environment to the printed
 pending list, with 443 tests passed and every configuration ending with
 SIGNOFF PASS.
