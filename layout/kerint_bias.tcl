@@ -28,9 +28,7 @@ proc trunk {x tracks} {
         hstrap metal2 $x_end $reach $y 0.30
         via via2 $x $y
     }
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    vstrap metal3 $x [expr {$low - 0.30}] [expr {$high + 0.30}] 0.50
+    metal3_trunk $x $ys
 }
 
 # tie or tap strip with its Metal1 drawn out to a trunk at x and stacked up

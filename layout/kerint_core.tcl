@@ -23,9 +23,7 @@ source [file join [file dirname [info script]] procs.tcl]
 # ys. Each track is drawn out to the trunk from the OTA's axis, along its
 # own row.
 proc trunk {net x ys} {
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    vstrap metal3 $x [expr {$low - 0.30}] [expr {$high + 0.30}] 0.50
+    metal3_trunk $x $ys
     foreach at $ys {
         hstrap metal2 0.0 [expr {$x + ($x > 0 ? 0.25 : -0.25)}] $at 0.30
         via via2 $x $at

@@ -187,9 +187,7 @@ proc array_tap {y_low} {
 # vertical Metal3 trunk of a net through all its points
 proc trunk {net} {
     global trunk_x trunk_points
-    set low [tcl::mathfunc::min {*}$trunk_points($net)]
-    set high [tcl::mathfunc::max {*}$trunk_points($net)]
-    vstrap metal3 $trunk_x($net) [expr {$low - 0.3}] [expr {$high + 0.3}] 0.5
+    metal3_trunk $trunk_x($net) $trunk_points($net)
 }
 
 # ----------------------------------------------------------------------------

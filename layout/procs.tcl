@@ -47,6 +47,13 @@ proc vstrap {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
+# Metal3 trunk at x through the heights ys, 0.3 um beyond the outer ones
+proc metal3_trunk {x ys} {
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    vstrap metal3 $x [expr {$low - 0.30}] [expr {$high + 0.30}] 0.50
+}
+
 # one cut with its landing on both metals
 array set cut_layers {
     via1 {metal1 metal2 0.20 0.30 0.30}
