@@ -221,7 +221,7 @@ def read_table(path, columns, least_rows):
         if not words:
             continue
         where = f"{Path(path).name} line {number}"
-        if not rows and number == 1 and not _is_number(words[0]):
+        if not rows and number == 1 and not is_number(words[0]):
             continue
         if len(words) != columns:
             raise BenchError(f"{where}: {len(words)} columns where {columns} are expected")
@@ -231,7 +231,8 @@ def read_table(path, columns, least_rows):
     return np.array(rows)
 
 
-def _is_number(word):
+def is_number(word):
+    """Whether word reads as a number."""
     try:
         float(word)
     except ValueError:

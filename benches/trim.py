@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from readout import NGSPICE_ERRORS, BenchError, command_inputs, figure, main_guard, run_ngspice
+from readout import NGSPICE_ERRORS, BenchError, command_inputs, figure, is_number, main_guard, run_ngspice
 
 CODES       = 64
 UNTRIMMED   = 32
@@ -130,7 +130,7 @@ def read_log(text):
     if errors:
         raise BenchError(f"ngspice reported '{errors[0]}'")
     swept = SWEPT.findall(text)
-    if len(swept) != 1 or not _number(swept[0]) or float(swept[0]) != POINTS:
+    if len(swept) != 1 or not is_number(swept[0]) or float(swept[0]) != POINTS:
         raise BenchError(f"the code sweep gave {', '.join(swept) or 'no'} points, not {POINTS}")
     rows = []
     for temp, code, plot, offset, level in ROW.findall(text):
@@ -161,14 +161,6 @@ def read_log(text):
     if abs(offsets[chosen]) > np.min(np.abs(offsets)) + 1e-11:
         raise BenchError(f"the deck held code {chosen}, which is not the code of least offset")
     return offsets, chosen, {temp: offset for temp, _, _, offset, _ in held}
-
-
-def _number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def choose_code(offsets):
