@@ -102,7 +102,10 @@ def spec_rows(config=CONFIG):
 
 
 def read_values(path):
-    """row name -> list of (corner, where, value, unit) from values.csv."""
+    """row name -> list of (corner, where, value, unit, netlist) from values.csv.
+
+    netlist is signoff's label of the simulated view, "" where the file has
+    no netlist column."""
     try:
         handle = open(path, newline="")
     except OSError as error:
@@ -120,7 +123,8 @@ def read_values(path):
             if value is None:
                 continue
             corner = line["where"].split()[0]
-            values.setdefault(line["row"], []).append((corner, line["where"], value, line["unit"]))
+            values.setdefault(line["row"], []).append((corner, line["where"], value, line["unit"],
+                                                       line.get("netlist") or ""))
     return values
 
 
@@ -196,17 +200,21 @@ def number(value):
     return f"{value:.3g}"
 
 
+def judged(row, found):
+    """The worst value at each corner, every value and the unit of one row."""
+    by_corner = {corner: worst(row, [value for where, _, value, _, _ in found if where == corner])
+                 for corner in CORNERS}
+    unit = row.get("unit") or (found[0][3] if found else "")
+    return by_corner, [value for _, _, value, _, _ in found], unit
+
+
 def table_rows(run, values, pending, rows):
     """One entry per row: name, unit, limit, figure per corner, source and status."""
     table = []
     for row in rows:
         name = row["name"]
-        found = values.get(name, [])
-        by_corner = {corner: worst(row, [value for where, _, value, _ in found if where == corner])
-                     for corner in CORNERS}
-        unit = row.get("unit") or (found[0][3] if found else "")
+        by_corner, every, unit = judged(row, values.get(name, []))
         samples = row.get("samples")
-        every = [value for _, _, value, _ in found]
         if not every:
             status = "pending" if f"kerint:spec:{name}" in pending else "not measured"
         elif all(holds(row, value) for value in every):
@@ -278,22 +286,14 @@ def drawn_cell(folder):
     rows = []
     for row in spec_rows(ROOT / "signoff" / f"{name}.toml"):
         found = values.get(row["name"], [])
-        by_corner = {corner: worst(row, [value for where, _, value, _ in found if where == corner])
-                     for corner in CORNERS}
-        every = [value for _, _, value, _ in found]
+        by_corner, every, unit = judged(row, found)
         status = "met" if every and all(holds(row, value) for value in every) else "missed" if every else "not measured"
-        rows.append({"name": row["name"], "unit": row.get("unit") or (found[0][3] if found else ""),
-                     "limit": limit_text(row), "corners": by_corner, "samples": row.get("samples"),
-                     "source": "extracted" if every and all(netlist == "layout" for netlist in
-                                                            netlists_of(folder, row["name"])) else "schematic",
+        extracted = every and all(netlist == "layout" for _, _, _, _, netlist in found)
+        rows.append({"name": row["name"], "unit": unit, "limit": limit_text(row), "corners": by_corner,
+                     "samples": row.get("samples"), "source": "extracted" if extracted else "schematic",
                      "status": status})
     return {"cell": name, "area": area, "wiring": wiring, "devices": int(match.group(1)),
             "drc": drc[0].get("status"), "verdict": report.get("verdict"), "rows": rows}
-
-
-def netlists_of(folder, name):
-    with open(Path(folder) / "spec/values.csv", newline="") as handle:
-        return [line.get("netlist") for line in csv.DictReader(handle) if line["row"] == name]
 
 
 # ----------------------------------------------------------------------------
