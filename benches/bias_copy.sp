@@ -12,12 +12,7 @@
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
-vvdd    vdd_src   0         {vdd}
-rvdd    vdd_src   vdd       1
-cvdd    vdd       0         10n
-ibias   vdd       ibias     5u
-rbias   vdd       ibias     100meg
-xbias   vdd 0 ibias vbp vbpc vbn vbnc                                  kerint_bias
+.include $ROOT/benches/supply_bias.inc
 
 * ----------------------------------------------------------------------------
 * OTA replica
