@@ -182,7 +182,7 @@ The table gives every row of the specification and every row of the
 project's own (stress, the 10 pF range and CDS), with the worst figure at
 each corner. It is written by doc/results.py from the values of the run of
 ``signoff run signoff/kerint.toml`` in the CI job on a clean clone of commit
-4791964, which ended with SIGNOFF PASS. Later commits change only
+b351b35, which ended with SIGNOFF PASS. Later commits change only
 documents and comments. In that run every drawn block, kerint_core, kerint_bias,
 kerint_trimdac, kerint_follower and both level shifter cells, is simulated
 from the netlist that signoff extracts from its layout, wiring capacitance
@@ -607,7 +607,7 @@ combined parallel devices, the DRC result of the kit's KLayout deck, and
 the row of the project's own that the cell's configuration judges alone,
 with the cell loaded by what it drives. It is written by doc/results.py
 from the runs of ``signoff run`` on each cell's configuration in the CI job
-on a clean clone of commit 4791964, each of which ended with SIGNOFF PASS.
+on a clean clone of commit b351b35, each of which ended with SIGNOFF PASS.
 Every figure in it comes from the extracted layout. The channel uses the
 shifter that rests low twice, for shunt_on and for range10, so its blocks
 cover 1327 um2 more than the total below.
@@ -654,7 +654,7 @@ pair mirrored about one axis, with the input inverter at the left and the
 decoupling capacitor and the rail diode at the right.
 
 The extracted netlists keep every unit as its own device with no m=, so
-each unit draws its own mismatch. In the CI run of commit 4791964 the
+each unit draws its own mismatch. In the CI run of commit b351b35 the
 extracted trim DAC holds 200 devices of 1 by 16 um, 80 in the diode, 32,
 16, 8, 4, 2 and 1 in the bits, one fixed unit and 56 dummies, and the
 extracted bias block holds 30 devices. The picture below shows the leaves at one scale, drawn from their
@@ -705,7 +705,7 @@ which the header of each patch names.
      - LVS of kerint_bias
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
-behind the tables caught all five in 346 s, with every leaf extracted.
+behind the tables caught all five in 328 s, with every leaf extracted.
 bias_cascode_diode_short read 60.3 to 61.1 dB of ota_gain, tswitch_s1_narrow
 48.0 to 49.6 deg of reset margin, and rangeswitch_well_on_out a full-scale step
 of 0.655 V in the 10 pF range at typical. rangeswitch_well_on_out is

@@ -289,8 +289,8 @@ form as above.
        clock inside the d_cosim wrapper and runs with xtrtol 7, and the trim
        search is one DC sweep.
      - CI wall time and the channel CPU times in README.md section 4, from
-       the CI run with every leaf extracted (1318 s of wall time, the
-       channel 240 to 253 s and channel_10p 322 to 341 s of CPU a corner)
+       the CI run with every leaf extracted (1304 s of wall time, the
+       channel 246 to 259 s and channel_10p 312 to 330 s of CPU a corner)
    * - E6
      - cds read live would raise first at once when set after cycle 32,
        and the CDS interval would be short without a sign.

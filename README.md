@@ -95,7 +95,7 @@ The next table gives each row of the specification and each row of the
 project's own (stress, the 10 pF range and CDS), with its worst figure at
 each corner. doc/results.py writes it (`make datasheet`) from
 spec/values.csv of the run of `signoff run signoff/kerint.toml` in the CI
-job on a clean clone of commit 4791964, which ended with SIGNOFF PASS.
+job on a clean clone of commit b351b35, which ended with SIGNOFF PASS.
 Later commits change only documents and comments. In that run every drawn
 block, kerint_core, kerint_bias, kerint_trimdac, kerint_follower and both
 level shifter cells, is simulated from the netlist that signoff extracts from its
@@ -396,8 +396,8 @@ on 8 cores, and `make signoff_cells` runs the configurations of the
 six drawn cells one after another in about 2 minutes. `make bench
 BENCH=noise CORNER=fast` runs one bench at one corner, from about 10 s
 (reset_loop, integrate_loop, noise) to about 3 minutes (channel, 179 s of
-CPU in the run of `make channel` above) and 6 minutes (channel_10p, 322 to
-341 s of CPU in the CI run). `make layout` draws kerint_core and the five
+CPU in the run of `make channel` above) and 6 minutes (channel_10p, 312 to
+330 s of CPU in the CI run). `make layout` draws kerint_core and the five
 leaves (kerint_bias, kerint_trimdac, kerint_follower,
 kerint_lvlshift_rest_high and kerint_lvlshift_rest_low), each into
 build/gds/CELL.gds, with Magic and the kit's device generators in about
@@ -439,20 +439,21 @@ the older bench. The trim search became one DC sweep over the codes
 to about 20 s of CPU, in runs of the 30 samples' decks by hand, with the
 same figures.
 
-In the CI job (.ci/run) on a clean clone of commit 4791964 with an empty
+In the CI job (.ci/run) on a clean clone of commit b351b35 with an empty
 HOME, with every leaf extracted, the channel bench's CPU time, printed as
-the figure cpu_s, was 241 s at typical, 240 s at slow, 253 s at
-slow_cold and 247 s at fast. The channel_10p bench took 330, 322,
-341 and 325 s of CPU at the same corners, so the channel bench takes
+the figure cpu_s, was 246 s at typical, 247 s at slow, 259 s at
+slow_cold and 248 s at fast. The channel_10p bench took 313, 312,
+330 and 316 s of CPU at the same corners, so the channel bench takes
 less CPU than channel_10p at every corner. channel_10p holds its step to
 10 ns (doc/failures.rst 4.7). The channel configuration ran with eight jobs,
 and the core and leaf configurations ran beside it. The trim DAC's
-configuration, whose row runs 30 mismatch samples, was over after 310 s,
+configuration, whose row runs 30 mismatch samples, was over after 303 s,
 and the others within 40 s. `signoff run signoff/kerint.toml` judged its
-rows in 903 s and its five planted faults in 346 s. The whole CI job took 1318 s of
+rows in 902 s and its five planted faults in 328 s. The whole CI job took 1304 s of
 wall time, from the creation of the Python environment to the printed
 pending list, with 443 tests passed and every configuration ending with
-SIGNOFF PASS.
+SIGNOFF PASS. The values.csv of every configuration in that run is identical
+to that of the CI run of commit 4791964.
 
 ## 5 Folders
 
