@@ -10,7 +10,7 @@ KLAYOUT_PYTHON   ?= $(PYTHON_EXE)
 CROSSINGS        := slow_cold fast_hot_low slow_hot_bcs fast_cold_wcs
 CROSSING_BENCHES := ota_dc reset_loop integrate_loop leak noise startup stress channel channel_10p
 
-.PHONY: all venv gmid rtl record layout layout_png flow rules test channel bench signoff signoff_cells datasheet crossings records clean
+.PHONY: all venv gmid rtl record layout macro layout_png flow rules test channel bench signoff signoff_cells signoff_macro datasheet crossings records clean
 
 all: test
 
@@ -61,12 +61,24 @@ build/gds/%.gds: layout/%.tcl layout/procs.tcl
 # both shifter cells draw through one shared procedure
 build/gds/kerint_lvlshift_rest_high.gds build/gds/kerint_lvlshift_rest_low.gds: layout/lvlshift.tcl
 
+# the channel as one macro from the drawn leaves, and its LEF abstract
+macro: build/gds/kerint.gds build/lef/kerint.lef
+
+build/gds/kerint.gds: layout/kerint.tcl layout/procs.tcl $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kerint.tcl </dev/null
+
+build/lef/kerint.lef: build/gds/kerint.gds layout/kerint_lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kerint_lef.tcl </dev/null
+
 # the committed pictures of the layout, drawn from the GDS by KLayout: the
 # core, and the leaves in two rows, the trim DAC and bias above the rest
 
-layout_png: doc/kerint_core_layout.png doc/kerint_leaves_layout.png
+layout_png: doc/kerint_core_layout.png doc/kerint_leaves_layout.png doc/kerint_macro_layout.png
 
 doc/kerint_core_layout.png: build/gds/kerint_core.gds doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
+
+doc/kerint_macro_layout.png: build/gds/kerint.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $< $@
 
 doc/kerint_leaves_layout.png: $(foreach cell,$(LEAVES),build/gds/$(cell).gds) doc/layout_png.py
@@ -99,11 +111,14 @@ channel: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 bench: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# LU.b and the wide-line spaces, measured on every drawn cell
-rules: build/venv/.done $(GDS)
-	status=0; for cell in $(DRAWN); do \
+# LU.b, the wide-line spaces and the macro's metal-only vss straps, measured
+# on every drawn cell and the macro, and the macro's LEF cover
+rules: build/venv/.done $(GDS) build/gds/kerint.gds build/lef/kerint.lef
+	status=0; for cell in $(DRAWN) kerint; do \
 	    $(PYTHON) layout/rules.py build/gds/$$cell.gds $$cell || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) layout/lef_cover.py build/lef/kerint.lef kerint || status=1; \
+	exit $$status
 
 signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 	signoff run $(CONFIG)
@@ -111,6 +126,10 @@ signoff: build/venv/.done build/tb/kerint_seq_cosim.vvp $(GDS)
 # each drawn cell's own configuration, one after another
 signoff_cells: build/venv/.done $(GDS)
 	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# the channel macro's configuration, four corners at a time
+signoff_macro: build/venv/.done build/gds/kerint.gds build/lef/kerint.lef
+	signoff run -j 4 signoff/kerint_macro.toml
 
 # the datasheet's plots and results tables, and the README's tables, from
 # the run folders of the last `make signoff` and `make signoff_cells`

@@ -13,6 +13,7 @@
 * reset_on and shunt_on are the deck's own nodes.
 
 .include $ROOT/cells/kerint.spice
+.include $ROOT/cells/kerint_wires.spice
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -168,6 +168,7 @@ optran 1 1 1 0 10u 0
 CHANNEL = """\
 * channel on transistors, phases from PWL edges through the kit's buffer
 {includes}.include "{root}/cells/kerint.spice"
+.include "{root}/cells/kerint_wires.spice"
 .include "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 vvdd     vdd_src   0         {vdd}
@@ -591,7 +592,7 @@ def temperature():
 
 def noise_deck(includes, range10, path=ROOT / "benches/noise.sp"):
     """The noise bench's deck with the blocks and range10 set."""
-    deck = Path(path).read_text()
+    deck = Path(path).read_text().replace("$ROOT", str(ROOT))
     if deck.count(".param range10 = 0\n") != 1:
         raise BenchError("benches/noise.sp has no single '.param range10 = 0' line")
     title, body = deck.replace(".param range10 = 0\n", f".param range10 = {range10}\n").split("\n", 1)

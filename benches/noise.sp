@@ -43,10 +43,6 @@ rrange  range_src range10   10k       noisy=0
 xshreset vdd vddd 0 reset_on reset_hv sw_b                             kerint_lvlshift_rest_high
 xshshunt vdd vddd 0 shunt_on shunt_hv sh_b                             kerint_lvlshift_rest_low
 xshrange vdd vddd 0 range10 park_b range_b                             kerint_lvlshift_rest_low
-xwsw    sw_b      0         cparasitic  c=30f
-xwsh    sh_b      0         cparasitic  c=30f
-xwrange range_b   0         cparasitic  c=30f
-xwpark  park_b    0         cparasitic  c=30f
 
 * ----------------------------------------------------------------------------
 * Core, trim code 32, follower and ADC load
@@ -62,6 +58,10 @@ rt5     vdd       t5        10k       noisy=0
 xtrim   vdd 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                   kerint_trimdac
 xfollow vdd 0 out aout vbp                                             kerint_follower
 xadc    aout      0         cap_cmim  w=57.7u  l=57.7u
+
+* estimated top-level wiring of the channel
+.include $ROOT/cells/kerint_wires.spice
+xwires  0 ref sum out aout vbp vbpc vbn vbnc foldp foldn sw_b sh_b range_b park_b  kerint_wires
 
 * ----------------------------------------------------------------------------
 * DC path across Cf

@@ -48,6 +48,10 @@ xtrim   vdd 0 t0 t1 t2 t3 t4 t5 foldp foldn vbp vbpc                   kerint_tr
 xfollow vdd 0 out aout vbp                                             kerint_follower
 xadc    aout      0         cap_cmim  w=57.7u  l=57.7u
 
+* estimated top-level wiring of the channel
+.include $ROOT/cells/kerint_wires.spice
+xwires  0 ref sum out aout vbp vbpc vbn vbnc foldp foldn sw_b sh_b range_b park_b  kerint_wires
+
 * ----------------------------------------------------------------------------
 * Servo
 * ----------------------------------------------------------------------------

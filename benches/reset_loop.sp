@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include $ROOT/cells/kerint.spice
+.include $ROOT/cells/kerint_wires.spice
 
 .param range10 = 0
 

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include $ROOT/cells/kerint.spice
+.include $ROOT/cells/kerint_wires.spice
 
 .param ramp_start = 1u
 .param ramp_time  = 10u

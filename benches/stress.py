@@ -36,6 +36,7 @@ DECK = """\
 .include "{header}"
 .include "{netlist}"
 .include "{root}/cells/kerint.spice"
+.include "{root}/cells/kerint_wires.spice"
 .include "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 * supplies, vddd 10 us after vdd

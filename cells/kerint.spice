@@ -25,16 +25,7 @@ xshrange vdd vddd vss range10  park_b   range_b                              ker
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-xwvbp    vbp     vss  cparasitic  c=60f
-xwvbpc   vbpc    vss  cparasitic  c=40f
-xwvbn    vbn     vss  cparasitic  c=30f
-xwvbnc   vbnc    vss  cparasitic  c=30f
-xwfoldp  foldp   vss  cparasitic  c=20f
-xwfoldn  foldn   vss  cparasitic  c=20f
-xwsw     sw_b    vss  cparasitic  c=30f
-xwsh     sh_b    vss  cparasitic  c=30f
-xwrange  range_b vss  cparasitic  c=30f
-xwpark   park_b  vss  cparasitic  c=30f
-xwaout   aout    vss  cparasitic  c=50f
+* estimated top-level wiring, one subcircuit shared with the benches
+xwires   vss vref iin out aout vbp vbpc vbn vbnc foldp foldn sw_b sh_b range_b park_b  kerint_wires
 
 .ends kerint

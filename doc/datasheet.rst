@@ -28,8 +28,11 @@ block, the trim DAC, the follower and the two level shifter cells are each
 drawn by a Magic script and simulated from their extracted netlists. The
 level shifter is two cells, one for each rest state while vddd is absent.
 The reset shifter rests high, and the shunt and range shifters rest low.
-Only the wiring between the blocks is still estimated, by wire loads in the
-channel top, until the channel is drawn as one macro.
+The channel is also drawn as one macro from these cells (section 8.4),
+whose own configuration simulates its extraction, top-level wiring
+included. The channel's configuration builds the channel from the separate
+leaves with estimated top-level wire loads, which the macro's extraction
+shows to be conservative.
 
 2 Pins
 ------
@@ -187,7 +190,8 @@ documents and comments. In that run every drawn block, kerint_core, kerint_bias,
 kerint_trimdac, kerint_follower and both level shifter cells, is simulated
 from the netlist that signoff extracts from its layout, wiring capacitance
 included. Only the wiring between the blocks is estimated, by the kit's
-cparasitic loads in the channel top. The column "Simulated" gives what the
+cparasitic loads in cells/kerint_wires.spice, each at least the macro's
+extracted top-level capacitance of its net (section 8.4). The column "Simulated" gives what the
 cells.spice of each run folder holds. signoff's own table labels the rows of
 the channel and channel_10p benches "met on the schematic", because those
 decks also hold the kit's sg13g2_buf_1, the buffers of the sequencer's
@@ -615,7 +619,8 @@ cover 1327 um2 more than the total below.
 .. include:: datasheet_drawn.rst
 
 The project's own measurement of LU.b and of the wide-line spaces
-(``make rules``) finds no violation on any of the six GDS files.
+(``make rules``) finds no violation on any of the six GDS files, nor on the
+macro's.
 
 8.2 Core
 ~~~~~~~~
@@ -662,6 +667,230 @@ GDS files by doc/layout_png.py.
 
 .. image:: kerint_leaves_layout.png
 
+8.4 Macro
+~~~~~~~~~
+
+layout/kerint.tcl draws the channel as one macro, kerint, 313.9 by
+138.5 um, 43,485 um2. It places the six drawn cells as subcells, the
+shifter that rests low twice, and joins them with straight straps drawn by
+the procedures of layout/procs.tcl, with no router. The bias block, mirrored
+so that its trunks face the core's bias pins, and the core fill the lower
+row. The trim DAC, mirrored so that its pin tail hangs over the bias block,
+the three shifters and the follower, each turned a quarter clockwise, fill
+the upper row. The leaves cover 43,246 um2, so the macro is 1.006 times the
+sum of its leaves, within the architecture's 45,000 um2.
+
+iin enters on the south edge and reaches the core's summing node on a
+Metal4 strap of 37 um, between two vref straps on Metal4 over vref on
+Metal3. The shifters, every vddd-level pin, the trim pins and aout lie on
+the north edge. The four switch-gate lines climb out of the core's pocket on
+Metal5 across out's Metal4 strap, run east on Metal5 between the core and
+the shifters, and cross no part of sum, of the plate of Crange or of the
+MIM array. out reaches the follower through the top plates of the Cc
+column at the core's east end and a TopMetal1 strap. vss is a comb of
+TopMetal2 whose teeth, each at most 25 um wide because TopMetal2 wider than
+30 um needs slits (Slt.c) and no slit may lie on a MIM (Slt.e1), cover the
+bias block, the OTA's vss trunks, the iin strap and each column of the MIM
+array, which they shield from wires above. Every leaf's vss climbs to the
+comb through its own via stack, and a row of substrate ties on vss lies
+between the shifters and the core. vdd runs on a TopMetal1 rail along the
+north edge with drops to each leaf. The picture is drawn from the GDS by
+doc/layout_png.py.
+
+.. image:: kerint_macro_layout.png
+
+The table lists the pins of the macro, each labelled on its metal at the
+macro's edge in the top cell, in the channel's port order. Magic's abstract
+build/lef/kerint.lef gives each pin as its labelled square, and one
+obstruction over the whole macro on every routing layer from Metal1 to
+TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Function
+   * - vdd
+     - north
+     - TopMetal1
+     - analog supply
+   * - vddd
+     - north
+     - Metal3
+     - logic supply of the level-shifter inputs
+   * - vss
+     - south
+     - TopMetal2
+     - ground, the only net that taps the substrate
+   * - iin
+     - south
+     - Metal4
+     - sensor current into the summing node
+   * - vref
+     - south
+     - Metal3
+     - 1.6 V reference and the guard of iin
+   * - ibias
+     - south
+     - Metal4
+     - 5 uA bias current
+   * - t0 to t5
+     - north
+     - Metal4
+     - trim code
+   * - range10
+     - north
+     - Metal2
+     - range select at vddd levels
+   * - reset_on
+     - north
+     - Metal2
+     - reset phase at vddd levels
+   * - shunt_on
+     - north
+     - Metal2
+     - S2 phase at vddd levels
+   * - aout
+     - north
+     - Metal3
+     - output into the ADC
+
+signoff/kerint_macro.toml lists the cell kerint alone, so that drc, lvs,
+pex and lef run on the whole channel and its bench simulates the extracted
+macro. Its row macro_full_scale_step comes from benches/macro_step.sp,
+which does not include the channel top's netlist, drives reset_on and
+shunt_on by pulse edges through the kit's buffer and runs three cycles of
+0.5, 5 and 10 nA in the 1 pF range. The next table gives its figures from
+the extracted macro in the run of ``signoff run signoff/kerint_macro.toml``
+on commit HEAD_MACRO, which ended with SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - full-scale step at 10 nA (V), row 0.85 to 1.15
+     - 0.9896
+     - 0.8986
+     - 0.9003
+     - 1.0997
+   * - step at 5 nA (V)
+     - 0.4975
+     - 0.4516
+     - 0.4523
+     - 0.5531
+   * - step at 0.5 nA (V)
+     - 0.0546
+     - 0.0494
+     - 0.0492
+     - 0.0610
+   * - three-point linearity (mV)
+     - 0.028
+     - -0.031
+     - -0.035
+     - 0.072
+   * - pedestal (mV)
+     - 5.42
+     - 4.73
+     - 4.42
+     - 6.38
+   * - CDS result at 10 nA (V)
+     - 0.9614
+     - 0.8744
+     - 0.8749
+     - 1.0672
+   * - CDS zero (mV)
+     - 0.243
+     - 0.317
+     - 0.161
+     - 0.204
+   * - CPU of the three cycles (s)
+     - 93
+     - 99
+     - 104
+     - 100
+
+The channel's other configurations simulate its blocks from separate
+leaves and keep estimated top-level wire loads, which live in one
+subcircuit, cells/kerint_wires.spice, shared by the channel top and by
+every deck that builds the channel from leaves. signoff's LVS fails the
+kit's cparasitic as an ideal element, so the macro's configuration reads
+an empty kerint_wires (cells/kerint_wires_drawn.spice) in their place.
+layout/wiring.py takes each net's top-level capacitance from the top
+cell's own Magic extraction, and a goal of the macro's configuration holds
+the largest ratio to its estimate to at most 1. The next table gives the
+extracted and estimated capacitance of each net from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted (fF)
+     - estimate (fF)
+     - ratio
+   * - iin
+     - 20.7
+     - 30
+     - 0.69
+   * - out
+     - 96.4
+     - 120
+     - 0.80
+   * - aout
+     - 2.6
+     - 50
+     - 0.05
+   * - vbp
+     - 17.7
+     - 60
+     - 0.30
+   * - vbpc
+     - 8.5
+     - 40
+     - 0.21
+   * - vbn
+     - 3.7
+     - 30
+     - 0.12
+   * - vbnc
+     - 2.7
+     - 30
+     - 0.09
+   * - foldp
+     - 3.5
+     - 20
+     - 0.18
+   * - foldn
+     - 7.7
+     - 20
+     - 0.38
+   * - sw_b
+     - 26.1
+     - 30
+     - 0.87
+   * - sh_b
+     - 21.7
+     - 30
+     - 0.72
+   * - range_b
+     - 18.9
+     - 30
+     - 0.63
+   * - park_b
+     - 22.8
+     - 30
+     - 0.76
+
+out carries the TopMetal2 shield over the Cc array, whose top plates are on
+out. The gate lines are the longest straps. ``make rules`` finds no LU.b,
+wide-line space or vss strap violation on the macro, and no routing layer
+open over it in the LEF.
+
 9 Planted faults
 ----------------
 
@@ -703,6 +932,14 @@ which the header of each patch names.
      - the gate of the mirror unit xnd1 of the bias block strapped to its own
        drain in the layout script, as on the reference diode beside it
      - LVS of kerint_bias
+   * - macro_strap_on_neighbour
+     - the macro's vbn link given the height of the core's neighbouring pin,
+       vbnc, in the macro's layout script
+     - LVS of kerint
+   * - macro_vss_strap_dropped
+     - the via stack from the bias block's vss trunk to the vss comb left
+       out of the macro's layout script
+     - the metal-only vss check of ``make rules``, one violation
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
 behind the tables caught all five in 328 s, with every leaf extracted.
@@ -714,7 +951,12 @@ double the CPU time of the channel_10p bench. In an earlier sign-off run,
 where it was judged on full_scale_step_10p, it read 0.555 to 0.708 V at
 the four corners and took 538 s. layout_cf_strap_missing belongs to
 signoff/kerint_core.toml and layout_bias_unit_gate_on_drain to
-signoff/kerint_bias.toml, and each was caught there by LVS. Each circuit
+signoff/kerint_bias.toml, and each was caught there by LVS. The two macro
+faults belong to signoff/kerint_macro.toml: macro_strap_on_neighbour joins
+vbn to vbnc and leaves the core's vbn pin open, and LVS of the macro fails.
+macro_vss_strap_dropped leaves the bias block's vss joined to the macro's
+only through the substrate, which LVS and the extraction take as one node,
+so only the metal-only check finds it. Each circuit
 fault patches the cell that the sign-off simulates.
 bias_cascode_diode_short, tswitch_s1_narrow and rangeswitch_well_on_out
 change their cell and its layout script together, so that LVS still
@@ -727,16 +969,15 @@ before the 10 pF range.
 --------------
 
 Every row of the specification and every row of the project's own is met at
-every corner in the sign-off run, the two stretch rows included, and every
-drawn cell's configuration ends with SIGNOFF PASS. signoff/pending lists
-only the parts of the channel as one macro, which are not built yet: its
-layout drawn from the leaves with its LEF abstract, its configuration with
-its row and goals, the metal-only check of each leaf's vss strap, the test
-of the LEF's cover over the core, and its two planted faults. Until then
-the wiring between the blocks is estimated by wire loads in the channel
-top. The following points remain as stated limits of the evidence rather
-than unmet rows.
+every corner in the sign-off runs, the stretch rows included, and every
+configuration in signoff/, the channel macro's among them, ends with
+SIGNOFF PASS. signoff/pending lists nothing. The following points remain as
+stated limits of the evidence rather than unmet rows.
 
+- The channel's configuration simulates its blocks from separate leaves with
+  estimated top-level wire loads. The drawn macro's extraction, with its
+  real top-level wiring, is simulated only by the macro's own row, three
+  cycles in the 1 pF range at each corner.
 - The noise at hold is an estimate from two .noise runs, not a simulation of
   the sampled circuit, because ngspice has no periodic noise analysis. The
   CDS noise is the integrate-state part weighted for 96.8 us.

@@ -10,7 +10,8 @@ kerint design review
 
 The channel plan was reviewed before circuit work against the specification
 alone, and the plan for the 10 pF range with CDS and the drawn leaves was
-reviewed again in the same way before that work began (findings E1 to E8). Each finding below was worked through with a concrete failing case,
+reviewed again in the same way before that work began (findings E1 to E8),
+as was the plan for the channel as one macro (findings F1 to F6). Each finding below was worked through with a concrete failing case,
 and the plan was fixed before the first circuit was drawn. The first five
 findings are serious and each has a bench or test in this project. No
 specification limit was eased in response to any finding.
@@ -315,3 +316,80 @@ form as above.
        devices; the code-step spread of the trim run with every block
        extracted (sigma 0.0088 mV over 30 samples) against 0.0084 mV with the
        schematic leaves, in README.md section 2
+
+4 Findings on the plan for the channel as one macro
+---------------------------------------------------
+
+The plan for drawing the channel as one macro from its leaves, with its LEF
+abstract and its top-level wiring extracted, was reviewed against the
+earlier sections of the architecture, the specification, the earlier
+findings and the project's netlists, layout script, decks, sign-off files
+and CI script. No specification limit was eased in response to any
+finding. The table gives each finding in the same form as above, with the
+runs of ``signoff run signoff/kerint_macro.toml`` and ``make rules`` on the
+drawn macro that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Dropping the top-level wire loads for LVS would run every row of the
+       channel's configuration with no top-level wiring.
+     - serious
+     - The estimates cover every net that joins two leaves (the four bias
+       nets, foldp and foldn, the four switch-gate nets, out, aout and the
+       iin strap) and live in one subcircuit, cells/kerint_wires.spice,
+       which the channel top and every deck that builds the channel from
+       leaves instantiate. signoff's LVS fails the kit's cparasitic as an
+       ideal element, so the macro's configuration reads an empty
+       kerint_wires in their place and simulates its extraction.
+     - layout/wiring.py with its tests, and the goal on the largest ratio of
+       extracted top-level to estimated capacitance, 0.87 on sw_b, in the
+       macro's configuration
+   * - F2
+     - A leaf whose vss strap the top script forgets still matches in LVS
+       and simulates through the substrate.
+     - serious
+     - A metal-only check that each leaf's vss label reaches the macro's vss
+       label through metal and vias, with tests that drop a strap.
+     - vss_strap_violations of layout/rules.py in ``make rules``, 0 on the
+       macro, and the planted fault macro_vss_strap_dropped
+   * - F3
+     - A LEF with obstructions only where shapes lie leaves TopMetal2 open
+       over Cf.
+     - serious
+     - A vss comb of TopMetal2 over the MIM array and the iin strap, and an
+       obstruction over the whole macro on every routing layer from Metal1
+       to TopMetal2 in the LEF, each pin its labelled square at the edge.
+     - layout/lef_cover.py with its tests, run on build/lef/kerint.lef by
+       ``make rules`` (no layer open), and signoff's lef check
+   * - F4
+     - The core's switch-gate pins cannot be reached without crossing out.
+     - lesser
+     - The gate lines climb out of the pocket on Metal5 across out's Metal4
+       strap and cross no part of sum, of the plate or of the MIM array.
+     - LVS and DRC of the macro, and the extracted macro in
+       macro_full_scale_step
+   * - F5
+     - Seven flat-macro cycles at four corners were unmeasured, and a deck
+       including cells/kerint.spice would not simulate the listed macro.
+     - lesser
+     - benches/macro_step.sp instantiates kerint by name, drives the phases
+       by pulse edges through the kit's buffer and runs three cycles. One
+       cycle of the extracted macro takes about 31 to 35 s of CPU.
+     - macro_full_scale_step, 0.899 to 1.100 V over the corners, with the
+       linearity, pedestal and CDS result printed beside it
+   * - F6
+     - The area and wiring budgets were only printed.
+     - lesser
+     - Both are goals of the macro's configuration, and foldp and foldn are
+       in the wiring list.
+     - the goals on kerint.area_um2 (43,485 um2 against 45,000) and on the
+       wiring ratio
+

@@ -403,3 +403,85 @@ simulations with signoff sim at the corner named.
     The follower and its source were first generated with both gate
     contacts, and the unused bottom contacts broke M1.d. They are now
     generated with botc 0, as the switches of the core are.
+
+11 Channel macro
+----------------
+
+11.1 Kit cells of equal names in two leaves
+    The leaves share kit cells of equal names, and Magic writes a cell's
+    wells and implants where it is used, so the GDS records of such a cell
+    differ between leaves. Read with gds readonly and gds unique, the
+    renamed cells came out of layout/kerint.tcl as broken GDS records
+    (Expected ENDSTR record but got BGNSTR). The leaves are now read as
+    layout, and a kit cell met again keeps its first definition, which the
+    generator names by its parameters. The macro's LVS matched.
+
+11.2 Wire loads in the macro's schematic
+    signoff's LVS of the macro failed every cparasitic of kerint_wires as an
+    ideal element that cannot be drawn, both inside the subcircuit and
+    typed straight into the channel top. The macro's configuration reads
+    cells/kerint_wires_drawn.spice, an empty kerint_wires, in place of the
+    estimates, and every other deck still reads the estimates from
+    cells/kerint_wires.spice.
+
+11.3 TopMetal2 plane wider than 30 um
+    The first vss plane was one sheet of TopMetal2 over the lower row and
+    broke Slt.c, which allows no TopMetal2 wider than 30 um without slits,
+    while Slt.e1 allows no slit over a MIM. vss is now a comb of teeth up
+    to 25 um wide, 5.1 um apart for TM2.bR, one tooth over each column of
+    the MIM array.
+
+11.4 Notches at the trim pins
+    The via landings on the trim DAC's pins left 0.05 um notches against
+    the pins' narrower tops and broke M3.b 12 times. Each pin's top is now
+    filled out to its full width under the landing.
+
+11.5 foldp landing beside the DAC's Metal3
+    The first foldp stack on the DAC's foldp track stood 0.11 um from a
+    Metal3 trunk of the DAC (M3.b). It moved 3.4 um east along the track,
+    clear of the trunks and of the trim pins' Metal4 lines.
+
+11.6 sw_b via beside out's track
+    sw_b leaves the core on a Metal2 track 0.22 um from out's, too near for
+    a 0.4 um via landing (M2.b). A Metal2 stub now carries sw_b 1 um up
+    before its stack.
+
+11.7 vddd landing beside a Metal1 notch
+    The vddd stack on each shifter's input pad stood beside a small Metal1
+    shape of the pad and broke M1.b three times. It moved 1.5 um along the
+    pad.
+
+11.8 Gate lines beside the shifters' capacitors
+    The top switch-gate line ran 0.4 um below the Metal5 plates of the
+    shifters' decoupling capacitors, which are wider than 5 um, and broke
+    M5.f. The four lines moved 0.6 um lower.
+
+11.9 out and park_b near their estimates
+    The first extraction of the macro gave out 97.9 fF of top-level
+    capacitance against its 60 fF estimate, mostly the TopMetal2 shield
+    over the Cc array, whose top plates are on out, and park_b 29.6 fF
+    against 30 fF on the longest gate line. The estimate of out is now
+    120 fF, within the architecture's 200 fF budget, and the range shifter,
+    which drives two gate lines, moved next to the trim DAC, where its
+    lines are shortest.
+
+11.10 LEF with open layers and no pins
+    Magic's lef write -hide covered each layer only over its own shapes,
+    and the labels read back from the GDS were no ports, so the first LEF
+    had no pin and left all seven routing layers partly open.
+    layout/kerint_lef.tcl now makes the labels ports, paints Magic's
+    obstruction layers over the whole outline and writes -hide -pinonly, so
+    that each pin is its labelled square at the edge.
+
+11.11 Leaf nodes named by device terminals
+    The top cell's extraction names some leaf nodes by a device terminal
+    inside the leaf (xcore/xs1a/G) rather than by the leaf's port label, so
+    layout/wiring.py first found no terminal xcore/sw_b. It now joins the
+    names that each leaf's own .ext gives one node.
+
+11.12 Slow corner of the macro bench
+    The first macro_step deck stopped at slow on 'timestep too small' at the
+    start of the third reset, where foldn swings by 1.4 V in 30 ns (a run on
+    the channel's schematic through signoff sim). A 10 ns step limit did not
+    help. chgtol of 1 fF in the deck let all four corners run for the same
+    CPU time.

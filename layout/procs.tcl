@@ -47,6 +47,17 @@ proc vstrap {layer x y1 y2 w} {
     rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
+# strap of width w through the corners {x1 y1 x2 y2 ...}, each leg
+# horizontal or vertical, every end and corner squared off by w/2
+proc route {layer w corners} {
+    set half [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $corners 0 end-2] {x2 y2} [lrange $corners 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
 # Metal3 trunk at x through the heights ys, 0.3 um beyond the outer ones
 proc metal3_trunk {x ys} {
     set low [tcl::mathfunc::min {*}$ys]
@@ -61,6 +72,7 @@ array set cut_layers {
     via3 {metal3 metal4 0.20 0.40 0.40}
     via4 {metal4 metal5 0.20 0.40 0.40}
     via5 {metal5 metal6 0.62 0.80 1.70}
+    via6 {metal6 metal7 1.90 1.90 2.00}
 }
 proc via {cut x y} {
     global cut_layers

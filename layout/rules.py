@@ -1,10 +1,10 @@
 # ============================================================================
-# rules.py  LU.b and wide-line space measured on a GDS
+# rules.py  LU.b, wide-line space and vss straps on a GDS
 # ============================================================================
 # Usage: rules.py GDS [CELL]. CELL defaults to the single top cell.
-# Prints each violation, then lu_b_violations and wide_space_violations.
-# Exit 0 when both counts are zero, 1 on any violation, 2 when the input
-# cannot be measured.
+# Prints each violation, then lu_b_violations, wide_space_violations and
+# vss_strap_violations. Exit 0 when all counts are zero, 1 on any violation,
+# 2 when the input cannot be measured.
 
 import argparse
 import math
@@ -40,14 +40,27 @@ METAL2       = (10, 0)
 METAL3       = (30, 0)
 METAL4       = (50, 0)
 METAL5       = (67, 0)
+TOPMETAL1    = (126, 0)
 TOPMETAL2    = (134, 0)
+VIA1         = (19, 0)
+VIA2         = (29, 0)
+VIA3         = (49, 0)
+VIA4         = (66, 0)
+TOPVIA1      = (125, 0)
+TOPVIA2      = (133, 0)
 
 LAYER_NAMES = {
     ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD", NSD_BLOCK: "nSD:block",
     PSD: "pSD", NWELL: "NWell", PWELL: "PWell", PWELL_BLOCK: "PWell:block",
     METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
-    METAL5: "Metal5", TOPMETAL2: "TopMetal2",
+    METAL5: "Metal5", TOPMETAL1: "TopMetal1", TOPMETAL2: "TopMetal2",
+    VIA1: "Via1", VIA2: "Via2", VIA3: "Via3", VIA4: "Via4", TOPVIA1: "TopVia1", TOPVIA2: "TopVia2",
 }
+
+# Magic writes a label as a text on datatype 25 of its metal and a port's
+# pin shape on datatype 2; a text on either datatype is read as a label.
+LABEL_DATATYPES = (25, 2)
+INSTANCE_NAME   = 61       # GDS property that holds Magic's instance name
 
 # ----------------------------------------------------------------------------
 # Rules
@@ -73,6 +86,20 @@ WIDE_RULES = [
     ("M5.e",   METAL5,      0.39,       1.0,       0.24),
     ("M5.f",   METAL5,     10.00,      10.0,       0.60),
     ("TM2.bR", TOPMETAL2,   5.00,      50.0,       5.00),
+]
+
+VSS_LABEL = "vss"
+
+# metal stack of the vss straps; Cont, Activ and the wells stay out
+#    metal       via to the next metal
+METAL_STACK = [
+    (METAL1,     VIA1),
+    (METAL2,     VIA2),
+    (METAL3,     VIA3),
+    (METAL4,     VIA4),
+    (METAL5,     TOPVIA1),
+    (TOPMETAL1,  TOPVIA2),
+    (TOPMETAL2,  None),
 ]
 
 
@@ -159,6 +186,11 @@ def place(design, box):
     return f"({design.um(centre.x):.3f}, {design.um(centre.y):.3f}) um"
 
 
+def spot(design, point):
+    """A point in um, as text."""
+    return place(design, db.Box(point, point))
+
+
 # ----------------------------------------------------------------------------
 # LU.b: N+ Activ in a p-well within reach of a substrate tie
 # ----------------------------------------------------------------------------
@@ -243,11 +275,112 @@ def wide_space(design, rule):
 
 
 # ----------------------------------------------------------------------------
+# vss straps: each leaf's vss joined to the cell's vss on metal
+# ----------------------------------------------------------------------------
+# Magic's extraction makes the whole substrate one node, so a leaf whose vss
+# strap is missing still matches in LVS through its substrate ties. Every
+# subcell instance of the checked cell whose cell carries a vss label on a
+# metal must reach the checked cell's own vss label through metal and vias
+# alone. A label is probed on the metal it sits on, at its text origin placed
+# into the checked cell. Own vss labels on nets that no metal joins are one
+# more violation, since each would pass a leaf strapped to it alone.
+
+def vss_labels(design, cell):
+    """The vss labels among a cell's own shapes, as (metal, point)."""
+    labels = []
+    for metal, _ in METAL_STACK:
+        for datatype in LABEL_DATATYPES:
+            index = design.layout.find_layer(metal[0], datatype)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                if shape.text_string == VSS_LABEL:
+                    labels.append((metal, db.Point(shape.text.x, shape.text.y)))
+    return labels
+
+
+def leaf_instances(design):
+    """Placed subcells with a vss label, as (instance, cell name, labels)."""
+    leaves = []
+    labels_of = {}
+    for instance in design.cell.each_inst():
+        index = instance.cell_index
+        if index not in labels_of:
+            labels_of[index] = vss_labels(design, design.layout.cell(index))
+        if not labels_of[index]:
+            continue
+        cell  = design.layout.cell(index)
+        name  = instance.property(INSTANCE_NAME)
+        name  = "(unnamed)" if name is None else str(name)
+        members = list(instance.cell_inst.each_cplx_trans())
+        for number, trans in enumerate(members):
+            member = name if len(members) == 1 else f"{name}[{number}]"
+            member = f"{member} at {spot(design, trans * db.Point(0, 0))}"
+            leaves.append((member, cell.name, [(metal, trans * point) for metal, point in labels_of[index]]))
+    return leaves
+
+
+def metal_nets(design):
+    """Nets of the cell through metal and vias only, with the metal regions."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(design.layout, design.cell, []))
+    regions = {}
+    for metal, via in METAL_STACK:
+        for layer in (metal, via):
+            if layer is None:
+                continue
+            index = design.layout.find_layer(*layer)
+            name  = LAYER_NAMES[layer]
+            regions[layer] = l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+            l2n.connect(regions[layer])
+    for (metal, via), (above, _) in zip(METAL_STACK, METAL_STACK[1:]):
+        l2n.connect(regions[metal], regions[via])
+        l2n.connect(regions[via], regions[above])
+    l2n.extract_netlist()
+    return l2n, regions
+
+
+def net_at(design, l2n, regions, metal, point, owner):
+    """The net of the metal at a label; the label must sit on the metal."""
+    net = l2n.probe_net(regions[metal], point)
+    if net is None:
+        raise RuleError(f"the vss label of {owner} at {spot(design, point)} "
+                        f"lies on no {LAYER_NAMES[metal]}")
+    return (net.circuit().name, net.cluster_id, net.expanded_name())
+
+
+def vss_straps(design):
+    """Leaf instances checked and violation lines."""
+    leaves = leaf_instances(design)
+    if not leaves:
+        return 0, []
+    own = vss_labels(design, design.cell)
+    if not own:
+        raise RuleError(f"cell {design.cell.name} has {len(leaves)} subcell instances with a vss label but no "
+                        f"vss label of its own on a metal, so the vss straps cannot be checked")
+    l2n, regions = metal_nets(design)
+    violations = []
+    top_nets = [net_at(design, l2n, regions, metal, point, f"cell {design.cell.name}") for metal, point in own]
+    if len(set(top_nets)) > 1:
+        places = ", ".join(f"{LAYER_NAMES[metal]} {spot(design, point)}" for metal, point in own)
+        violations.append(f"vss strap violation: the vss labels of cell {design.cell.name} ({places}) lie on "
+                          f"{len(set(top_nets))} nets that no metal joins")
+    for member, cell_name, labels in leaves:
+        owner = f"instance {member} of cell {cell_name}"
+        apart = [(metal, point) for metal, point in labels
+                 if net_at(design, l2n, regions, metal, point, owner) not in top_nets]
+        if apart:
+            places = ", ".join(f"{LAYER_NAMES[metal]} {spot(design, point)}" for metal, point in apart)
+            violations.append(f"vss strap violation: {owner}: its vss label ({places}) reaches no vss label "
+                              f"of cell {design.cell.name} through metal and vias")
+    return len(leaves), violations
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="LU.b and wide-line space measured on a GDS")
+    parser = argparse.ArgumentParser(description="LU.b, wide-line space and vss straps on a GDS")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
     options = parser.parse_args(argv[1:])
@@ -270,16 +403,24 @@ def main(argv):
             print(f"{name} violation: {LAYER_NAMES[layer]} at {place(design, box)}, space {least:.3f} um, "
                   f"below {space:g} um beside a line wider than {width:g} um over a run above {run:g} um")
 
+    leaves, straps = vss_straps(design)
+    for line in straps:
+        print(line)
+
     if len(design.empty) == len(design.cache):
         raise RuleError(f"cell {design.cell.name} holds no shape on any layer that the rules read")
     if design.empty:
         print(f"# note: no shapes on {', '.join(sorted(design.empty))}")
+    if leaves == 0:
+        print("# note: no subcell instance carries a vss label, so there is no leaf instance to check for a vss strap")
     print(f"lu_b_n_plus_areas = {areas}")
     print(f"lu_b_ties = {ties}")
     print(f"lu_b_violations = {len(beyond)}")
     print(f"wide_space_violations = {wide_count}")
+    print(f"vss_strap_instances = {leaves}")
+    print(f"vss_strap_violations = {len(straps)}")
     print(f"rules_cpu_s = {time.process_time() - start:.3f}")
-    return 1 if beyond or wide_count else 0
+    return 1 if beyond or wide_count or straps else 0
 
 
 if __name__ == "__main__":

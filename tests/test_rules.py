@@ -1,5 +1,5 @@
 # ============================================================================
-# test_rules.py  tests of the LU.b and wide-line space script
+# test_rules.py  tests of LU.b, wide-line space and vss straps
 # ============================================================================
 import subprocess
 import sys
@@ -32,7 +32,14 @@ METAL2       = (10, 0)
 METAL3       = (30, 0)
 METAL4       = (50, 0)
 METAL5       = (67, 0)
+TOPMETAL1    = (126, 0)
 TOPMETAL2    = (134, 0)
+VIA1         = (19, 0)
+VIA2         = (29, 0)
+VIA3         = (49, 0)
+VIA4         = (66, 0)
+TOPVIA1      = (125, 0)
+TOPVIA2      = (133, 0)
 
 
 def write_gds(path, shapes, cell="case", child=None):
@@ -331,6 +338,224 @@ def test_notch_of_one_wide_line_counts_once(tmp_path):
     done, figures, violations = spacing(tmp_path, notch)
     assert done.returncode == 1 and figures["wide_space_violations"] == 1
     assert "space 0.230 um" in violations[0]
+
+
+# ----------------------------------------------------------------------------
+# vss straps
+# ----------------------------------------------------------------------------
+# Each leaf is a Metal1 square of 4 um with a vss text at its centre. A strap
+# is a Metal2 line from a Via1 in the leaf's square up to a Metal2 rail at
+# y = 10 to 12 um, which carries the top's own vss text.
+
+LEAF = {METAL1: [(0, 0, 4, 4)]}
+RAIL = {METAL2: [(-2, 10, 30, 12)]}
+
+
+def label(layer, x, y, datatype=25):
+    """A vss text on a metal; datatype 2 gets a pin square under it."""
+    return ((layer[0], datatype), "vss", x, y)
+
+
+def strap(x, y=2):
+    """Via1 at (x, y) and a Metal2 line from it up into the rail."""
+    return {VIA1: [(x - 0.1, y - 0.1, x + 0.1, y + 0.1)], METAL2: [(x - 0.5, y - 0.5, x + 0.5, 10.5)]}
+
+
+def write_macro(path, shapes, labels, children):
+    """A top cell with labels and placed leaves; coordinates in um.
+
+    children: (instance name, cell name, shapes, labels, transformation,
+    array count) for each instance; a cell name met twice is drawn once.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("macro")
+
+    def draw(cell, shapes, labels):
+        for layer, boxes in shapes.items():
+            for box in boxes:
+                cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        for layer, text, x, y in labels:
+            cell.shapes(layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+            if layer[1] == 2:
+                cell.shapes(layout.layer(*layer)).insert(db.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+
+    draw(top, shapes, labels)
+    for name, cell_name, leaf_shapes, leaf_labels, trans, count in children:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            cell = layout.create_cell(cell_name)
+            draw(cell, leaf_shapes, leaf_labels)
+        placed = db.DCellInstArray(cell.cell_index(), trans, db.DVector(10, 0), db.DVector(0, 10), count, 1)
+        top.insert(placed, layout.properties_id({61: name}))
+    layout.write(str(path))
+    return path
+
+
+def leaf(name, x, labels=None, cell=None, count=1):
+    labels = [label(METAL1, 2, 2)] if labels is None else labels
+    return (name, cell or f"leaf_{name}", LEAF, labels, db.DTrans(db.DVector(x, 0)), count)
+
+
+def straps(tmp_path, shapes, labels, children):
+    done, figures, violations = run(write_macro(tmp_path / "macro.gds", shapes, labels, children))
+    assert "vss_strap_violations" in figures, done.stderr
+    assert figures["lu_b_violations"] == 0 and figures["wide_space_violations"] == 0
+    return done, figures, [line for line in violations if line.startswith("vss strap")]
+
+
+TOP_LABEL = [label(METAL2, 29, 11)]
+
+
+def test_two_strapped_leaves_pass(tmp_path):
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(2), strap(12)), TOP_LABEL,
+                                  [leaf("a", 0), leaf("b", 10)])
+    assert done.returncode == 0 and figures["vss_strap_violations"] == 0 and not found
+    assert figures["vss_strap_instances"] == 2
+
+
+@pytest.mark.parametrize("dropped, kept", [("a", "b"), ("b", "a")])
+def test_dropped_strap_fails_naming_its_instance(tmp_path, dropped, kept):
+    x = {"a": 2, "b": 12}
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(x[kept])), TOP_LABEL, [leaf("a", 0), leaf("b", 10)])
+    assert done.returncode == 1 and figures["vss_strap_violations"] == 1 and len(found) == 1
+    assert f"instance {dropped} at" in found[0] and f"of cell leaf_{dropped}" in found[0]
+    assert f"leaf_{kept}" not in found[0]
+
+
+def test_two_dropped_straps_in_different_leaves_count_two(tmp_path):
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(22)), TOP_LABEL,
+                                  [leaf("a", 0), leaf("b", 10), leaf("c", 20)])
+    assert done.returncode == 1 and figures["vss_strap_violations"] == 2 and len(found) == 2
+    assert sorted(line.split()[4] for line in found) == ["a", "b"]
+
+
+# A leaf at x = 20 um reaches a Metal1 pad 3 um away, which a Via1 and a
+# Metal2 line join to the rail. The bridge is either Metal1 or a P+ tie
+# (Metal1, Cont, Activ, Cont, Metal1): only the metal one is a strap.
+BRIDGES = {
+    "metal": {METAL1: [(23, 1.5, 28, 2.5)]},
+    "tie":   {ACTIV: [(23, 1, 28, 3)], PSD: [(22.9, 0.9, 28.1, 3.1)],
+              CONT: [(23.4, 1.9, 23.6, 2.1), (27.4, 1.9, 27.6, 2.1)]},
+}
+
+
+@pytest.mark.parametrize("bridge, fails", [("metal", False), ("tie", True)])
+def test_path_through_diffusion_is_no_strap(tmp_path, bridge, fails):
+    shapes = merge(RAIL, strap(28), {METAL1: [(27, 1, 29, 3)]}, BRIDGES[bridge])
+    done, figures, found = straps(tmp_path, shapes, TOP_LABEL, [leaf("c", 20)])
+    assert figures["vss_strap_violations"] == int(fails) and done.returncode == int(fails)
+    assert len(found) == int(fails) and all("instance c at" in line for line in found)
+
+
+# A staircase from the leaf's Metal1 to a TopMetal2 square with the top's
+# label: each metal overlaps only the via below and the via above it, so a
+# via layer with the wrong number or in the wrong place breaks the path.
+STAIR = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4), (METAL5, TOPVIA1),
+         (TOPMETAL1, TOPVIA2), (TOPMETAL2, None)]
+
+
+def stair(dropped=None):
+    shapes = {}
+    for step, (metal, via) in enumerate(STAIR):
+        x = 3 + 2 * step
+        if step > 0:
+            shapes[metal] = [(x - 2.5, 1, x + 0.5, 3)]
+        if via is not None and via != dropped:
+            shapes[via] = [(x - 0.1, 1.9, x + 0.1, 2.1)]
+    return shapes
+
+
+@pytest.mark.parametrize("dropped", [None, VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2],
+                         ids=["none", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"])
+def test_strap_through_every_via_to_topmetal2(tmp_path, dropped):
+    done, figures, found = straps(tmp_path, stair(dropped), [label(TOPMETAL2, 14, 2)], [leaf("a", 0)])
+    fails = dropped is not None
+    assert figures["vss_strap_violations"] == int(fails) and done.returncode == int(fails)
+
+
+@pytest.mark.parametrize("child_type, top_type", [(25, 25), (2, 25), (25, 2), (2, 2)])
+def test_labels_on_text_and_pin_datatypes_are_found(tmp_path, child_type, top_type):
+    children = [leaf("a", 0, [label(METAL1, 2, 2, child_type)]), leaf("b", 10, [label(METAL1, 2, 2, child_type)])]
+    labels = [label(METAL2, 29, 11, top_type)]
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(2), strap(12)), labels, children)
+    assert done.returncode == 0 and figures["vss_strap_instances"] == 2 and figures["vss_strap_violations"] == 0
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(2)), labels, children)
+    assert done.returncode == 1 and figures["vss_strap_violations"] == 1 and "instance b at" in found[0]
+
+
+@pytest.mark.parametrize("target, fails", [((16.5, 0.5), False), ((16.5, 3.5), True)])
+def test_label_is_placed_with_its_instance(tmp_path, target, fails):
+    # R90 about the origin, then 20 um right: the vss square (0, 0, 1, 4)
+    # lands on x 16 to 20, y 0 to 1; the other square on y 3 to 4
+    shapes = {METAL1: [(0, 0, 1, 4), (3, 0, 4, 4)]}
+    child = ("r", "leaf_r", shapes, [label(METAL1, 0.5, 3.5)], db.DTrans(db.DTrans.R90, db.DVector(20, 0)), 1)
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(*target)), TOP_LABEL, [child])
+    assert figures["vss_strap_violations"] == int(fails) and done.returncode == int(fails)
+    assert figures["vss_strap_instances"] == 1
+
+
+def test_each_member_of_an_array_is_checked(tmp_path):
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(2)), TOP_LABEL, [leaf("row", 0, count=2)])
+    assert done.returncode == 1 and figures["vss_strap_instances"] == 2 and figures["vss_strap_violations"] == 1
+    assert "instance row[1] at (10.000, 0.000) um" in found[0]
+
+
+def test_two_instances_of_one_cell_are_told_apart(tmp_path):
+    children = [leaf("left", 0, cell="leaf"), leaf("right", 10, cell="leaf")]
+    done, figures, found = straps(tmp_path, merge(RAIL, strap(2)), TOP_LABEL, children)
+    assert done.returncode == 1 and figures["vss_strap_violations"] == 1
+    assert "instance right at (10.000, 0.000) um of cell leaf" in found[0]
+
+
+def test_top_vss_labels_on_two_nets_fail(tmp_path):
+    # the rail is cut in two; each leaf reaches one half, which has a label
+    rails = {METAL2: [(-2, 10, 7, 12), (9, 10, 30, 12)]}
+    labels = [label(METAL2, 0, 11), label(METAL2, 29, 11)]
+    done, figures, found = straps(tmp_path, merge(rails, strap(2), strap(12)), labels,
+                                  [leaf("a", 0), leaf("b", 10)])
+    assert done.returncode == 1 and figures["vss_strap_violations"] == 1
+    assert "the vss labels of cell macro" in found[0] and "2 nets" in found[0]
+
+
+def test_top_without_its_own_vss_label_cannot_be_checked(tmp_path):
+    path = write_macro(tmp_path / "macro.gds", merge(RAIL, strap(2), strap(12)), [],
+                       [leaf("a", 0), leaf("b", 10)])
+    done, figures, violations = run(path)
+    assert done.returncode == 2 and "no vss label of its own" in done.stderr
+    assert "vss_strap_violations" not in figures
+
+
+def test_leaf_label_off_its_metal_cannot_be_checked(tmp_path):
+    path = write_macro(tmp_path / "macro.gds", merge(RAIL, strap(2)), TOP_LABEL,
+                       [leaf("a", 0, [label(METAL1, 6, 2)])])
+    done, figures, violations = run(path)
+    assert done.returncode == 2 and "lies on no Metal1" in done.stderr
+    assert "vss_strap_violations" not in figures
+
+
+def test_top_label_off_its_metal_cannot_be_checked(tmp_path):
+    path = write_macro(tmp_path / "macro.gds", merge(RAIL, strap(2)), [label(METAL3, 29, 11)], [leaf("a", 0)])
+    done, figures, violations = run(path)
+    assert done.returncode == 2 and "lies on no Metal3" in done.stderr
+
+
+def test_label_on_another_net_than_the_strap_fails(tmp_path):
+    # the leaf's vss text sits on Metal2 of its own, which the strap misses
+    labels = [label(METAL2, 2, 6)]
+    child = ("a", "leaf_a", merge(LEAF, {METAL2: [(0, 5, 4, 7)]}), labels, db.DTrans(), 1)
+    shapes = merge(RAIL, {VIA1: [(5.9, 1.9, 6.1, 2.1)], METAL1: [(3, 1, 7, 3)], METAL2: [(5.5, 1.5, 6.5, 10.5)]})
+    done, figures, found = straps(tmp_path, shapes, TOP_LABEL, [child])
+    assert done.returncode == 1 and figures["vss_strap_violations"] == 1
+    assert "Metal2 (2.000, 6.000) um" in found[0]
+
+
+@pytest.mark.parametrize("labelled_child", [False, True], ids=["no subcell", "subcell without vss"])
+def test_cell_without_leaf_instances_passes_with_a_note(tmp_path, labelled_child):
+    child = ({METAL1: [(0, 0, 1, 1)]}, 5) if labelled_child else None
+    done, figures, violations = run(write_gds(tmp_path / "case.gds", TIE, child=child))
+    assert done.returncode == 0 and figures["vss_strap_violations"] == 0 and figures["vss_strap_instances"] == 0
+    assert "no leaf instance to check" in done.stdout
 
 
 # ----------------------------------------------------------------------------

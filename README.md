@@ -100,8 +100,9 @@ Later commits change only documents and comments. In that run every drawn
 block, kerint_core, kerint_bias, kerint_trimdac, kerint_follower and both
 level shifter cells, is simulated from the netlist that signoff extracts from its
 layout, wiring capacitance included. Only the wiring between the blocks is
-still estimated, by the kit's cparasitic loads in the channel top, until
-the channel is drawn as one macro. The trim rows and the model run on the
+estimated, by the kit's cparasitic loads in cells/kerint_wires.spice, each
+at least the top-level capacitance of its net in the drawn macro's
+extraction (section 6). The trim rows and the model run on the
 same extracted blocks. The column "simulated" gives what the cells.spice of
 each run folder holds. signoff's values.csv labels the rows of the channel
 and channel_10p benches "schematic", and its spec/table.md "met on the
@@ -393,7 +394,10 @@ closing count.
 
 `make signoff` runs the whole sign-off of the channel in about 21 minutes
 on 8 cores, and `make signoff_cells` runs the configurations of the
-six drawn cells one after another in about 2 minutes. `make bench
+six drawn cells one after another in about 2 minutes. `make signoff_macro`
+runs the configuration of the channel macro with four jobs in about
+2 min 15 s, most of it three cycles of the extracted macro at each corner.
+`make bench
 BENCH=noise CORNER=fast` runs one bench at one corner, from about 10 s
 (reset_loop, integrate_loop, noise) to about 3 minutes (channel, 179 s of
 CPU in the run of `make channel` above) and 6 minutes (channel_10p, 312 to
@@ -401,9 +405,14 @@ CPU in the run of `make channel` above) and 6 minutes (channel_10p, 312 to
 leaves (kerint_bias, kerint_trimdac, kerint_follower,
 kerint_lvlshift_rest_high and kerint_lvlshift_rest_low), each into
 build/gds/CELL.gds, with Magic and the kit's device generators in about
-4 seconds. `make rules` measures LU.b and the wide-line spaces on every
-drawn GDS with layout/rules.py, and `make layout_png` draws
-doc/kerint_core_layout.png and doc/kerint_leaves_layout.png from them with
+4 seconds. `make macro` then draws the channel as one macro from them into
+build/gds/kerint.gds with layout/kerint.tcl and writes its LEF abstract
+build/lef/kerint.lef with layout/kerint_lef.tcl, in about 4 seconds more.
+`make rules` measures LU.b and the wide-line spaces on every drawn GDS and
+on the macro's, and each leaf's metal-only vss strap on the macro, with
+layout/rules.py, and checks the LEF's cover with layout/lef_cover.py.
+`make layout_png` draws doc/kerint_core_layout.png,
+doc/kerint_leaves_layout.png and doc/kerint_macro_layout.png from them with
 KLayout. `make -k -j4 crossings` runs the benches at the crossings of
 doc/crossings.rst, outside CI, in about 25 minutes (a time measured before
 the leaves were drawn). `make flow` takes the sequencer through the stock
@@ -461,8 +470,8 @@ The table lists the folders of the project.
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit for each block, the two level shifter cells and the channel top |
-| layout | one Magic script for each drawn cell, the procedures that they share (procs.tcl, lvlshift.tcl), and the rule script |
+| cells | one SPICE subcircuit for each block, the two level shifter cells, the channel top and its estimated wire loads |
+| layout | one Magic script for each drawn cell and for the macro, the procedures that they share (procs.tcl, lvlshift.tcl), the LEF script, the rule script, the LEF cover check and the wiring script |
 | crossings | the configuration of the crossings and the generator of their table |
 | design/gmid | sg13_hv gm/ID tables built in ngspice, the lookup and the OTA sizing |
 | design | the generator of doc/design_record.rst |
@@ -474,3 +483,88 @@ The table lists the folders of the project.
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | tests of the lookup and of every measurement script, with their cases and planted faults |
 | doc | datasheet, design record, design review, crossings, records, design failures, plots and their scripts |
+
+## 6 The channel as one macro
+
+layout/kerint.tcl draws the channel as one macro, kerint, of 313.9 by
+138.5 um, 43,485 um2, from the six drawn cells (the shifter that rests low
+twice) placed as subcells and joined by straight straps of the procedures in
+layout/procs.tcl. The leaves alone cover 43,246 um2, so the macro's box is
+1.006 times their sum, within the architecture's 45,000 um2. The bias block
+and the core fill the lower row. The trim DAC, whose pin tail hangs over the
+bias block, the three shifters and the follower fill the upper row. iin
+enters on the south edge and reaches the core's summing node on a Metal4
+strap of 37 um between two vref straps, over vref on Metal3. The
+shifters, every vddd-level pin, the trim pins and aout lie on the north
+edge. The switch-gate lines leave the core's pocket on Metal5 across out's
+Metal4 strap and run between the core and the shifters, so that none
+crosses sum, the plate of Crange or the MIM array. vss is a comb of
+TopMetal2 that shields the MIM array and the iin strap and takes each
+leaf's vss through a via stack of its own, and vss is the only net that taps
+the substrate. A row of substrate ties separates the shifters from the
+core. The picture is drawn from the GDS by doc/layout_png.py.
+
+![kerint macro layout](doc/kerint_macro_layout.png)
+
+The table lists the pins, each labelled on its metal at the macro's edge in
+the top cell, in the channel's port order. build/lef/kerint.lef, Magic's
+abstract, is of CLASS BLOCK, gives each pin as its labelled square and
+holds one obstruction over the whole macro on every routing layer from
+Metal1 to TopMetal2.
+
+| pin | edge | metal | function |
+|---|---|---|---|
+| vdd | north | TopMetal1 | analog supply |
+| vddd | north | Metal3 | logic supply of the level-shifter inputs |
+| vss | south | TopMetal2 | ground, the only net that taps the substrate |
+| iin | south | Metal4 | sensor current into the summing node |
+| vref | south | Metal3 | 1.6 V reference and the guard of iin |
+| ibias | south | Metal4 | 5 uA bias current |
+| t0 to t5 | north | Metal4 | trim code |
+| range10 | north | Metal2 | range select at vddd levels |
+| reset_on | north | Metal2 | reset phase at vddd levels |
+| shunt_on | north | Metal2 | S2 phase at vddd levels |
+| aout | north | Metal3 | output into the ADC |
+
+signoff/kerint_macro.toml lists the cell kerint alone with its layout,
+schematic files and LEF, so that drc, lvs, pex and lef run on the whole
+channel. Its row macro_full_scale_step comes from benches/macro_step.sp,
+which instantiates the extracted macro by name, drives the phases by pulse
+edges through the kit's buffer and runs three cycles of 0.5, 5 and 10 nA in
+the 1 pF range. In the run of `signoff run signoff/kerint_macro.toml` on
+commit HEAD_MACRO, which ended with SIGNOFF PASS, the full-scale step was
+0.990 V at typical, 0.899 V at slow, 0.900 V at slow_cold and 1.100 V at
+fast, the three-point linearity -0.035 to 0.072 mV, the pedestal 4.4 to
+6.4 mV and the CDS result at 10 nA 0.874 to 1.067 V, all from the
+extracted macro. The three cycles took 93 to 104 s of CPU a corner, about
+31 to 35 s a cycle. Both planted faults of the macro were caught:
+macro_strap_on_neighbour by the macro's LVS, and macro_vss_strap_dropped
+by the metal-only vss check of `make rules`.
+
+The channel's own configuration still builds the channel from the separate
+leaves, with estimated top-level wire loads in cells/kerint_wires.spice,
+which the channel top and every deck built from leaves instantiate.
+signoff's LVS fails the kit's cparasitic as an ideal element, so the
+macro's configuration reads an empty kerint_wires
+(cells/kerint_wires_drawn.spice) and simulates its extraction instead.
+layout/wiring.py takes each net's top-level capacitance from the top cell's
+own Magic extraction, and a goal holds the largest ratio to its estimate to
+at most 1. The table gives both for each net from the same run. out carries
+the TopMetal2 shield over the Cc array, whose top plates are on out, and
+the gate lines are the longest straps.
+
+| net | extracted (fF) | estimate (fF) | ratio |
+|---|---|---|---|
+| iin | 20.7 | 30 | 0.69 |
+| out | 96.4 | 120 | 0.80 |
+| aout | 2.6 | 50 | 0.05 |
+| vbp | 17.7 | 60 | 0.30 |
+| vbpc | 8.5 | 40 | 0.21 |
+| vbn | 3.7 | 30 | 0.12 |
+| vbnc | 2.7 | 30 | 0.09 |
+| foldp | 3.5 | 20 | 0.18 |
+| foldn | 7.7 | 20 | 0.38 |
+| sw_b | 26.1 | 30 | 0.87 |
+| sh_b | 21.7 | 30 | 0.72 |
+| range_b | 18.9 | 30 | 0.63 |
+| park_b | 22.8 | 30 | 0.76 |
