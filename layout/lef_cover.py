@@ -141,22 +141,21 @@ class Macro:
         return db.Box(x, y, x + width, y + height)
 
 
-def read_obstructions(stream, macro):
-    """OBS statements up to the END of the section."""
+def read_shapes(stream, where, shapes, skipped=()):
+    """LAYER, RECT and POLYGON statements up to END, into shapes by layer."""
     layer = None
     while True:
-        words = [stream.take(f"the OBS of macro {macro.name}")]
-        keyword = words[0]
+        keyword = stream.take(where)
         if keyword == "END":
             return
-        words += stream.statement(f"the OBS of macro {macro.name}")
+        words = [keyword] + stream.statement(where)
         if keyword == "LAYER":
             if len(words) != 2:
                 stream.fail(f"cannot read the layer statement '{' '.join(words)} ;'")
             layer = words[1]
         elif keyword in ("RECT", "POLYGON"):
             if layer is None:
-                stream.fail(f"{keyword} before any LAYER in the OBS of macro {macro.name}")
+                stream.fail(f"{keyword} before any LAYER in {where}")
             corners = points(stream, words[1:], f"{keyword} on {layer}")
             if keyword == "RECT":
                 if len(corners) != 2:
@@ -166,13 +165,13 @@ def read_obstructions(stream, macro):
                 if len(corners) < 3:
                     stream.fail(f"POLYGON on {layer} needs three corners or more: {' '.join(words)}")
                 shape = db.Polygon(corners)
-            macro.cover.setdefault(layer, []).append(shape)
-        else:
-            stream.fail(f"cannot read '{keyword}' in the OBS of macro {macro.name}")
+            shapes.setdefault(layer, []).append(shape)
+        elif keyword not in skipped:
+            stream.fail(f"cannot read '{keyword}' in {where}")
 
 
 def read_pin(stream, macro, pin):
-    """A pin's PORT rectangles by layer, up to END PIN."""
+    """A pin's PORT shapes by layer, up to END PIN."""
     what = f"pin {pin} of macro {macro.name}"
     while True:
         keyword = stream.take(what)
@@ -181,34 +180,10 @@ def read_pin(stream, macro, pin):
             if closing != pin:
                 stream.fail(f"END {closing} inside {what}")
             return
-        if keyword != "PORT":
+        if keyword == "PORT":
+            read_shapes(stream, f"a PORT of {what}", macro.pins, skipped=("CLASS", "VIA"))
+        else:
             stream.statement(what)
-            continue
-        layer = None
-        while True:
-            keyword = stream.take(f"a PORT of {what}")
-            if keyword == "END":
-                break
-            words = [keyword] + stream.statement(f"a PORT of {what}")
-            if keyword == "LAYER":
-                if len(words) != 2:
-                    stream.fail(f"cannot read the layer statement '{' '.join(words)} ;'")
-                layer = words[1]
-            elif keyword in ("RECT", "POLYGON"):
-                if layer is None:
-                    stream.fail(f"{keyword} before any LAYER in {what}")
-                corners = points(stream, words[1:], f"{keyword} on {layer}")
-                if keyword == "RECT" and len(corners) == 2:
-                    shape = db.Polygon(db.Box(corners[0], corners[1]))
-                elif keyword == "POLYGON" and len(corners) >= 3:
-                    shape = db.Polygon(corners)
-                else:
-                    stream.fail(f"{keyword} on {layer} has too few corners: {' '.join(words)}")
-                macro.pins.setdefault(layer, []).append(shape)
-            elif keyword in ("CLASS", "VIA"):
-                continue
-            else:
-                stream.fail(f"cannot read '{keyword}' in a PORT of {what}")
 
 
 def read_macro(stream, name):
@@ -234,7 +209,7 @@ def read_macro(stream, name):
             if min(macro.size) <= 0:
                 stream.fail(f"SIZE of macro {name} is not positive")
         elif keyword == "OBS":
-            read_obstructions(stream, macro)
+            read_shapes(stream, f"the OBS of macro {name}", macro.cover)
         elif keyword == "PIN":
             read_pin(stream, macro, stream.take(what))
         elif keyword == "DENSITY":
