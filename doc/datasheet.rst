@@ -185,8 +185,8 @@ The table gives every row of the specification and every row of the
 project's own (stress, the 10 pF range and CDS), with the worst figure at
 each corner. It is written by doc/results.py from the values of the run of
 ``signoff run signoff/kerint.toml`` in the CI job on a clean clone of commit
-b351b35, which ended with SIGNOFF PASS. Later commits change only
-documents and comments. In that run every drawn block, kerint_core, kerint_bias,
+0c630f4, which ended with SIGNOFF PASS. Later commits change only
+documents, comments and the LEF cover script's reading of the LEF. In that run every drawn block, kerint_core, kerint_bias,
 kerint_trimdac, kerint_follower and both level shifter cells, is simulated
 from the netlist that signoff extracts from its layout, wiring capacitance
 included. Only the wiring between the blocks is estimated, by the kit's
@@ -360,70 +360,70 @@ the tables of sections 4 and 5 (model parameters from the extracted blocks).
      - slow_cold
      - fast
    * - error_pct_fs, 5 nA at 1 pF read at hold (% of 1 V)
-     - 0.0048
-     - 0.0045
-     - 0.0043
-     - 0.0070
+     - 0.0056
+     - 0.0047
+     - 0.0042
+     - 0.0066
    * - agreement_cds_pct, 5 nA at 1 pF as the CDS result (% of 1 V)
-     - 0.0378
-     - 0.0456
-     - 0.0312
-     - 0.0354
+     - 0.0388
+     - 0.0471
+     - 0.0320
+     - 0.0361
    * - agreement_10p_pct, 50 nA at 10 pF read at hold (% of 1 V)
-     - 0.0208
-     - 0.0201
-     - 0.0146
-     - 0.0219
+     - 0.0215
+     - 0.0197
+     - 0.0144
+     - 0.0217
    * - aout at hold at 1 pF, model (V)
-     - 1.86511
-     - 1.93481
-     - 1.99623
-     - 1.76769
+     - 1.86519
+     - 1.93490
+     - 1.99630
+     - 1.76777
    * - aout at hold at 1 pF, transistors (V)
-     - 1.86506
-     - 1.93477
-     - 1.99619
-     - 1.76762
+     - 1.86513
+     - 1.93485
+     - 1.99626
+     - 1.76770
    * - CDS result at 1 pF, model (V)
-     - 0.48069
-     - 0.43707
-     - 0.43737
-     - 0.53363
+     - 0.48068
+     - 0.43706
+     - 0.43736
+     - 0.53362
    * - CDS result at 1 pF, transistors (V)
      - 0.48107
      - 0.43753
      - 0.43768
      - 0.53398
    * - aout at hold at 10 pF, model (V)
-     - 1.86428
-     - 1.93363
-     - 1.99542
-     - 1.76718
+     - 1.86429
+     - 1.93364
+     - 1.99544
+     - 1.76719
    * - aout at hold at 10 pF, transistors (V)
-     - 1.86449
-     - 1.93383
-     - 1.99557
-     - 1.76740
+     - 1.86451
+     - 1.93384
+     - 1.99558
+     - 1.76741
    * - pedestal at the OTA output, 1 pF and 10 pF (mV)
      - -5.38, -0.543
-     - -4.75, -0.480
+     - -4.74, -0.479
      - -4.44, -0.447
      - -6.29, -0.635
    * - capacitance seen by the ramp, 1 pF and 10 pF (pF)
      - 1.0022, 9.981
      - 1.1015, 10.973
-     - 1.1011, 10.970
+     - 1.1012, 10.970
      - 0.9030, 8.989
    * - lag, 1 pF and 10 pF (us)
-     - 0.876, 0.153
-     - 1.015, 0.190
-     - 0.843, 0.159
-     - 0.789, 0.131
+     - 0.891, 0.155
+     - 1.033, 0.193
+     - 0.858, 0.162
+     - 0.803, 0.134
    * - recovery time constant, 1 pF and 10 pF (us)
-     - 0.209, 0.226
-     - 0.222, 0.247
-     - 0.215, 0.233
-     - 0.200, 0.210
+     - 0.212, 0.229
+     - 0.225, 0.250
+     - 0.217, 0.236
+     - 0.202, 0.212
    * - offset at code 32, 27 C (uV)
      - 17
      - 9
@@ -445,20 +445,20 @@ the tables of sections 4 and 5 (model parameters from the extracted blocks).
      - -25.1
      - -47.5
    * - reset-state noise q0/C, 1 pF and 10 pF (mV rms)
-     - 0.320, 0.0474
-     - 0.312, 0.0477
-     - 0.274, 0.0422
-     - 0.340, 0.0485
+     - 0.320, 0.0472
+     - 0.312, 0.0476
+     - 0.274, 0.0421
+     - 0.339, 0.0484
    * - integrate-state noise over 100 us, 1 pF and 10 pF (mV rms)
-     - 0.209, 0.115
-     - 0.211, 0.119
-     - 0.185, 0.105
-     - 0.214, 0.113
+     - 0.208, 0.113
+     - 0.209, 0.117
+     - 0.183, 0.103
+     - 0.213, 0.111
    * - integrate-state noise over 96.8 us, 1 pF (mV rms)
+     - 0.208
      - 0.209
-     - 0.211
-     - 0.184
-     - 0.214
+     - 0.183
+     - 0.213
 
 The offsets are those of the corner without mismatch. The noise terms come
 from the noise bench's deck run at the corner's own temperature, while the
@@ -611,7 +611,7 @@ combined parallel devices, the DRC result of the kit's KLayout deck, and
 the row of the project's own that the cell's configuration judges alone,
 with the cell loaded by what it drives. It is written by doc/results.py
 from the runs of ``signoff run`` on each cell's configuration in the CI job
-on a clean clone of commit b351b35, each of which ended with SIGNOFF PASS.
+on a clean clone of commit 0c630f4, each of which ended with SIGNOFF PASS.
 Every figure in it comes from the extracted layout. The channel uses the
 shifter that rests low twice, for shunt_on and for range10, so its blocks
 cover 1327 um2 more than the total below.
@@ -659,7 +659,7 @@ pair mirrored about one axis, with the input inverter at the left and the
 decoupling capacitor and the rail diode at the right.
 
 The extracted netlists keep every unit as its own device with no m=, so
-each unit draws its own mismatch. In the CI run of commit b351b35 the
+each unit draws its own mismatch. In the CI run of commit 0c630f4 the
 extracted trim DAC holds 200 devices of 1 by 16 um, 80 in the diode, 32,
 16, 8, 4, 2 and 1 in the bits, one fixed unit and 56 dummies, and the
 extracted bias block holds 30 devices. The picture below shows the leaves at one scale, drawn from their
@@ -764,7 +764,9 @@ which does not include the channel top's netlist, drives reset_on and
 shunt_on by pulse edges through the kit's buffer and runs three cycles of
 0.5, 5 and 10 nA in the 1 pF range. The next table gives its figures from
 the extracted macro in the run of ``signoff run signoff/kerint_macro.toml``
-on commit HEAD_MACRO, which ended with SIGNOFF PASS.
+in the same CI job, which ended with SIGNOFF PASS. The CPU times come from
+a run of ``make signoff_macro`` with nothing beside it, whose figures equal
+the CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -942,7 +944,7 @@ which the header of each patch names.
      - the metal-only vss check of ``make rules``, one violation
 
 The first five are faults of signoff/kerint.toml, and the sign-off run
-behind the tables caught all five in 328 s, with every leaf extracted.
+behind the tables caught all five in 382 s, with every leaf extracted.
 bias_cascode_diode_short read 60.3 to 61.1 dB of ota_gain, tswitch_s1_narrow
 48.0 to 49.6 deg of reset margin, and rangeswitch_well_on_out a full-scale step
 of 0.655 V in the 10 pF range at typical. rangeswitch_well_on_out is

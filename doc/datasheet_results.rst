@@ -21,18 +21,18 @@
      - met
    * - reset_phase_margin (deg)
      - at least 60
-     - 74.9
-     - 74.5
-     - 73.4
-     - 75.4
+     - 75
+     - 74.7
+     - 73.6
+     - 75.5
      - extracted
      - met
    * - inl (mV)
      - at most 2.5
-     - 0.0388
-     - 0.0412
      - 0.0387
-     - 0.0865
+     - 0.0417
+     - 0.0389
+     - 0.0857
      - extracted
      - met
    * - full_scale_step_typical (V)
@@ -101,34 +101,34 @@
      - met
    * - leakage (pA)
      - at most 1
-     - 0.00676
-     - 0.0119
-     - 0.0119
-     - 0.000908
+     - 0.0102
+     - 0.0112
+     - 0.0112
+     - 0.00291
      - extracted
      - met
    * - leakage_stretch (pA)
      - at most 0.3
-     - 0.00676
-     - 0.0119
-     - 0.0119
-     - 0.000908
+     - 0.0102
+     - 0.0112
+     - 0.0112
+     - 0.00291
      - extracted
      - met (stretch)
    * - noise (mV)
      - at most 0.6
-     - 0.413
-     - 0.377
-     - 0.377
-     - 0.458
+     - 0.412
+     - 0.375
+     - 0.375
+     - 0.456
      - extracted
      - met
    * - model_agreement (%FS)
      - at most 1
-     - 0.00483
-     - 0.00446
-     - 0.00433
-     - 0.00703
+     - 0.0056
+     - 0.00475
+     - 0.00415
+     - 0.00664
      - model and extracted blocks
      - met
    * - logic_bench
@@ -197,58 +197,58 @@
      - met
    * - inl_10p (mV)
      - at most 2.5
-     - 0.0154
-     - 0.0503
-     - 0.0526
-     - 0.0457
+     - 0.0164
+     - 0.0497
+     - 0.0518
+     - 0.0427
      - extracted
      - met
    * - reset_phase_margin_10p (deg)
      - at least 60
-     - 77.6
-     - 77.8
-     - 77.2
+     - 77.7
+     - 77.9
+     - 77.3
      - 77.5
      - extracted
      - met
    * - integrate_phase_margin_10p (deg)
      - at least 60
      - 86.8
-     - 86.9
+     - 87
      - 86.6
      - 86.6
      - extracted
      - met
    * - leakage_10p (pA)
      - at most 1
-     - 0.0849
-     - 0.0314
-     - 0.0314
-     - 0.0184
+     - 0.0877
+     - 0.029
+     - 0.029
+     - 0.0198
      - extracted
      - met
    * - noise_10p (mV)
      - at most 0.6
-     - 0.133
-     - 0.128
-     - 0.128
-     - 0.14
+     - 0.131
+     - 0.126
+     - 0.126
+     - 0.138
      - extracted
      - met
    * - cds_noise (mV)
      - at most 0.3
-     - 0.227
-     - 0.211
-     - 0.211
-     - 0.245
+     - 0.225
+     - 0.209
+     - 0.209
+     - 0.243
      - extracted
      - met
    * - cds_zero (mV)
      - at most 1
-     - 0.224
-     - 0.297
-     - 0.147
-     - 0.186
+     - 0.236
+     - 0.31
+     - 0.155
+     - 0.196
      - extracted
      - met
    * - startup_vddd_late (us)
@@ -269,17 +269,17 @@
      - met
    * - model_agreement_10p (%FS)
      - at most 1
-     - 0.0208
-     - 0.0201
-     - 0.0146
-     - 0.0219
+     - 0.0215
+     - 0.0197
+     - 0.0144
+     - 0.0217
      - model and extracted blocks
      - met
    * - model_agreement_cds (%FS)
      - at most 1
-     - 0.0378
-     - 0.0456
-     - 0.0312
-     - 0.0354
+     - 0.0388
+     - 0.0471
+     - 0.032
+     - 0.0361
      - model and extracted blocks
      - met

@@ -290,8 +290,9 @@ form as above.
        clock inside the d_cosim wrapper and runs with xtrtol 7, and the trim
        search is one DC sweep.
      - CI wall time and the channel CPU times in README.md section 4, from
-       the CI run with every leaf extracted (1304 s of wall time, the
-       channel 246 to 259 s and channel_10p 312 to 330 s of CPU a corner)
+       the CI run with every leaf extracted and the macro beside it (1662 s
+       of wall time, the channel 319 to 340 s and channel_10p 366 to 388 s
+       of CPU a corner)
    * - E6
      - cds read live would raise first at once when set after cycle 32,
        and the CDS interval would be short without a sign.
@@ -382,7 +383,9 @@ drawn macro that cover it.
      - lesser
      - benches/macro_step.sp instantiates kerint by name, drives the phases
        by pulse edges through the kit's buffer and runs three cycles. One
-       cycle of the extracted macro takes about 31 to 35 s of CPU.
+       cycle of the extracted macro took about 31 to 35 s of CPU with
+       nothing beside it, so the macro's configuration runs beside the
+       others in CI with two jobs.
      - macro_full_scale_step, 0.899 to 1.100 V over the corners, with the
        linearity, pedestal and CDS result printed beside it
    * - F6

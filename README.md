@@ -95,8 +95,9 @@ The next table gives each row of the specification and each row of the
 project's own (stress, the 10 pF range and CDS), with its worst figure at
 each corner. doc/results.py writes it (`make datasheet`) from
 spec/values.csv of the run of `signoff run signoff/kerint.toml` in the CI
-job on a clean clone of commit b351b35, which ended with SIGNOFF PASS.
-Later commits change only documents and comments. In that run every drawn
+job on a clean clone of commit 0c630f4, which ended with SIGNOFF PASS.
+Later commits change documents, comments and the LEF cover script's
+reading of the LEF, none of which a sign-off row reads. In that run every drawn
 block, kerint_core, kerint_bias, kerint_trimdac, kerint_follower and both
 level shifter cells, is simulated from the netlist that signoff extracts from its
 layout, wiring capacitance included. Only the wiring between the blocks is
@@ -116,8 +117,8 @@ channel_10p the phases. The other rows are labelled "configured".
 | row | limit | typical | slow | slow_cold | fast | simulated | status |
 |---|---|---|---|---|---|---|---|
 | ota_gain (dB) | at least 70 | 87.3 | 86.4 | 87.6 | 87.5 | extracted | met |
-| reset_phase_margin (deg) | at least 60 | 74.9 | 74.5 | 73.4 | 75.4 | extracted | met |
-| inl (mV) | at most 2.5 | 0.0388 | 0.0412 | 0.0387 | 0.0865 | extracted | met |
+| reset_phase_margin (deg) | at least 60 | 75 | 74.7 | 73.6 | 75.5 | extracted | met |
+| inl (mV) | at most 2.5 | 0.0387 | 0.0417 | 0.0389 | 0.0857 | extracted | met |
 | full_scale_step_typical (V) | 0.95 to 1.05 | 0.99 |  |  |  | extracted | met |
 | full_scale_step (V) | 0.85 to 1.15 | 0.99 | 0.899 | 0.9 | 1.1 | extracted | met |
 | power (mW) | at most 1.5 | 0.213 |  |  |  | extracted | met |
@@ -126,10 +127,10 @@ channel_10p the phases. The other rows are labelled "configured".
 | offset_trimmed_temp (mV), worst of 30 samples | at most 1.2 | 0.221 |  |  |  | extracted | met |
 | offset_trimmed_temp_stretch (mV), worst of 30 samples | at most 0.6 | 0.221 |  |  |  | extracted | met (stretch) |
 | trim_range_margin (codes), worst of 30 samples | at least 4 | 26 |  |  |  | extracted | met |
-| leakage (pA) | at most 1 | 0.00676 | 0.0119 | 0.0119 | 0.000908 | extracted | met |
-| leakage_stretch (pA) | at most 0.3 | 0.00676 | 0.0119 | 0.0119 | 0.000908 | extracted | met (stretch) |
-| noise (mV) | at most 0.6 | 0.413 | 0.377 | 0.377 | 0.458 | extracted | met |
-| model_agreement (%FS) | at most 1 | 0.00483 | 0.00446 | 0.00433 | 0.00703 | model and extracted blocks | met |
+| leakage (pA) | at most 1 | 0.0102 | 0.0112 | 0.0112 | 0.00291 | extracted | met |
+| leakage_stretch (pA) | at most 0.3 | 0.0102 | 0.0112 | 0.0112 | 0.00291 | extracted | met (stretch) |
+| noise (mV) | at most 0.6 | 0.412 | 0.375 | 0.375 | 0.456 | extracted | met |
+| model_agreement (%FS) | at most 1 | 0.0056 | 0.00475 | 0.00415 | 0.00664 | model and extracted blocks | met |
 | logic_bench | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  |  | RTL and model in Icarus | met |
 | flow_violations | at most 0 | 0 |  |  |  | routed sequencer | met |
@@ -138,17 +139,17 @@ channel_10p the phases. The other rows are labelled "configured".
 | stress_v (V) | at most 3.3 | 2.88 | 2.62 | 2.59 | 3.16 | extracted | met |
 | full_scale_step_10p_typical (V) | 0.95 to 1.05 | 0.996 |  |  |  | extracted | met |
 | full_scale_step_10p (V) | 0.85 to 1.15 | 0.996 | 0.905 | 0.906 | 1.11 | extracted | met |
-| inl_10p (mV) | at most 2.5 | 0.0154 | 0.0503 | 0.0526 | 0.0457 | extracted | met |
-| reset_phase_margin_10p (deg) | at least 60 | 77.6 | 77.8 | 77.2 | 77.5 | extracted | met |
-| integrate_phase_margin_10p (deg) | at least 60 | 86.8 | 86.9 | 86.6 | 86.6 | extracted | met |
-| leakage_10p (pA) | at most 1 | 0.0849 | 0.0314 | 0.0314 | 0.0184 | extracted | met |
-| noise_10p (mV) | at most 0.6 | 0.133 | 0.128 | 0.128 | 0.14 | extracted | met |
-| cds_noise (mV) | at most 0.3 | 0.227 | 0.211 | 0.211 | 0.245 | extracted | met |
-| cds_zero (mV) | at most 1 | 0.224 | 0.297 | 0.147 | 0.186 | extracted | met |
+| inl_10p (mV) | at most 2.5 | 0.0164 | 0.0497 | 0.0518 | 0.0427 | extracted | met |
+| reset_phase_margin_10p (deg) | at least 60 | 77.7 | 77.9 | 77.3 | 77.5 | extracted | met |
+| integrate_phase_margin_10p (deg) | at least 60 | 86.8 | 87 | 86.6 | 86.6 | extracted | met |
+| leakage_10p (pA) | at most 1 | 0.0877 | 0.029 | 0.029 | 0.0198 | extracted | met |
+| noise_10p (mV) | at most 0.6 | 0.131 | 0.126 | 0.126 | 0.138 | extracted | met |
+| cds_noise (mV) | at most 0.3 | 0.225 | 0.209 | 0.209 | 0.243 | extracted | met |
+| cds_zero (mV) | at most 1 | 0.236 | 0.31 | 0.155 | 0.196 | extracted | met |
 | startup_vddd_late (us) | at most 20 | 10.4 | 10.4 | 10.4 | 10.4 | extracted | met |
 | startup_vddd_late_rest | at least 1 | 1 | 1 | 1 | 1 | extracted | met |
-| model_agreement_10p (%FS) | at most 1 | 0.0208 | 0.0201 | 0.0146 | 0.0219 | model and extracted blocks | met |
-| model_agreement_cds (%FS) | at most 1 | 0.0378 | 0.0456 | 0.0312 | 0.0354 | model and extracted blocks | met |
+| model_agreement_10p (%FS) | at most 1 | 0.0215 | 0.0197 | 0.0144 | 0.0217 | model and extracted blocks | met |
+| model_agreement_cds (%FS) | at most 1 | 0.0388 | 0.0471 | 0.032 | 0.0361 | model and extracted blocks | met |
 
 <!-- end of results table -->
 
@@ -166,21 +167,21 @@ I·T/C with C read from a replica cap_cmim at the corner.
 
 | mode | figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| 1 pF, single sample | full-scale step (V) | 0.9897 | 0.8988 | 0.9004 | 1.1 |
-| 1 pF, single sample | INL (mV) | 0.03879 | 0.04121 | 0.03874 | 0.08653 |
-| 1 pF, single sample | pedestal (mV) | 5.356 | 4.703 | 4.39 | 6.274 |
-| 1 pF, single sample | gain error (%) | -2.07 | -2.182 | -1.989 | -2.051 |
-| 1 pF, single sample | noise at 70 C (mV) | 0.4134 | 0.3771 | 0.3771 | 0.4582 |
-| 1 pF, CDS | CDS step at 10 nA (V) | 0.9615 | 0.8744 | 0.8749 | 1.067 |
-| 1 pF, CDS | INL (mV) | 0.03663 | 0.03658 | 0.03963 | 0.08447 |
-| 1 pF, CDS | zero (cds_zero) (mV) | 0.2244 | 0.2966 | 0.1471 | 0.1863 |
-| 1 pF, CDS | gain error (%) | -1.211 | -1.201 | -1.152 | -1.269 |
-| 1 pF, CDS | noise at 70 C (mV) | 0.2266 | 0.2111 | 0.2111 | 0.2453 |
-| 10 pF, single sample | full-scale step (V) | 0.9962 | 0.9054 | 0.9061 | 1.107 |
-| 10 pF, single sample | INL (mV) | 0.01542 | 0.05026 | 0.05258 | 0.04568 |
-| 10 pF, single sample | pedestal (mV) | 0.5379 | 0.4471 | 0.4156 | 0.6358 |
-| 10 pF, single sample | gain error (%) | -0.9429 | -0.9873 | -0.9385 | -0.9419 |
-| 10 pF, single sample | noise at 70 C (mV) | 0.1334 | 0.1281 | 0.1281 | 0.1396 |
+| 1 pF, single sample | full-scale step (V) | 0.9896 | 0.8986 | 0.9003 | 1.1 |
+| 1 pF, single sample | INL (mV) | 0.03874 | 0.04174 | 0.03895 | 0.08574 |
+| 1 pF, single sample | pedestal (mV) | 5.354 | 4.702 | 4.389 | 6.273 |
+| 1 pF, single sample | gain error (%) | -2.085 | -2.2 | -2.004 | -2.064 |
+| 1 pF, single sample | noise at 70 C (mV) | 0.4118 | 0.3755 | 0.3755 | 0.4564 |
+| 1 pF, CDS | CDS step at 10 nA (V) | 0.9614 | 0.8744 | 0.8749 | 1.067 |
+| 1 pF, CDS | INL (mV) | 0.03695 | 0.03605 | 0.03937 | 0.08547 |
+| 1 pF, CDS | zero (cds_zero) (mV) | 0.2356 | 0.3104 | 0.1549 | 0.1963 |
+| 1 pF, CDS | gain error (%) | -1.213 | -1.205 | -1.154 | -1.271 |
+| 1 pF, CDS | noise at 70 C (mV) | 0.2247 | 0.2093 | 0.2093 | 0.2434 |
+| 10 pF, single sample | full-scale step (V) | 0.9962 | 0.9054 | 0.906 | 1.107 |
+| 10 pF, single sample | INL (mV) | 0.01637 | 0.04968 | 0.05184 | 0.04268 |
+| 10 pF, single sample | pedestal (mV) | 0.5372 | 0.4465 | 0.4147 | 0.6358 |
+| 10 pF, single sample | gain error (%) | -0.9454 | -0.9903 | -0.9409 | -0.9437 |
+| 10 pF, single sample | noise at 70 C (mV) | 0.1313 | 0.126 | 0.126 | 0.1375 |
 
 <!-- end of mode table -->
 
@@ -316,8 +317,8 @@ its steps at the typical corner from the same run.
 | current (nA) | 0.5 | 1 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|---|
 | I·T/Cf (V) | 0.050 | 0.100 | 0.200 | 0.400 | 0.600 | 0.800 | 1.000 |
-| step at aout (V) | 0.0546 | 0.1038 | 0.2022 | 0.3991 | 0.5960 | 0.7929 | 0.9897 |
-| CDS result (V) | 0.0483 | 0.0964 | 0.1925 | 0.3847 | 0.5770 | 0.7692 | 0.9615 |
+| step at aout (V) | 0.0546 | 0.1038 | 0.2022 | 0.3991 | 0.5959 | 0.7928 | 0.9896 |
+| CDS result (V) | 0.0483 | 0.0964 | 0.1925 | 0.3847 | 0.5770 | 0.7692 | 0.9614 |
 
 The channel_10p bench runs the same cycles at ten times the currents in the
 10 pF range. Its steps at the typical corner in the same run are given
@@ -338,9 +339,9 @@ noise is weighted for the interval over which a result is read, the period
 for one sample and the period less 32 cycles between first and hold. It then
 runs, at trim code 40 in Icarus, a 5 nA, 100 us cycle at 1 pF, read at hold
 and as the CDS result, and a 50 nA, 100 us cycle at 10 pF, and the
-transistors run the same cycles. In the same run they agree within 0.0043
-to 0.0070 % of full scale at hold, 0.031 to 0.046 % as the CDS result and
-0.015 to 0.022 % at 10 pF. The logic bench made 2,023,257 checks of kerint_seq around the model
+transistors run the same cycles. In the same run they agree within 0.0042
+to 0.0066 % of full scale at hold, 0.032 to 0.047 % as the CDS result and
+0.014 to 0.022 % at 10 pF. The logic bench made 2,023,257 checks of kerint_seq around the model
 with no failure, with cds changed in every phase, the reset test found no
 unknown output, and the stock OpenROAD flow routed the grown sequencer with
 no violation and a worst slack of 76.8 ns (setup) and 0.095 ns (hold)
@@ -448,21 +449,24 @@ the older bench. The trim search became one DC sweep over the codes
 to about 20 s of CPU, in runs of the 30 samples' decks by hand, with the
 same figures.
 
-In the CI job (.ci/run) on a clean clone of commit b351b35 with an empty
+In the CI job (.ci/run) on a clean clone of commit 0c630f4 with an empty
 HOME, with every leaf extracted, the channel bench's CPU time, printed as
-the figure cpu_s, was 246 s at typical, 247 s at slow, 259 s at
-slow_cold and 248 s at fast. The channel_10p bench took 313, 312,
-330 and 316 s of CPU at the same corners, so the channel bench takes
-less CPU than channel_10p at every corner. channel_10p holds its step to
-10 ns (doc/failures.rst 4.7). The channel configuration ran with eight jobs,
-and the core and leaf configurations ran beside it. The trim DAC's
-configuration, whose row runs 30 mismatch samples, was over after 303 s,
-and the others within 40 s. `signoff run signoff/kerint.toml` judged its
-rows in 902 s and its five planted faults in 328 s. The whole CI job took 1304 s of
-wall time, from the creation of the Python environment to the printed
-pending list, with 443 tests passed and every configuration ending with
-SIGNOFF PASS. The values.csv of every configuration in that run is identical
-to that of the CI run of commit 4791964.
+the figure cpu_s, was 326 s at typical, 319 s at slow, 340 s at
+slow_cold and 328 s at fast, against 203 s at typical in a `signoff sim` of
+the bench alone on the same machine, so that eight jobs on eight cores
+stretch each one's CPU time by about 60 %. The channel_10p bench took 366,
+369, 388 and 378 s at the same corners. channel_10p holds its step to
+10 ns (doc/failures.rst 4.7). The channel configuration ran with eight
+jobs, and the core, leaf and macro configurations ran beside it. The trim
+DAC's configuration, whose row runs 30 mismatch samples, and the macro's,
+each with two jobs, were over within about 7 minutes, and the others within
+1.5 minutes. The macro's bench took 156 to 191 s a corner for its three
+cycles, against 93 to 104 s with four jobs and nothing beside them.
+`signoff run signoff/kerint.toml` judged its rows in 1182 s and its five
+planted faults in 382 s, and its run is the longest path of the job. The
+whole CI job took 1662 s of wall time, from the creation of the Python
+environment to the printed pending list, with 542 tests passed and every
+configuration ending with SIGNOFF PASS.
 
 ## 5 Folders
 
@@ -532,12 +536,14 @@ channel. Its row macro_full_scale_step comes from benches/macro_step.sp,
 which instantiates the extracted macro by name, drives the phases by pulse
 edges through the kit's buffer and runs three cycles of 0.5, 5 and 10 nA in
 the 1 pF range. In the run of `signoff run signoff/kerint_macro.toml` on
-commit HEAD_MACRO, which ended with SIGNOFF PASS, the full-scale step was
+the CI job on a clean clone of commit 0c630f4, which ended with SIGNOFF
+PASS, the full-scale step was
 0.990 V at typical, 0.899 V at slow, 0.900 V at slow_cold and 1.100 V at
 fast, the three-point linearity -0.035 to 0.072 mV, the pedestal 4.4 to
 6.4 mV and the CDS result at 10 nA 0.874 to 1.067 V, all from the
 extracted macro. The three cycles took 93 to 104 s of CPU a corner, about
-31 to 35 s a cycle. Both planted faults of the macro were caught:
+31 to 35 s a cycle, in a run of `make signoff_macro` with nothing beside
+it, whose figures equal the CI run's. Both planted faults of the macro were caught:
 macro_strap_on_neighbour by the macro's LVS, and macro_vss_strap_dropped
 by the metal-only vss check of `make rules`.
 
