@@ -466,7 +466,12 @@ cycles, against 93 to 104 s with four jobs and nothing beside them.
 planted faults in 382 s, and its run is the longest path of the job. The
 whole CI job took 1662 s of wall time, from the creation of the Python
 environment to the printed pending list, with 542 tests passed and every
-configuration ending with SIGNOFF PASS.
+configuration ending with SIGNOFF PASS. The CI job on a clean clone of
+commit 9841485, whose code differs only in the LEF cover script's reading,
+took 1530 s of wall time, with the channel's rows judged in 1096 s and its
+faults in 341 s, 542 tests passed, every configuration ending with SIGNOFF
+PASS and the values.csv of every configuration identical to that of the
+run of 0c630f4.
 
 ## 5 Folders
 
@@ -535,17 +540,17 @@ schematic files and LEF, so that drc, lvs, pex and lef run on the whole
 channel. Its row macro_full_scale_step comes from benches/macro_step.sp,
 which instantiates the extracted macro by name, drives the phases by pulse
 edges through the kit's buffer and runs three cycles of 0.5, 5 and 10 nA in
-the 1 pF range. In the run of `signoff run signoff/kerint_macro.toml` on
+the 1 pF range. In the run of `signoff run signoff/kerint_macro.toml` in
 the CI job on a clean clone of commit 0c630f4, which ended with SIGNOFF
-PASS, the full-scale step was
-0.990 V at typical, 0.899 V at slow, 0.900 V at slow_cold and 1.100 V at
-fast, the three-point linearity -0.035 to 0.072 mV, the pedestal 4.4 to
-6.4 mV and the CDS result at 10 nA 0.874 to 1.067 V, all from the
-extracted macro. The three cycles took 93 to 104 s of CPU a corner, about
-31 to 35 s a cycle, in a run of `make signoff_macro` with nothing beside
-it, whose figures equal the CI run's. Both planted faults of the macro were caught:
-macro_strap_on_neighbour by the macro's LVS, and macro_vss_strap_dropped
-by the metal-only vss check of `make rules`.
+PASS, the full-scale step was 0.990 V at typical, 0.899 V at slow, 0.900 V
+at slow_cold and 1.100 V at fast, the three-point linearity -0.035 to
+0.072 mV, the pedestal 4.4 to 6.4 mV and the CDS result at 10 nA 0.874 to
+1.067 V, all from the extracted macro. The three cycles took 93 to 104 s of
+CPU a corner, about 31 to 35 s a cycle, in a run of `make signoff_macro`
+with nothing beside it, whose figures equal the CI run's. Both planted
+faults of the macro were caught, macro_strap_on_neighbour by the macro's
+LVS and macro_vss_strap_dropped by the metal-only vss check of `make
+rules`.
 
 The channel's own configuration still builds the channel from the separate
 leaves, with estimated top-level wire loads in cells/kerint_wires.spice,
