@@ -63,12 +63,12 @@ proc at {leaf x y} {
 proc at_x {leaf x y} {return [lindex [at $leaf $x $y] 0]}
 proc at_y {leaf x y} {return [lindex [at $leaf $x $y] 1]}
 
-# Ports in the channel's port order. Each is a labelled square of its
-# strap's width at the macro's edge, which the LEF abstract takes as the
-# pin: edge is south or north, size the square's side.
-set port_order {vdd vddd vss iin vref ibias t0 t1 t2 t3 t4 t5 range10 reset_on shunt_on aout}
+# Each port is a labelled square of its strap's width at the macro's edge,
+# which the LEF abstract takes as the pin: edge is south or north, size the
+# square's side. The GDS keeps the pin but not Magic's port order, which
+# layout/kerint_lef.tcl gives.
 proc port_label {name layer x edge size} {
-    global port_order height
+    global height
     set half [expr {$size / 2.0}]
     if {$edge eq "south"} {
         set_box [expr {$x - $half}] 0.0 [expr {$x + $half}] $size
@@ -76,7 +76,7 @@ proc port_label {name layer x edge size} {
         set_box [expr {$x - $half}] [expr {$height - $size}] [expr {$x + $half}] $height
     }
     label $name center $layer
-    port make [expr {[lsearch -exact $port_order $name] + 1}]
+    port make
 }
 
 # Leaves come from their own GDS. A kit cell that two leaves share keeps its

@@ -100,6 +100,12 @@ class Stream:
                 return words
             words.append(token)
 
+    def close(self, name, what):
+        """The name after END, which must be the one that opened what."""
+        closing = self.take(what)
+        if closing != name:
+            self.fail(f"END {closing} inside {what}")
+
     def fail(self, message):
         raise LefError(f"{self.path} line {self.line}: {message}")
 
@@ -176,9 +182,7 @@ def read_pin(stream, macro, pin):
     while True:
         keyword = stream.take(what)
         if keyword == "END":
-            closing = stream.take(what)
-            if closing != pin:
-                stream.fail(f"END {closing} inside {what}")
+            stream.close(pin, what)
             return
         if keyword == "PORT":
             read_shapes(stream, f"a PORT of {what}", macro.pins, skipped=("CLASS", "VIA"))
@@ -192,9 +196,7 @@ def read_macro(stream, name):
     while True:
         keyword = stream.take(what)
         if keyword == "END":
-            closing = stream.take(what)
-            if closing != name:
-                stream.fail(f"END {closing} inside macro {name}")
+            stream.close(name, what)
             return macro
         if keyword == "ORIGIN":
             words = stream.statement(what)

@@ -52,7 +52,6 @@ proc vstrap {layer x y1 y2 w} {
 proc route {layer w corners} {
     set half [expr {$w / 2.0}]
     foreach {x1 y1} [lrange $corners 0 end-2] {x2 y2} [lrange $corners 2 end] {
-        if {$x2 eq ""} break
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
