@@ -18,23 +18,29 @@
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
+* guarded strap from the south edge to sum
 xwiin    iin     vref  cparasitic  c=30f
+* the vss shield over the Cc top plates, and the strap to the follower
 xwout    out     vss   cparasitic  c=120f
+* follower to the north edge
 xwaout   aout    vss   cparasitic  c=50f
 
 * ----------------------------------------------------------------------------
 * Bias and folding nets
 * ----------------------------------------------------------------------------
+* the bias block to the core, the trim DAC and the follower
 xwvbp    vbp     vss   cparasitic  c=60f
 xwvbpc   vbpc    vss   cparasitic  c=40f
 xwvbn    vbn     vss   cparasitic  c=30f
 xwvbnc   vbnc    vss   cparasitic  c=30f
+* trim DAC to the core
 xwfoldp  foldp   vss   cparasitic  c=20f
 xwfoldn  foldn   vss   cparasitic  c=20f
 
 * ----------------------------------------------------------------------------
 * Switch gates
 * ----------------------------------------------------------------------------
+* shifters to the core's pocket, the longest straps
 xwsw     sw_b    vss   cparasitic  c=30f
 xwsh     sh_b    vss   cparasitic  c=30f
 xwrange  range_b vss   cparasitic  c=30f
