@@ -96,8 +96,9 @@ project's own (stress, the 10 pF range and CDS), with its worst figure at
 each corner. doc/results.py writes it (`make datasheet`) from
 spec/values.csv of the run of `signoff run signoff/kerint.toml` in the CI
 job on a clean clone of commit 0c630f4, which ended with SIGNOFF PASS.
-Later commits change documents, comments and the LEF cover script's
-reading of the LEF, none of which a sign-off row reads. In that run every drawn
+Later commits change documents, comments, the LEF cover script's reading
+of the LEF and simplifications of the layout scripts that leave the GDS and
+the LEF unchanged, and the CI run of commit 3a63cf9 gave the same values. In that run every drawn
 block, kerint_core, kerint_bias, kerint_trimdac, kerint_follower and both
 level shifter cells, is simulated from the netlist that signoff extracts from its
 layout, wiring capacitance included. Only the wiring between the blocks is
@@ -471,7 +472,9 @@ commit 9841485, whose code differs only in the LEF cover script's reading,
 took 1530 s of wall time, with the channel's rows judged in 1096 s and its
 faults in 341 s, 542 tests passed, every configuration ending with SIGNOFF
 PASS and the values.csv of every configuration identical to that of the
-run of 0c630f4.
+run of 0c630f4. The CI job on a clean clone of commit 3a63cf9, after
+simplifications of the layout scripts and of the LEF cover script, took
+1459 s with the same outcome and identical values.csv files.
 
 ## 5 Folders
 
